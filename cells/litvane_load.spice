@@ -1,0 +1,19 @@
+* litvane_load: diode load with partial cross-coupled feedback and rppd shunt
+
+.subckt litvane_load vdd vss lp ln
+
+* diodes, 0.9 V overdrive at 0.25 mA
+xmd1 lp lp vdd vdd sg13_hv_pmos w=13u l=1u ng=2 as=4.42p ad=2.47p ps=27.36u pd=13.76u
+xmd2 ln ln vdd vdd sg13_hv_pmos w=13u l=1u ng=2 as=4.42p ad=2.47p ps=27.36u pd=13.76u
+
+* cross pair, alpha = 0.6 from the THD sweep
+xmx1 lp ln vdd vdd sg13_hv_pmos w=7.8u l=1u ng=2 as=2.65p ad=1.48p ps=16.96u pd=8.56u
+xmx2 ln lp vdd vdd sg13_hv_pmos w=7.8u l=1u ng=2 as=2.65p ad=1.48p ps=16.96u pd=8.56u
+
+* shunt, 10.5 kOhm
+xrsh lp ln vss rppd w=1u l=40u b=0
+
+* wires
+xcwp lp vss cparasitic c=10f
+xcwn ln vss cparasitic c=10f
+.ends litvane_load

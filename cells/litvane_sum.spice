@@ -1,0 +1,7 @@
+* litvane_sum: NMOS common-gate pair on the fold nodes
+
+.subckt litvane_sum vss vcg fp fn lp ln
+
+xmcgp lp vcg fp vss sg13_hv_nmos w=80u l=0.45u ng=8 as=15.2p ad=15.2p ps=99u pd=89.5u
+xmcgn ln vcg fn vss sg13_hv_nmos w=80u l=0.45u ng=8 as=15.2p ad=15.2p ps=99u pd=89.5u
+.ends litvane_sum

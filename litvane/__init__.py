@@ -1,0 +1,1 @@
+"""Measurement and stimulus helpers for the Litvane receive VGA."""

@@ -1,0 +1,241 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from litvane.measure import (
+    MeasurementError,
+    echo_suppression_db,
+    fundamental_amplitude,
+    gain_steps_db,
+    harmonics_dbc,
+    load_wrdata,
+    resample,
+    sndr_db,
+    thd_dbc,
+    worst_step_error_db,
+)
+
+CASES = Path(__file__).parent / "cases"
+TONE = 15.625e6
+
+
+def jittered_tone(amplitudes, periods=12, steps=400, offset=0.0, seed=7):
+    """Sum of sines {harmonic: peak volts} at TONE on a jittered time grid."""
+    rng = np.random.default_rng(seed)
+    step = 1.0 / (TONE * steps)
+    count = periods * steps
+    t = (np.arange(count) + rng.uniform(-0.4, 0.4, count)) * step
+    t[0] = 0.0
+    v = offset + sum(peak * np.sin(2 * np.pi * k * TONE * t + 0.3 * k)
+                     for k, peak in amplitudes.items())
+    return t, v
+
+
+def dbc(level):
+    return 10 ** (level / 20)
+
+
+# Known tones
+
+def test_third_harmonic_of_known_tone():
+    t, v = jittered_tone({1: 1.0, 3: 0.01})
+    levels = harmonics_dbc(t, v, TONE)
+    assert sorted(levels) == list(range(2, 10))
+    assert levels[3] == pytest.approx(-40.0, abs=0.05)
+    assert max(levels[k] for k in levels if k != 3) < -80.0
+    assert thd_dbc(t, v, TONE) == pytest.approx(-40.0, abs=0.05)
+
+
+def test_thd_adds_harmonic_powers():
+    t, v = jittered_tone({1: 1.0, 2: dbc(-50.0), 3: dbc(-45.0)})
+    levels = harmonics_dbc(t, v, TONE)
+    assert levels[2] == pytest.approx(-50.0, abs=0.05)
+    assert levels[3] == pytest.approx(-45.0, abs=0.05)
+    expected = 10 * np.log10(10 ** -5 + 10 ** -4.5)
+    assert thd_dbc(t, v, TONE) == pytest.approx(expected, abs=0.05)
+
+
+def test_fundamental_amplitude_ignores_offset_and_phase():
+    t, v = jittered_tone({1: 0.7}, offset=0.2)
+    assert fundamental_amplitude(t, v, TONE) == pytest.approx(0.7, rel=1e-3)
+
+
+def test_fewer_periods_and_harmonics():
+    t, v = jittered_tone({1: 1.0, 2: dbc(-60.0)})
+    levels = harmonics_dbc(t, v, TONE, periods=5, count=3)
+    assert sorted(levels) == [2, 3]
+    assert levels[2] == pytest.approx(-60.0, abs=0.05)
+
+
+# Swapped polarity
+
+def test_inverted_tone_keeps_thd():
+    t, v = jittered_tone({1: 1.0, 2: dbc(-50.0), 3: dbc(-45.0)})
+    assert thd_dbc(t, -v, TONE) == pytest.approx(thd_dbc(t, v, TONE), abs=1e-9)
+
+
+def test_sndr_shows_swapped_sign():
+    ideal = np.sin(np.linspace(0.0, 20.0, 500))
+    assert sndr_db(ideal, -ideal) == pytest.approx(-6.0206, abs=1e-3)
+    assert sndr_db(ideal, 1.01 * ideal) == pytest.approx(40.0, abs=1e-9)
+
+
+def test_echo_suppression_sign():
+    echo = np.cos(np.linspace(0.0, 30.0, 400))
+    assert echo_suppression_db(echo, 2 * echo) == pytest.approx(-6.0206, abs=1e-3)
+    assert echo_suppression_db(echo, 0.1 * echo) == pytest.approx(20.0, abs=1e-9)
+
+
+# Gain steps
+
+def test_gain_steps():
+    steps = gain_steps_db({-6: -5.9, 0: 0.1, 6: 6.0, 12: 11.6})
+    assert steps == pytest.approx({"step_m6_0": 6.0, "step_0_6": 5.9, "step_6_12": 5.6})
+
+
+@pytest.mark.parametrize("steps, expected", [
+    ({"step_m6_0": 7.0, "step_0_6": 6.5, "step_6_12": 5.8}, ("step_m6_0", 1.0)),
+    ({"step_m6_0": 6.2, "step_0_6": 6.5, "step_6_12": 4.5}, ("step_6_12", -1.5)),
+    ({"step_m6_0": 6.8, "step_0_6": 4.9, "step_6_12": 6.3}, ("step_0_6", -1.1)),
+    ({"step_m6_0": 4.9, "step_0_6": 6.3, "step_6_12": 6.8}, ("step_m6_0", -1.1)),
+    ({"step_m6_0": 6.3, "step_0_6": 6.0, "step_6_12": 7.2}, ("step_6_12", 1.2)),
+])
+def test_worst_step_in_either_order(steps, expected):
+    name, error = worst_step_error_db(steps)
+    assert name == expected[0]
+    assert error == pytest.approx(expected[1])
+
+
+def test_worst_step_tie_goes_to_first():
+    steps = {"step_m6_0": 6.0, "step_0_6": 6.5, "step_6_12": 5.5}
+    assert worst_step_error_db(steps) == ("step_0_6", 0.5)
+
+
+def test_worst_step_nominal():
+    steps = {"step_m6_0": 6.0, "step_0_6": 6.5, "step_6_12": 5.5}
+    assert worst_step_error_db(steps, nominal=5.0) == ("step_0_6", 1.5)
+
+
+def test_missing_gain_code_fails():
+    with pytest.raises(MeasurementError, match="missing"):
+        gain_steps_db({-6: -6.0, 0: 0.0, 12: 12.0})
+
+
+def test_gain_not_finite_fails():
+    with pytest.raises(MeasurementError):
+        gain_steps_db({-6: -6.0, 0: 0.0, 6: float("nan"), 12: 12.0})
+
+
+def test_missing_step_fails():
+    with pytest.raises(MeasurementError):
+        worst_step_error_db({"step_m6_0": 6.0, "step_0_6": 6.0})
+
+
+# wrdata records
+
+def test_load_wrdata_keeps_names():
+    record = load_wrdata(CASES / "wrdata_good.txt")
+    assert list(record) == ["time", "v(in)", "v(out)"]
+    assert all(column.size == 59 for column in record.values())
+    assert np.all(np.diff(record["time"]) > 0)
+    assert record["time"][-1] == pytest.approx(40e-9)
+    assert record["v(in)"][-1] == pytest.approx(-0.707106781)
+
+
+def test_resample_wrdata_record():
+    record = load_wrdata(CASES / "wrdata_good.txt")
+    samples = resample(record["time"], record["v(in)"], 2e-9, 34e-9, 32)
+    expected = np.sin(2 * np.pi * TONE * (2e-9 + 1e-9 * np.arange(32)))
+    assert samples == pytest.approx(expected, abs=2e-3)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("no_such_file.txt", "no such file"),
+    ("wrdata_empty.txt", "empty"),
+    ("wrdata_names_only.txt", "no data rows"),
+    ("wrdata_no_names.txt", "wr_vecnames"),
+    ("wrdata_complex.txt", "appears twice"),
+    ("wrdata_ragged.txt", ":5: 2 fields"),
+    ("wrdata_text.txt", ":5: field"),
+    ("wrdata_nan.txt", ":5: v\\(out\\) is nan"),
+])
+def test_bad_wrdata_fails(name, message):
+    with pytest.raises(MeasurementError, match=message):
+        load_wrdata(CASES / name)
+
+
+# Resampling
+
+def test_resample_excludes_endpoint():
+    t = np.array([0.0, 0.3, 1.1, 2.0, 4.0])
+    samples = resample(t, 3.0 * t - 1.0, 1.0, 3.0, 4)
+    assert samples == pytest.approx([2.0, 3.5, 5.0, 6.5])
+
+
+def test_resample_outside_record_fails():
+    t = np.linspace(0.0, 1.0, 11)
+    with pytest.raises(MeasurementError, match="not inside"):
+        resample(t, t, 0.5, 1.5, 8)
+    with pytest.raises(MeasurementError, match="not inside"):
+        resample(t, t, -0.1, 0.5, 8)
+
+
+def test_resample_unordered_time_fails():
+    t = np.array([0.0, 1.0, 0.5, 2.0])
+    with pytest.raises(MeasurementError, match="increasing"):
+        resample(t, t, 0.0, 1.0, 4)
+
+
+# Degenerate input
+
+def test_record_shorter_than_window_fails():
+    t, v = jittered_tone({1: 1.0}, periods=6)
+    with pytest.raises(MeasurementError, match="window"):
+        thd_dbc(t, v, TONE)
+    with pytest.raises(MeasurementError, match="window"):
+        fundamental_amplitude(t, v, TONE)
+
+
+def test_harmonic_past_nyquist_fails():
+    t, v = jittered_tone({1: 1.0})
+    with pytest.raises(MeasurementError, match="Nyquist"):
+        harmonics_dbc(t, v, TONE, count=40)
+
+
+def test_sparse_record_fails():
+    t, v = jittered_tone({1: 1.0}, steps=12)
+    with pytest.raises(MeasurementError, match="transient step"):
+        thd_dbc(t, v, TONE)
+
+
+def test_missing_fundamental_fails():
+    t, _ = jittered_tone({1: 1.0})
+    with pytest.raises(MeasurementError, match="no fundamental"):
+        thd_dbc(t, np.full_like(t, 0.5), TONE)
+    with pytest.raises(MeasurementError, match="no fundamental"):
+        fundamental_amplitude(t, np.zeros_like(t), TONE)
+
+
+@pytest.mark.parametrize("call", [
+    lambda: resample(np.arange(5.0), np.arange(4.0), 0.0, 3.0, 8),
+    lambda: thd_dbc(np.arange(5.0), np.arange(4.0), 1.0),
+    lambda: sndr_db(np.ones(5), np.ones(4)),
+    lambda: echo_suppression_db(np.ones(5), np.ones(4)),
+])
+def test_mismatched_lengths_fail(call):
+    with pytest.raises(MeasurementError, match="samples"):
+        call()
+
+
+@pytest.mark.parametrize("call, message", [
+    (lambda: sndr_db([], []), "empty"),
+    (lambda: sndr_db(np.zeros(8), np.ones(8)), "all zero"),
+    (lambda: sndr_db(np.ones(8), np.ones(8)), "exactly"),
+    (lambda: echo_suppression_db([], []), "empty"),
+    (lambda: echo_suppression_db(np.zeros(8), np.ones(8)), "echo record is all zero"),
+    (lambda: echo_suppression_db(np.ones(8), np.zeros(8)), "residual record is all zero"),
+])
+def test_degenerate_ratios_fail(call, message):
+    with pytest.raises(MeasurementError, match=message):
+        call()
