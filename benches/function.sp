@@ -1,0 +1,96 @@
+* Whole amplifier from enable: PAM-5 burst with four echoes, replica on the replica port, 0 dB code
+.include stimulus.spi
+xdut vdd 0 inp inn repp repn outp outn ibias en g0 g1 g2 litvane
+
+* hybrid output: far-end signal plus echo, split into the two sides
+afar %vd([far 0]) farfile
+aecho %vd([echo 0]) echofile
+.model farfile filesource (file="$ROOT/tests/cases/function_far.pwl" amploffset=[0] amplscale=[1]
++ timeoffset=0 timescale=1 timerelative=false amplstep=false)
+.model echofile filesource (file="$ROOT/tests/cases/function_echo.pwl" amploffset=[0] amplscale=[1]
++ timeoffset=0 timescale=1 timerelative=false amplstep=false)
+bhybp hybp 0 v = 0.5 * (v(far) + {kecho} * v(echo))
+bhybn hybn 0 v = -0.5 * (v(far) + {kecho} * v(echo))
+vacp srcp hybp dc 0 ac {0.5 * acin}
+vacn srcn hybn dc 0 ac {0.5 * acin} 180
+
+* replica DAC signal: polarity from the port equation, out_d = A in_d - Z_T (i_repp - i_repn)
+* The DAC plays the echo record with the clock phase that lines it up with the main path.
+arep %vd([replica 0]) replicafile
+.model replicafile filesource (file="$ROOT/tests/cases/function_echo.pwl" amploffset=[0] amplscale=[1]
++ timeoffset={replica_delay} timescale=1 timerelative=false amplstep=false)
+bdacp 0 repp i = 0.5 * {krep} * v(replica)
+bdacn 0 repn i = -0.5 * {krep} * v(replica)
+iacp 0 repp dc 0 ac {0.5 * acrep}
+iacn 0 repn dc 0 ac {0.5 * acrep} 180
+
+ven en 0 dc {vdd} pwl(0 0 20n 0 21n {vdd})
+vg0 g0 0 {vdd}
+vg1 g1 0 0
+vg2 g2 0 0
+
+.param kecho=0 krep=0 acin=0 acrep=0 replica_delay=0
+.save v(outp) v(outn) v(srcp) v(srcn)
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+
+* main path, hybrid to output
+alterparam acin=1
+reset
+ac lin 1 20meg 20meg
+let main = (v(outp) - v(outn)) / (v(srcp) - v(srcn))
+let main_gain = real(abs(main))
+let main_phase = real(cph(main))
+set main_str = "$&main_gain"
+set main_phase_str = "$&main_phase"
+
+* replica path, differential current to output
+alterparam acin=0
+alterparam acrep=1
+reset
+ac lin 1 20meg 20meg
+* the port equation's minus sign is taken as given, not measured
+let replica = -(v(outp) - v(outn))
+let zt = real(abs(replica))
+let replica_scale = $main_str / zt
+let phase_lag = $main_phase_str - real(cph(replica))
+let delay = -phase_lag / (2 * pi * 20e6)
+set krep_str = "$&replica_scale"
+set delay_str = "$&delay"
+set phase_str = "$&phase_lag"
+let replica_kohm = zt / 1e3
+let replica_scale_ms = replica_scale * 1e3
+let replica_delay_ns = delay * 1e9
+echo "main_gain = $main_str"
+echo "replica_kohm = $&replica_kohm"
+echo "replica_scale_ms = $&replica_scale_ms"
+echo "replica_delay_ns = $&replica_delay_ns"
+alterparam acrep=0
+
+* far end alone, then with echo, then with echo and replica
+reset
+tran 0.2n 3.04u 0 0.2n
+let vout = v(outp) - v(outn)
+wrdata function_far.txt vout
+
+alterparam kecho=1
+reset
+tran 0.2n 3.04u 0 0.2n
+let vout = v(outp) - v(outn)
+wrdata function_echo.txt vout
+
+* A phase beyond 20 degrees means the port does not follow its equation: no cancelling run then.
+if abs($phase_str) < 0.35
+  alterparam krep=$krep_str
+  alterparam replica_delay=$delay_str
+  reset
+  tran 0.2n 3.04u 0 0.2n
+  let vout = v(outp) - v(outn)
+  wrdata function_cancel.txt vout
+else
+  echo "replica path phase $phase_str rad: no cancelling run"
+end
+.endc
+.end
