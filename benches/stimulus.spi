@@ -17,11 +17,12 @@ csrcp nsrcp inp 10n
 rsrcn srcn nsrcn 50
 csrcn nsrcn inn 10n
 
-* replica DAC, 100 uA sourced into each pin
-irepp 0 repp dc 100u
+* replica DAC, 100 uA sourced into each pin (replica_dc = 0 leaves the port open)
+.param replica_dc=100u
+irepp 0 repp dc {replica_dc}
 rrepp repp 0 1meg
 crepp repp 0 0.3p
-irepn 0 repn dc 100u
+irepn 0 repn dc {replica_dc}
 rrepn repn 0 1meg
 crepn repn 0 0.3p
 

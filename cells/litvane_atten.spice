@@ -3,15 +3,17 @@
 * one steering unit: pass to own fold node, or dump half to each fold node
 * vi is the V/I drain and also the n-well of its side
 .subckt litvane_atten_unit vi own fp fn pass dump
-* Vov 0.3 V at 125 uA, sigma(I) 0.7 %, 8 fingers with inner drains
-xpass own pass vi vi sg13_hv_pmos w=33u l=0.45u ng=8 as=7.51p ad=6.27p ps=44.89u pd=36.04u
-* half units, same finger as xpass
-xdumpp fp dump vi vi sg13_hv_pmos w=16.5u l=0.45u ng=4 as=4.37p ad=3.14p ps=26.87u pd=18.02u
-xdumpn fn dump vi vi sg13_hv_pmos w=16.5u l=0.45u ng=4 as=4.37p ad=3.14p ps=26.87u pd=18.02u
+* Vov 0.3 V at 125 uA, 8 fingers with inner drains. L is above minimum
+* because the kit's 3 nm length mismatch dominates the split at short L.
+xpass own pass vi vi sg13_hv_pmos w=36u l=0.5u ng=8 as=8.19p ad=6.84p ps=48.64u pd=39.04u
+* half of xpass, same fingers
+xdumpp fp dump vi vi sg13_hv_pmos w=18u l=0.5u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+xdumpn fn dump vi vi sg13_hv_pmos w=18u l=0.5u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
 .ends litvane_atten_unit
 
 * two inverters ahead of the line drivers of one bit
 .subckt litvane_atten_predriver vdd vss bit inverted buffered
+* small, light load
 xn1 inverted bit vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xp1 inverted bit vdd vdd sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xn2 buffered inverted vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -20,21 +22,21 @@ xp2 buffered inverted vdd vdd sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps
 
 .subckt litvane_atten vdd vss dp dn fp fn g0 g1 g2
 
-* fixed unit, always passed
+* fixed unit
 xp0 dp fp fp fn vss vdd litvane_atten_unit
 xn0 dn fn fp fn vss vdd litvane_atten_unit
 
-* g0
+* g0 unit
 xp1 dp fp fp fn pass0 dump0 litvane_atten_unit
 xn1 dn fn fp fn pass0 dump0 litvane_atten_unit
 
-* g1
+* g1 units
 xp2 dp fp fp fn pass1 dump1 litvane_atten_unit
 xp3 dp fp fp fn pass1 dump1 litvane_atten_unit
 xn2 dn fn fp fn pass1 dump1 litvane_atten_unit
 xn3 dn fn fp fn pass1 dump1 litvane_atten_unit
 
-* g2
+* g2 units
 xp4 dp fp fp fn pass2 dump2 litvane_atten_unit
 xp5 dp fp fp fn pass2 dump2 litvane_atten_unit
 xp6 dp fp fp fn pass2 dump2 litvane_atten_unit
@@ -45,49 +47,58 @@ xn6 dn fn fp fn pass2 dump2 litvane_atten_unit
 xn7 dn fn fp fn pass2 dump2 litvane_atten_unit
 
 * predrivers
-xpre0 vdd vss g0 g0_inverted g0_buffered litvane_atten_predriver
-xpre1 vdd vss g1 g1_inverted g1_buffered litvane_atten_predriver
-xpre2 vdd vss g2 g2_inverted g2_buffered litvane_atten_predriver
+xpre0 vdd vss g0 inverted0 buffered0 litvane_atten_predriver
+xpre1 vdd vss g1 inverted1 buffered1 litvane_atten_predriver
+xpre2 vdd vss g2 inverted2 buffered2 litvane_atten_predriver
 
-* line drivers
-* The pull-up is a switch in series with a long always-on PMOS, which sets the
-* slow turn-off edge. The long device sits next to the line so that its
-* channel charge is not dumped onto the line when the switch closes.
-xpull0 pass0 g0_buffered vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xswitch0p starve0p g0_buffered vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xstarve0p pass0 vss starve0p vdd sg13_hv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xpull0d dump0 g0_inverted vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xswitch0d starve0d g0_inverted vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xstarve0d dump0 vss starve0d vdd sg13_hv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Line drivers. A line turns its switches on with a strong pull-down and off
+* through a long always-on PMOS, so the turn-off edge is over 15 times slower
+* (make before break). The long device sits on the line side of the pull-up
+* switch, which keeps its channel charge off the line when the switch closes.
+* Every device scales with the line's load of 2, 4 or 8 unit widths.
 
-xpull1 pass1 g1_buffered vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xswitch1p starve1p g1_buffered vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xstarve1p pass1 vss starve1p vdd sg13_hv_pmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpull1d dump1 g1_inverted vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xswitch1d starve1d g1_inverted vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xstarve1d dump1 vss starve1d vdd sg13_hv_pmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* g0 lines
+* pull-down, fall to 0.3 V under 1 ns
+xdown_pass0 pass0 buffered0 vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdown_dump0 dump0 inverted0 vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* pull-up switch
+xswitch_pass0 starve_pass0 buffered0 vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xswitch_dump0 starve_dump0 inverted0 vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* about 2 uA, rise to 0.3 V in about 35 ns
+xstarve_pass0 pass0 vss starve_pass0 vdd sg13_hv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xstarve_dump0 dump0 vss starve_dump0 vdd sg13_hv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-xpull2 pass2 g2_buffered vss vss sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xswitch2p starve2p g2_buffered vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xstarve2p pass2 vss starve2p vdd sg13_hv_pmos w=2u l=20u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpull2d dump2 g2_inverted vss vss sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xswitch2d starve2d g2_inverted vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xstarve2d dump2 vss starve2d vdd sg13_hv_pmos w=2u l=20u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* g1 lines, twice g0
+xdown_pass1 pass1 buffered1 vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdown_dump1 dump1 inverted1 vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xswitch_pass1 starve_pass1 buffered1 vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xswitch_dump1 starve_dump1 inverted1 vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xstarve_pass1 pass1 vss starve_pass1 vdd sg13_hv_pmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xstarve_dump1 dump1 vss starve_dump1 vdd sg13_hv_pmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* g2 lines, four times g0
+xdown_pass2 pass2 buffered2 vss vss sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xdown_dump2 dump2 inverted2 vss vss sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xswitch_pass2 starve_pass2 buffered2 vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xswitch_dump2 starve_dump2 inverted2 vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xstarve_pass2 pass2 vss starve_pass2 vdd sg13_hv_pmos w=2u l=20u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xstarve_dump2 dump2 vss starve_dump2 vdd sg13_hv_pmos w=2u l=20u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * wiring, estimated
-xcdp dp vss cparasitic c=30f
-xcdn dn vss cparasitic c=30f
-xcfp fp vss cparasitic c=40f
-xcfn fn vss cparasitic c=40f
-xcpass0 pass0 vss cparasitic c=10f
-xcdump0 dump0 vss cparasitic c=10f
-xcpass1 pass1 vss cparasitic c=20f
-xcdump1 dump1 vss cparasitic c=20f
-xcpass2 pass2 vss cparasitic c=40f
-xcdump2 dump2 vss cparasitic c=40f
+xwire_dp dp vss cparasitic c=30f
+xwire_dn dn vss cparasitic c=30f
+xwire_fp fp vss cparasitic c=40f
+xwire_fn fn vss cparasitic c=40f
+xwire_pass0 pass0 vss cparasitic c=10f
+xwire_dump0 dump0 vss cparasitic c=10f
+xwire_pass1 pass1 vss cparasitic c=20f
+xwire_dump1 dump1 vss cparasitic c=20f
+xwire_pass2 pass2 vss cparasitic c=40f
+xwire_dump2 dump2 vss cparasitic c=40f
 
-* n-well of each side against the substrate, estimated
-xcwellp dp vss cparasitic c=150f
-xcwelln dn vss cparasitic c=150f
+* Each side's n-well against the substrate, estimated for about 1700 um2.
+* It loads the V/I drain because the well is tied to it.
+xwell_dp dp vss cparasitic c=150f
+xwell_dn dn vss cparasitic c=150f
 
 .ends litvane_atten

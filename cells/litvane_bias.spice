@@ -2,50 +2,54 @@
 
 .subckt litvane_bias vdd vss ibias en sp sn fp fn vcg vbf inp inn
 
-* enable inverters
+* enable inverters, minimum drive: they only move gate lines
 xmeni1 enb en vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmepi1 enb en vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmeni2 enx enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmepi2 enx enb vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* reference diode, 50 uA at 0.25 V overdrive
-xmref ibias ibias nref vss sg13_hv_nmos w=11u l=1u ng=1 as=3.74p ad=3.74p ps=22.68u pd=22.68u
+* reference diode: 50 uA at 0.2 V overdrive, L = 1 um for sink matching, 50 mV across 1 kOhm
+xmref ibias ibias nref vss sg13_hv_nmos w=16.5u l=1u ng=1 as=5.61p ad=5.61p ps=33.68u pd=33.68u
 xrref nref vss vss rppd w=2u l=7.3u b=0
-* holds the reference off; the bench current then flows here
+* holds the reference off; the bench current then flows here, so it is 4 um wide
 xmrefoff ibias enb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 150 fF keeps sink noise and supply coupling off the gate line
 xcref ibias vss cap_cmim w=10u l=10u
 
-* fold sinks, 1.5 mA each, same degeneration drop
-xmsinkp fp ibias nsinkp vss sg13_hv_nmos w=396u l=1u ng=12 as=85.1p ad=75.2p ps=467u pd=400u
+* fold sinks: 36 reference widths give 1.48 mA at the fold node's 0.32 V; 37 ohm keeps the 50 mV drop;
+* the low overdrive leaves the sink saturated at ss_hot and +12 dB full swing
+xmsinkp fp ibias nsinkp vss sg13_hv_nmos w=594u l=1u ng=18 as=108p ad=107p ps=675u pd=601u
 xrsinkp nsinkp vss vss rppd w=20u l=2.7u b=0
-xmsinkn fn ibias nsinkn vss sg13_hv_nmos w=396u l=1u ng=12 as=85.1p ad=75.2p ps=467u pd=400u
+xmsinkn fn ibias nsinkn vss sg13_hv_nmos w=594u l=1u ng=18 as=108p ad=107p ps=675u pd=601u
 xrsinkn nsinkn vss vss rppd w=20u l=2.7u b=0
 
-* fold clamps while disabled
+* fold clamps while disabled: 100 uA of replica current at a few mV
 xmclampp fp enb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmclampn fn enb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* PMOS tail line
-xmleg1 vbp ibias nleg1 vss sg13_hv_nmos w=11u l=1u ng=1 as=3.74p ad=3.74p ps=22.68u pd=22.68u
+* PMOS tail line: one reference leg into a 10/0.5 diode over 3 kOhm (0.15 V)
+xmleg1 vbp ibias nleg1 vss sg13_hv_nmos w=16.5u l=1u ng=1 as=5.61p ad=5.61p ps=33.68u pd=33.68u
 xrleg1 nleg1 vss vss rppd w=2u l=7.3u b=0
 xmpref vbp vbp npref vdd sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xrpref vdd npref vss rppd w=2u l=22u b=0
+* pulls the tail line to vdd while disabled
 xmpoff vbp enx vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcbp vdd vbp cap_cmim w=10u l=10u
 
-* V/I tails, 20 units each
+* V/I tails: 20 diode widths for 1.0 mA, 150 ohm keeps the 0.15 V drop; 0.29 V saturation voltage for 3.0 V
 xmtailp sp vbp ntailp vdd sg13_hv_pmos w=200u l=0.5u ng=10 as=37.4p ad=38p ps=230u pd=204u
 xrtailp vdd ntailp vss rppd w=20u l=11u b=0
 xmtailn sn vbp ntailn vdd sg13_hv_pmos w=200u l=0.5u ng=10 as=37.4p ad=38p ps=230u pd=204u
 xrtailn vdd ntailn vss rppd w=20u l=11u b=0
 
-* follower bias line
-xmleg2 vbf ibias nleg2 vss sg13_hv_nmos w=11u l=1u ng=1 as=3.74p ad=3.74p ps=22.68u pd=22.68u
+* follower bias line: 42 um diode, 12 of them in each follower source for 0.6 mA
+xmleg2 vbf ibias nleg2 vss sg13_hv_nmos w=16.5u l=1u ng=1 as=5.61p ad=5.61p ps=33.68u pd=33.68u
 xrleg2 nleg2 vss vss rppd w=2u l=7.3u b=0
 xmfref vbf vbf vdd vdd sg13_hv_pmos w=42u l=0.5u ng=2 as=7.98p ad=7.98p ps=45u pd=42.8u
 xmfoff vbf enx vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* common-gate bias, replica at CG density over 0.4 V of rppd
+* common-gate bias: 50 uA through a CG replica near the CG's density, over 8 kOhm of rppd,
+* so the fold nodes sit at 0.38 V at tt and fall with the bcs resistors of a fast corner
 xmcgsrc vcg vbp ncgs vdd sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xrcgsrc vdd ncgs vss rppd w=2u l=22u b=0
 xmcgrep vcg vcg ncgr vss sg13_hv_nmos w=16u l=0.45u ng=2 as=3.04p ad=3.04p ps=20.7u pd=19.5u
@@ -53,14 +57,14 @@ xrcgrep ncgr vss vss rppd w=1u l=30u b=0
 xmcgoff vcg enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xccg vcg vss cap_cmim w=10u l=10u
 
-* input common mode, always on
+* input common mode, always on: vdd/3 from 20 uA, 20 kOhm to each pin for a 0.8 kHz corner with 10 nF
 xrcmtop vdd vcm vss rppd w=0.5u l=211u b=0
 xrcmbot vcm vss vss rppd w=0.5u l=105u b=0
 xccm vcm vss cap_cmim w=20u l=20u
 xrinp vcm inp vss rppd w=0.5u l=38u b=0
 xrinn vcm inn vss rppd w=0.5u l=38u b=0
 
-* wires
+* wires, estimated
 xcwsp sp vss cparasitic c=20f
 xcwsn sn vss cparasitic c=20f
 xcwfp fp vss cparasitic c=30f

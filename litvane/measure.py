@@ -319,3 +319,154 @@ def settle_time(t, v, start, tolerance, final=None):
     if last == t.size - 1:
         raise MeasurementError("the waveform never settles within the record")
     return float(t[last + 1] - start)
+
+
+# Edges and switch timing
+
+def _time_record(t, labelled):
+    t = _finite_vector(t, "time")
+    if t.size < 2:
+        raise MeasurementError("record needs at least two samples")
+    if np.any(np.diff(t) <= 0):
+        raise MeasurementError("time is not increasing")
+    vectors = []
+    for label, values in labelled:
+        values = _finite_vector(values, label)
+        _same_length(t, values, ("time", label))
+        vectors.append(values)
+    return t, vectors
+
+
+def _crossings(t, v, level):
+    """Times where the linear interpolation of v passes level, with +1 rising or -1 falling."""
+    below = v < level
+    edges = np.flatnonzero(below[:-1] != below[1:])
+    times = t[edges] + (level - v[edges]) * (t[edges + 1] - t[edges]) / (v[edges + 1] - v[edges])
+    return times, np.where(below[edges], 1, -1)
+
+
+def crossing_time(t, v, level, rising=True, start=None):
+    """First time at or after start where v crosses level in the given direction, interpolated."""
+    t, (v,) = _time_record(t, [("signal", v)])
+    level = _finite_number(level, "level")
+    start = t[0] if start is None else _finite_number(start, "start")
+    if not t[0] <= start < t[-1]:
+        raise MeasurementError(f"start {start} lies outside the record")
+    times, directions = _crossings(t, v, level)
+    found = times[(directions == (1 if rising else -1)) & (times >= start)]
+    if found.size == 0:
+        edge = "rising" if rising else "falling"
+        raise MeasurementError(f"no {edge} crossing of {level:.6g} after {start:.6g} s")
+    return float(found[0])
+
+
+def switch_overlap(t, first, second, threshold, start, stop):
+    """Make-before-break margin of two switch gates that are on below threshold.
+
+    The time in [start, stop] during which both gates are on is returned as a
+    positive overlap. If both are off at any moment the break comes first, and
+    the time both are off is returned as a negative gap instead.
+    """
+    t, (first, second) = _time_record(t, [("first gate", first), ("second gate", second)])
+    threshold = _finite_number(threshold, "threshold")
+    start = _finite_number(start, "start")
+    stop = _finite_number(stop, "stop")
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasurementError(f"window [{start:.6g}, {stop:.6g}] is not inside the record")
+
+    # Between these breakpoints both interpolated gates stay on one side of
+    # the threshold, so the midpoint decides each piece exactly.
+    breaks = [t[(t > start) & (t < stop)], [start, stop]]
+    for gate in (first, second):
+        times, _ = _crossings(t, gate, threshold)
+        breaks.append(times[(times > start) & (times < stop)])
+    edges = np.unique(np.concatenate(breaks))
+    middle = 0.5 * (edges[:-1] + edges[1:])
+    lengths = np.diff(edges)
+    first_on = np.interp(middle, t, first) < threshold
+    second_on = np.interp(middle, t, second) < threshold
+
+    gap = float(np.sum(lengths[~first_on & ~second_on]))
+    if gap > 0:
+        return -gap
+    return float(np.sum(lengths[first_on & second_on]))
+
+
+# Transfer curves
+
+def rising_pass(x, y):
+    """The part of a sweep from its lowest input to the highest input after it, as (x, y)."""
+    x = _finite_vector(x, "sweep input")
+    y = _finite_vector(y, "sweep output")
+    _same_length(x, y, ("sweep input", "sweep output"))
+    low = int(np.argmin(x))
+    high = low + int(np.argmax(x[low:]))
+    if high - low < 2:
+        raise MeasurementError("the sweep does not rise after its lowest point")
+    x, y = x[low:high + 1], y[low:high + 1]
+    if np.any(np.diff(x) <= 0):
+        raise MeasurementError("the rising pass of the sweep is not strictly increasing")
+    return x, y
+
+
+def transfer_at(x, y, level):
+    """y at x = level, interpolated on a strictly increasing x."""
+    x = _finite_vector(x, "transfer input")
+    y = _finite_vector(y, "transfer output")
+    _same_length(x, y, ("transfer input", "transfer output"))
+    level = _finite_number(level, "level")
+    if x.size < 2 or np.any(np.diff(x) <= 0):
+        raise MeasurementError("transfer input is not strictly increasing")
+    if not x[0] <= level <= x[-1]:
+        raise MeasurementError(f"level {level:.6g} is outside the swept range [{x[0]:.6g}, {x[-1]:.6g}]")
+    return float(np.interp(level, x, y))
+
+
+def centre_slope(x, y, half_width):
+    """dy/dx at x = 0 from a cubic fit to the points with |x| <= half_width."""
+    x = _finite_vector(x, "transfer input")
+    y = _finite_vector(y, "transfer output")
+    _same_length(x, y, ("transfer input", "transfer output"))
+    half_width = _finite_number(half_width, "half width")
+    if half_width <= 0:
+        raise MeasurementError("half width must be positive")
+    inside = np.abs(x) <= half_width
+    if np.count_nonzero(inside) < 8:
+        raise MeasurementError(
+            f"{np.count_nonzero(inside)} points within {half_width:.6g} of the centre, need 8")
+    # A fit that reaches only one side of the centre extrapolates its slope.
+    if x[inside].min() > -0.8 * half_width or x[inside].max() < 0.8 * half_width:
+        raise MeasurementError(f"the points do not cover the centre to {half_width:.6g} on both sides")
+    coefficients = np.polynomial.polynomial.polyfit(x[inside], y[inside], 3)
+    return float(coefficients[1])
+
+
+# Device operating points
+
+def saturation_margin(t, vds, vdss, ids, start):
+    """Smallest |vds| - |vdss| from start to the end of the record, as (margin, |ids| there, time)."""
+    t = _finite_vector(t, "time")
+    vds = _finite_vector(vds, "vds")
+    vdss = _finite_vector(vdss, "vdss")
+    ids = _finite_vector(ids, "ids")
+    for label, values in (("vds", vds), ("vdss", vdss), ("ids", ids)):
+        _same_length(t, values, ("time", label))
+    if np.any(np.diff(t) <= 0):
+        raise MeasurementError("time is not increasing")
+    start = _finite_number(start, "start")
+    if not t[0] <= start < t[-1]:
+        raise MeasurementError(f"start {start:.6g} lies outside the record [{t[0]:.6g}, {t[-1]:.6g}]")
+
+    window = t >= start
+    margin = np.abs(vds[window]) - np.abs(vdss[window])
+    index = int(np.argmin(margin))
+    return float(margin[index]), float(np.abs(ids[window][index])), float(t[window][index])
+
+
+def worst_margin(margins):
+    """The smallest of {device: margin}, as (device, margin)."""
+    if not margins:
+        raise MeasurementError("no margins to compare")
+    checked = {name: _finite_number(value, f"margin of {name}") for name, value in margins.items()}
+    name = min(checked, key=checked.get)
+    return name, checked[name]

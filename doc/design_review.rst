@@ -1,0 +1,116 @@
+Design review of the Litvane plan
+=================================
+
+The plan was read against the specification before any design work, by readers who had only the two
+documents, and each fault was worked through a concrete case. A second reading of the revised plan added
+R1 and R2. The table keeps each case, what was done about it, and the bench or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 9 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - MS1 and MS2 in series pass at most an eighth of the tail, so the V/I clips at 125 uA and THD is near
+       -9 dBc at 2 Vpp.
+     - serious
+     - MS1 and MS2 in parallel between the tail nodes, Ws = Wi/7.
+     - vi_dc (DC transfer past 1 V peak and THD of the V/I current alone), thd row
+   * - D2
+     - A bare diode pair reaches cut-off at 75 uA against 125 uA needed at full scale (-21 to -25 dBc).
+     - serious
+     - PMOS pair at high overdrive with an rppd shunt carrying most of the signal.
+     - load_thd (THD against alpha and shunt), thd row at every corner
+   * - D3
+     - NMOS switches from the V/I drain lose 0.4 V to body effect and leave no headroom at ss, 3.0 V.
+     - serious
+     - PMOS V/I and PMOS switches in one n-well per side tied to the V/I drain, folded into NMOS sinks.
+     - margins at ss_cold and ss_hot, thd row at ss_cold
+   * - D4
+     - Dump pairs sized for 0.25% split error put 15 pF on the V/I drain and cut the bandwidth to 75 MHz.
+     - serious
+     - Unit split error near 0.9% sigma at about 0.3 V of switch overdrive, both nodes in the pole budget.
+     - bandwidth row at every corner, mismatch_yield row, atten_dc
+   * - D5
+     - A 6 mS PMOS follower fills the load node with its Cgd and limits the bandwidth to 115 to 140 MHz.
+     - serious
+     - Follower at low overdrive, load node budgeted with every contributor.
+     - bandwidth row at ss_hot
+   * - D6
+     - At ss, 3.0 V, 0 C the 0 dB full-scale output needs 2.99 V of stack.
+     - serious, open
+     - No fix closes it on paper. The load overdrive and the 0 dB code's centring are the levers.
+     - thd row at ss_cold (met on the schematic, -45.6 dBc), margins at ss_cold
+   * - D7
+     - A replica set at tt leaves 18% of each echo at ss_hot, since Gm moves with the corner.
+     - serious
+     - The function bench scales the replica from main and replica paths measured in the same run.
+     - function row at every corner
+   * - D8
+     - With enable low and the DAC still driving, the fold nodes fell to -0.6 V.
+     - moderate
+     - The DAC sources current, and enable-low clamps hold the fold nodes at vss.
+     - startup bench (enable falling and rising with the replica current on)
+   * - D9
+     - A code change from 111 to 000 turned every unit off at once and dropped the V/I out of saturation.
+     - moderate
+     - Drivers turn a gate on well before the complementary gate turns off.
+     - code_change bench (overlap, glitch, recovery)
+   * - D10
+     - A 50 kOhm DAC model drew 50 to 60 uA beyond its 100 uA.
+     - moderate
+     - The DAC is 100 uA with 1 MOhm and 0.3 pF, in one stimulus file that every bench includes.
+     - benches/stimulus.spi
+   * - D11
+     - Transient THD over 20 samples and four corners could take 70 to 200 CPU-minutes.
+     - moderate
+     - Corners and samples run side by side, THD over eight periods after three of settling.
+     - CI run time, in the README
+   * - D12
+     - With the V/I at its own third-order null, a strongly expanding load (alpha 0.4, half the signal in
+       the pair) gives -33 dBc.
+     - serious
+     - A load close to linear by itself, shunt-dominated, with alpha and shunt set on the THD sweep.
+     - load_thd, thd row
+   * - D13
+     - The load pair's overdrive grows with temperature, so at ss_hot the load node's low peak falls below
+       what the common-gate stage needs.
+     - serious, open
+     - No fix on paper. The pair's overdrive, the CG and sink overdrives and the sink's degeneration are the
+       levers.
+     - margins at both slow corners, thd and mismatch_yield rows
+   * - D14
+     - With the tt sizes the bandwidth falls to 142 to 149 MHz at ss_hot.
+     - serious
+     - Pole budget set at ss_hot.
+     - bandwidth row at ss_hot (180 MHz on the schematic)
+   * - D15
+     - With the replica port open the common-gate current rises, the gain falls and the load clips.
+     - moderate
+     - Datasheet gives the open-port gain and swing.
+     - load_dc and thd once with the port open, recorded in the README
+   * - D16
+     - Ratioed inverters give a turn-off edge only two to four times slower than turn-on, too little for
+       make-before-break with PMOS switches.
+     - moderate
+     - Current-starved pull-ups, at least 15 times slower.
+     - atten_edges (edge ratio at every corner), code_change
+   * - R1
+     - With repp on fp, a current into repp raises outp - outn, so the circuit adds the replica where the port
+       equation subtracts it. A signed scale in the function bench would hide the flip.
+     - serious
+     - repp drives the n-side fold node and repn the p-side one. The function bench takes the replica's
+       polarity from the port equation and only its size and timing from the measurement, and refuses a
+       phase beyond 20 degrees.
+     - function row, load_dc (transimpedance is negative)
+   * - R2
+     - At ff and 85 C the switch threshold is lower, so a switch with its gate at vss may leave saturation
+       with the fold node near 0.5 V, and the +6 to +12 dB step grows.
+     - serious
+     - The fold node is set by an rppd drop (0.38 V at tt), which falls with the bcs resistors of a fast
+       corner. Gain steps and THD are held to the specification's limits at ff, 85 C, 3.0 and 3.6 V.
+     - signoff/litvane_ffhot.toml (gain and thd rows), atten_dc
