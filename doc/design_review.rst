@@ -44,7 +44,7 @@ R1 and R2. The table keeps each case, what was done about it, and the bench or r
      - At ss, 3.0 V, 0 C the 0 dB full-scale output needs 2.99 V of stack.
      - serious, open
      - No fix closes it on paper. The load overdrive and the 0 dB code's centring are the levers.
-     - thd row at ss_cold (met on the schematic, -45.6 dBc), margins at ss_cold
+     - thd row at ss_cold (-44.4 dBc on the schematic), margins at ss_cold (follower sources 44 mV)
    * - D7
      - A replica set at tt leaves 18% of each echo at ss_hot, since Gm moves with the corner.
      - serious
@@ -82,12 +82,12 @@ R1 and R2. The table keeps each case, what was done about it, and the bench or r
      - serious, open
      - No fix on paper. The pair's overdrive, the CG and sink overdrives and the sink's degeneration are the
        levers.
-     - margins at both slow corners, thd and mismatch_yield rows
+     - margins at both slow corners (common gate 31 mV at ss_hot), thd and mismatch_yield rows
    * - D14
      - With the tt sizes the bandwidth falls to 142 to 149 MHz at ss_hot.
      - serious
      - Pole budget set at ss_hot.
-     - bandwidth row at ss_hot (180 MHz on the schematic)
+     - bandwidth row at ss_hot (177 MHz on the schematic), ac bench pole split
    * - D15
      - With the replica port open the common-gate current rises, the gain falls and the load clips.
      - moderate
@@ -111,6 +111,8 @@ R1 and R2. The table keeps each case, what was done about it, and the bench or r
      - At ff and 85 C the switch threshold is lower, so a switch with its gate at vss may leave saturation
        with the fold node near 0.5 V, and the +6 to +12 dB step grows.
      - serious
-     - The fold node is set by an rppd drop (0.38 V at tt), which falls with the bcs resistors of a fast
-       corner. Gain steps and THD are held to the specification's limits at ff, 85 C, 3.0 and 3.6 V.
-     - signoff/litvane_ffhot.toml (gain and thd rows), atten_dc
+     - The fold node is set by an rppd drop (0.39 V at tt), which falls with the bcs resistors of a fast
+       corner, so the switches keep 73 mV of margin at ff, 85 C, 3.0 V and full swing. Gain steps and THD
+       are held to the specification's limits at ff, 85 C, 3.0 and 3.6 V. The fold sinks are then the
+       closest devices, with 12 mV.
+     - signoff/litvane_ffhot.toml (gain and thd rows), margins at ff_hot_3v0, atten_dc
