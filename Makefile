@@ -14,9 +14,13 @@ BASE_ss := ss_hot
 BASE_ff := ff_cold
 AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: sim corners mc mc-lowv design margins check test layout model pam5 datasheet clean
+.PHONY: deps sim corners mc mc-lowv design margins check test layout model pam5 datasheet clean
 
-sim:
+# Python packages the post scripts and tests import
+deps:
+	@python3 -m pip install --quiet --disable-pip-version-check numpy pytest
+
+sim: deps
 	@for bench in $(MAIN_BENCHES); do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 | grep -v '^Not a sign-off' || exit 1; \
 	done
@@ -52,7 +56,7 @@ margins:
 	$(SIGNOFF) sim signoff/litvane_ffhot.toml margins --corner ff_hot_3v0 --out build/margins-ff_hot_3v0 > /dev/null
 	cp build/margins-ff_hot_3v0/spec/margins/ff_hot_3v0/margins.txt $(RESULTS)/margins_ff_hot_3v0.txt
 
-check test:
+check test: deps
 	python3 -m pytest -q tests
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
