@@ -23,7 +23,7 @@ R1 and R2. The table keeps each case, what was done about it, and the bench or r
    * - D2
      - A bare diode pair reaches cut-off at 75 uA against 125 uA needed at full scale (-21 to -25 dBc).
      - serious
-     - PMOS pair at high overdrive with an rppd shunt carrying most of the signal.
+     - PMOS pair at about 1 V of overdrive with an rppd shunt carrying about half of the signal.
      - load_thd (THD against alpha and shunt), thd row at every corner
    * - D3
      - NMOS switches from the V/I drain lose 0.4 V to body effect and leave no headroom at ss, 3.0 V.
@@ -74,7 +74,7 @@ R1 and R2. The table keeps each case, what was done about it, and the bench or r
      - With the V/I at its own third-order null, a strongly expanding load (alpha 0.4, half the signal in
        the pair) gives -33 dBc.
      - serious
-     - A load close to linear by itself, shunt-dominated, with alpha and shunt set on the THD sweep.
+     - A load close to linear by itself (shunt 10.5 kOhm, alpha 0.6), both set on the THD sweep.
      - load_thd, thd row
    * - D13
      - The load pair's overdrive grows with temperature, so at ss_hot the load node's low peak falls below

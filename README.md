@@ -8,8 +8,10 @@ NMOS common-gate stage, and turns the sum back into voltage in a diode load with
 positive feedback. PMOS source followers drive the ADC (1 pF differential). Four gain codes give -6, 0, +6
 and +12 dB at 150 MHz of bandwidth or more.
 
-The load expands where the V/I compresses, so part of the V/I's distortion cancels. An rppd shunt carries
-most of the signal current, and the cross pair's share (alpha = 0.6) was set on the load_thd sweep.
+The load expands where the V/I compresses, so part of the V/I's distortion cancels. An rppd shunt of
+10.5 kOhm between the load nodes (5.25 kOhm per side) carries about half of the signal current. The pair's
+share, about 5.5 kOhm per side, is estimated from the 2.6 kOhm transimpedance that load_dc measures at tt.
+The cross pair's ratio (alpha = 0.6) and the shunt were set together on the load_thd sweep.
 
 ```
              litvane_bias: reference mirror, enable, V/I tails, fold sinks, v_cg, follower bias, input common mode
@@ -84,4 +86,12 @@ Other targets: `make corners`, `make mc` (for example `make mc CORNER=ss VDD=3.0
 `make layout`, `make model`, `make pam5` and `make datasheet` stop with a message: those parts are not built
 yet.
 
-CI_TIME
+## Run time
+
+CI runs `.ci/run` on a fresh clone: it installs make and the Python packages, then `make check`. On 8 cores
+the locked configuration takes about 8 minutes (a `signoff run` of signoff/litvane.toml took 8 min 15 s, of
+which the function bench at four corners and 80 load_dc runs are most), and the fast-hot configuration about
+1 minute. Corners and samples run side by side, one ngspice thread each, and the THD window is eight periods
+after three of settling. Longer runs are make targets whose results are kept in doc/results:
+`make mc-lowv N=200` (200 mismatch samples at ss_hot, all 200 met the step and THD rows, about 13 minutes)
+and `make margins` (saturation margins of every device at full swing at ss_cold, ss_hot and ff, 85 C).
