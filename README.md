@@ -89,9 +89,9 @@ yet.
 ## Run time
 
 CI runs `.ci/run` on a fresh clone: it installs make and the Python packages, then `make check`. On 8 cores
-the locked configuration takes about 8 minutes (a `signoff run` of signoff/litvane.toml took 8 min 15 s, of
-which the function bench at four corners and 80 load_dc runs are most), and the fast-hot configuration about
-1 minute. Corners and samples run side by side, one ngspice thread each, and the THD window is eight periods
+the whole of it took 6 min 25 s on a clean clone, of which the locked configuration's spec check was 354 s
+(the function bench at four corners and the 80 load_dc runs are most of it) and the fast-hot configuration's
+18 s. Corners and samples run side by side, one ngspice thread each, and the THD window is eight periods
 after three of settling. Longer runs are make targets whose results are kept in doc/results:
 `make mc-lowv N=200` (200 mismatch samples at ss_hot, all 200 met the step and THD rows, about 13 minutes)
 and `make margins` (saturation margins of every device at full swing at ss_cold, ss_hot and ff, 85 C).
