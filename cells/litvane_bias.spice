@@ -8,7 +8,7 @@ xmepi1 enb en vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u 
 xmeni2 enx enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmepi2 enx enb vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* reference diode: 50 uA at 0.2 V overdrive, L = 1 um for sink matching, 50 mV across 1 kOhm
+* reference diode: 50 uA at 0.24 V overdrive, L = 1 um for sink matching, 50 mV across 1 kOhm
 xmref ibias ibias nref vss sg13_hv_nmos w=16.5u l=1u ng=1 as=5.61p ad=5.61p ps=33.68u pd=33.68u
 xrref nref vss vss rppd w=2u l=7.3u b=0
 * holds the reference off; the bench current then flows here, so it is 4 um wide
@@ -34,6 +34,7 @@ xmpref vbp vbp npref vdd sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68
 xrpref vdd npref vss rppd w=2u l=22u b=0
 * pulls the tail line to vdd while disabled
 xmpoff vbp enx vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 150 fF holds the tail line against the tails' Cgd
 xcbp vdd vbp cap_cmim w=10u l=10u
 
 * V/I tails: 20 diode widths for 1.0 mA, 150 ohm keeps the 0.15 V drop; 0.29 V saturation voltage for 3.0 V
@@ -46,6 +47,7 @@ xrtailn vdd ntailn vss rppd w=20u l=11u b=0
 xmleg2 vbf ibias nleg2 vss sg13_hv_nmos w=16.5u l=1u ng=1 as=5.61p ad=5.61p ps=33.68u pd=33.68u
 xrleg2 nleg2 vss vss rppd w=2u l=7.3u b=0
 xmfref vbf vbf vdd vdd sg13_hv_pmos w=42u l=0.5u ng=2 as=7.98p ad=7.98p ps=45u pd=42.8u
+* pulls the follower line to vdd while disabled
 xmfoff vbf enx vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * common-gate bias: 50 uA through a CG replica near the CG's density, over 8 kOhm of rppd,
@@ -54,7 +56,9 @@ xmcgsrc vcg vbp ncgs vdd sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68
 xrcgsrc vdd ncgs vss rppd w=2u l=22u b=0
 xmcgrep vcg vcg ncgr vss sg13_hv_nmos w=16u l=0.45u ng=2 as=3.04p ad=3.04p ps=20.7u pd=19.5u
 xrcgrep ncgr vss vss rppd w=1u l=30u b=0
+* grounds v_cg while disabled
 xmcgoff vcg enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 150 fF holds v_cg against the common gates' Cgs
 xccg vcg vss cap_cmim w=10u l=10u
 
 * input common mode, always on: vdd/3 from 20 uA, 20 kOhm to each pin for a 0.8 kHz corner with 10 nF

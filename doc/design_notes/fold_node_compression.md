@@ -8,5 +8,6 @@ runs), so the stages after the V/I were compressing by more than the load's expa
 
 Fix: the fold sinks were widened so that about 0.37 mA flows in the load at tt (sink 1.48 mA). The common-gate
 current then reaches -45 dBc, and the load, re-centred on the THD sweep (alpha 0.6, shunt 10.5 kOhm), brings
-the output to -46.8 dBc at tt (thd bench). The extra load current would have taken the supply to about 15.2 mW (hand estimate), so the
-followers were cut from 0.7 to 0.6 mA each, which keeps the bandwidth above 180 MHz at ss_hot.
+the output to -46.8 dBc at tt (thd bench, schematic). After the sinks were later widened for headroom at
+ss_hot, the same bench gives -45.6 dBc at tt. The extra load current would have taken the supply to about 15.2 mW (hand estimate), so the
+followers were cut from 0.7 to 0.6 mA each, which still leaves 177 MHz of bandwidth at ss_hot (ac bench, schematic).
