@@ -2,6 +2,7 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/litvane.toml
 CORNERS := tt ss_cold ss_hot ff_cold
+CROSSED := ss_0c_3v6_wcs sf_0c_3v6_wcs fs_0c_3v6_wcs ff_0c_3v6_wcs ff_0c_3v0_wcs ff_85c_3v6_wcs ss_85c_3v0_bcs
 MAIN_BENCHES := gain ac thd noise power load_dc startup function
 DESIGN_BENCHES := vi_dc load_thd code_change atten_dc atten_edges
 RESULTS := doc/results
@@ -14,13 +15,13 @@ BASE_ss := ss_hot
 BASE_ff := ff_cold
 AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: deps sim corners mc mc-lowv design margins check test layout model pam5 datasheet clean
+.PHONY: deps sim corners mc mc-lowv design margins crossings check test layout model pam5 datasheet clean
 
 # Python packages the post scripts and tests import
 deps:
-	@python3 -m pip install --quiet --disable-pip-version-check numpy pytest
+	@python3 -m pip install --quiet --disable-pip-version-check numpy pytest gdstk matplotlib
 
-sim: deps
+sim: deps layout
 	@for bench in $(MAIN_BENCHES); do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 | grep -v '^Not a sign-off' || exit 1; \
 	done
@@ -29,8 +30,8 @@ corners:
 	@for corner in $(CORNERS); do for bench in $(MAIN_BENCHES); do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 | grep -v '^Not a sign-off' || exit 1; \
 	done; done
-	@for corner in ff_hot_3v0 ff_hot_3v6; do for bench in gain thd; do \
-	  $(SIGNOFF) sim signoff/litvane_ffhot.toml $$bench --corner $$corner | grep -v '^Not a sign-off' || exit 1; \
+	@for corner in $(CROSSED); do for bench in gain ac thd; do \
+	  $(SIGNOFF) sim signoff/litvane_crossed.toml $$bench --corner $$corner --samples 0 | grep -v '^Not a sign-off' || exit 1; \
 	done; done
 
 mc:
@@ -50,13 +51,20 @@ design:
 margins:
 	@mkdir -p $(RESULTS)
 	@for corner in ss_cold ss_hot; do \
-	  $(SIGNOFF) sim $(CONFIG) margins --corner $$corner --out build/margins-$$corner > /dev/null || exit 1; \
+	  $(SIGNOFF) sim $(CONFIG) margins --corner $$corner --schematic --out build/margins-$$corner > /dev/null || exit 1; \
 	  cp build/margins-$$corner/spec/margins/$$corner/margins.txt $(RESULTS)/margins_$$corner.txt; \
 	done
-	$(SIGNOFF) sim signoff/litvane_ffhot.toml margins --corner ff_hot_3v0 --out build/margins-ff_hot_3v0 > /dev/null
-	cp build/margins-ff_hot_3v0/spec/margins/ff_hot_3v0/margins.txt $(RESULTS)/margins_ff_hot_3v0.txt
+	@for corner in ff_85c_3v6_wcs ss_85c_3v0_bcs; do \
+	  $(SIGNOFF) sim sweeps/crossings.toml margins --corner $$corner --schematic --out build/margins-$$corner > /dev/null || exit 1; \
+	  cp build/margins-$$corner/spec/margins/$$corner/margins.txt $(RESULTS)/margins_$$corner.txt; \
+	done
 
-check test: deps
+# every corner crossing of sweeps/crossings.toml on the schematic, recorded with its misses
+crossings:
+	@mkdir -p $(RESULTS)
+	python3 tools/crossings.py op gain margins thd noise ac --out build/crossings > $(RESULTS)/crossings.md
+
+check test: deps layout
 	python3 -m pytest -q tests
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
@@ -65,7 +73,11 @@ check test: deps
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-layout model pam5 datasheet:
+# drawn core: V/I, attenuator, summing stage and load
+layout:
+	python3 layout/core.py
+
+model pam5 datasheet:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2
 	@exit 1
 

@@ -1,6 +1,7 @@
 * litvane_atten steering shares, V/I drain voltage and switch saturation per code
 
 .include "../cells/litvane_atten.spice"
+.include "../cells/litvane_atten_drive.spice"
 
 vsupply vdd 0 {vdd}
 
@@ -35,7 +36,8 @@ vg1 g1 0 pwl(0 0 2u 0 2.001u {vdd} 4u {vdd} 4.001u 0 6u 0 6.001u {vdd} 8u {vdd} 
 + 9u 0 9.001u {vdd})
 vg2 g2 0 pwl(0 0 4u 0 4.001u {vdd} 8u {vdd} 8.001u 0 9u 0 9.001u {vdd})
 
-xdut vdd 0 dp dn fp fn g0 g1 g2 litvane_atten
+xdrive vdd 0 g0 g1 g2 pass0 dump0 pass1 dump1 pass2 dump2 litvane_atten_drive
+xdut vdd 0 dp dn fp fn pass0 dump0 pass1 dump1 pass2 dump2 litvane_atten
 
 .control
 save v(dp) v(dn) i(vmeter_p) i(vmeter_n) i(vfold_p) i(vfold_n)

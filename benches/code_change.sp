@@ -22,8 +22,8 @@ bg2 g2 0 v = {sequence} * v(seq2) + {(1 - sequence) * vdd * hold2}
 .param sequence=1 hold0=0 hold1=0 hold2=0
 
 .save v(outp) v(outn) v(xdut.dp) v(xdut.dn) v(g0) v(g1) v(g2)
-.save v(xdut.xatten.pass0) v(xdut.xatten.dump0) v(xdut.xatten.pass1) v(xdut.xatten.dump1)
-.save v(xdut.xatten.pass2) v(xdut.xatten.dump2)
+.save v(xdut.pass0) v(xdut.dump0) v(xdut.pass1) v(xdut.dump1)
+.save v(xdut.pass2) v(xdut.dump2)
 .control
 set wr_singlescale
 set wr_vecnames
@@ -36,12 +36,12 @@ let dn = v(xdut.dn)
 let g0 = v(g0)
 let g1 = v(g1)
 let g2 = v(g2)
-let pass0 = v(xdut.xatten.pass0)
-let dump0 = v(xdut.xatten.dump0)
-let pass1 = v(xdut.xatten.pass1)
-let dump1 = v(xdut.xatten.dump1)
-let pass2 = v(xdut.xatten.pass2)
-let dump2 = v(xdut.xatten.dump2)
+let pass0 = v(xdut.pass0)
+let dump0 = v(xdut.dump0)
+let pass1 = v(xdut.pass1)
+let dump1 = v(xdut.dump1)
+let pass2 = v(xdut.pass2)
+let dump2 = v(xdut.dump2)
 wrdata code_change.txt vout dp dn g0 g1 g2 pass0 dump0 pass1 dump1 pass2 dump2
 
 * each reference runs to the end of the interval that follows its change

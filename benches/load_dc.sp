@@ -9,19 +9,27 @@ vg0 g0 0 {vdd}
 vg1 g1 0 0
 vg2 g2 0 0
 
-* 0.4 mA differential is full scale at the load; the sweep reaches 0.6 mA each way in 20 us, slow enough that the lag of the poles stays far below 1 mV
-isweepp 0 repp pwl(0 -0.3m 20u 0.3m 40u -0.3m)
-isweepn 0 repn pwl(0 0.3m 20u -0.3m 40u 0.3m)
+* 0.4 mA differential is full scale at the load. The source takes its value out
+* of repp and returns it into repn, on top of the replica DAC's 100 uA per pin,
+* so the differential current into the port (repp less repn) is minus twice it.
+idiff repp nprobe dc 0
+vprobe nprobe repn dc 0
 
-.save v(outp) v(outn) v(xdut.lp) v(xdut.ln) i(vsup)
+* Two DC sweeps, 0.6 mA each way, 2 uA a point; each point starts from the last
+* solution, so a latch shows as a jump between them and no sweep lag remains.
 .control
-tran 10n 40u 0 10n
-let idiff = 0.6m - abs(time - 20u) * 0.6m / 10u
-let vout = v(outp) - v(outn)
-let vload = v(xdut.lp) - v(xdut.ln)
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata load_dc.txt idiff vout vload
+dc idiff 0.3m -0.3m -2u
+let idiff = -2 * i(vprobe)
+let vout = v(outp) - v(outn)
+let vload = v(xdut.lp) - v(xdut.ln)
+wrdata load_dc_up.txt idiff vout vload
+dc idiff -0.3m 0.3m 2u
+let idiff = -2 * i(vprobe)
+let vout = v(outp) - v(outn)
+let vload = v(xdut.lp) - v(xdut.ln)
+wrdata load_dc_down.txt idiff vout vload
 .endc
 .end

@@ -31,12 +31,13 @@ ROLES = (
     ("xbias.xmfref", "follower line diode", True),
     ("xbias.xmcgsrc", "common-gate line source", True),
     ("xbias.xmcgrep", "common-gate replica diode", True),
+    ("xbias.xmswrep", "switch replica diode", True),
     ("xvi.xmi*", "V/I input", True),
     ("xvi.xms*", "linearizing, triode", False),
-    ("xatten.xpre*", "predriver inverter", False),
-    ("xatten.xdown_*", "line pull-down", False),
-    ("xatten.xswitch_*", "line pull-up switch", False),
-    ("xatten.xstarve_*", "line pull-up, always on", False),
+    ("xdrive.xpre*", "predriver inverter", False),
+    ("xdrive.xdown_*", "line pull-down", False),
+    ("xdrive.xswitch_*", "line pull-up switch", False),
+    ("xdrive.xstarve_*", "line pull-up, always on", False),
     ("xatten.x*.xpass", "steering pass", None),
     ("xatten.x*.xdump*", "steering dump", None),
     ("xsum.xmcg*", "common gate", True),
@@ -45,7 +46,7 @@ ROLES = (
     ("xsf.xmf*", "follower", True),
     ("xsf.xmb*", "follower source", True),
 )
-STEERING_LINE = re.compile(r"xatten\.(pass|dump)(\d+)")
+STEERING_LINE = re.compile(r"(pass|dump)(\d+)")
 
 
 def role(device):

@@ -3,6 +3,7 @@
 .include ../cells/litvane_bias.spice
 .include ../cells/litvane_vi.spice
 .include ../cells/litvane_atten.spice
+.include ../cells/litvane_atten_drive.spice
 .include ../cells/litvane_sum.spice
 .include ../cells/litvane_load.spice
 .include ../cells/litvane_sf.spice

@@ -8,19 +8,20 @@ xmepi1 enb en vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u 
 xmeni2 enx enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmepi2 enx enb vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* reference diode: 50 uA at 0.24 V overdrive, L = 1 um for sink matching, 50 mV across 1 kOhm
-xmref ibias ibias nref vss sg13_hv_nmos w=16.5u l=1u ng=1 as=5.61p ad=5.61p ps=33.68u pd=33.68u
+* reference diode: 50 uA, L = 1 um for sink matching, 50 mV across 1 kOhm; 20 um so the
+* sinks mirrored from it keep a low overdrive
+xmref ibias ibias nref vss sg13_hv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xrref nref vss vss rppd w=2u l=7.3u b=0
 * holds the reference off; the bench current then flows here, so it is 4 um wide
 xmrefoff ibias enb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * 150 fF keeps sink noise and supply coupling off the gate line
 xcref ibias vss cap_cmim w=10u l=10u
 
-* fold sinks: 36 reference widths give 1.48 mA at the fold node's 0.32 V; 37 ohm keeps the 50 mV drop;
-* the low overdrive leaves the sink saturated at ss_hot and +12 dB full swing
-xmsinkp fp ibias nsinkp vss sg13_hv_nmos w=594u l=1u ng=18 as=108p ad=107p ps=675u pd=601u
+* fold sinks: 36 reference widths give 1.48 mA; 37 ohm keeps the 50 mV drop. 720 um leaves
+* the sink saturated at +12 dB full swing down to the fold level of ss, 85 C with bcs resistors
+xmsinkp fp ibias nsinkp vss sg13_hv_nmos w=720u l=1u ng=18 as=131p ad=130p ps=802u pd=728u
 xrsinkp nsinkp vss vss rppd w=20u l=2.7u b=0
-xmsinkn fn ibias nsinkn vss sg13_hv_nmos w=594u l=1u ng=18 as=108p ad=107p ps=675u pd=601u
+xmsinkn fn ibias nsinkn vss sg13_hv_nmos w=720u l=1u ng=18 as=131p ad=130p ps=802u pd=728u
 xrsinkn nsinkn vss vss rppd w=20u l=2.7u b=0
 
 * fold clamps while disabled: 100 uA of replica current at a few mV
@@ -28,7 +29,7 @@ xmclampp fp enb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68
 xmclampn fn enb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * PMOS tail line: one reference leg into a 10/0.5 diode over 3 kOhm (0.15 V)
-xmleg1 vbp ibias nleg1 vss sg13_hv_nmos w=16.5u l=1u ng=1 as=5.61p ad=5.61p ps=33.68u pd=33.68u
+xmleg1 vbp ibias nleg1 vss sg13_hv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xrleg1 nleg1 vss vss rppd w=2u l=7.3u b=0
 xmpref vbp vbp npref vdd sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xrpref vdd npref vss rppd w=2u l=22u b=0
@@ -44,18 +45,23 @@ xmtailn sn vbp ntailn vdd sg13_hv_pmos w=200u l=0.5u ng=10 as=37.4p ad=38p ps=23
 xrtailn vdd ntailn vss rppd w=20u l=11u b=0
 
 * follower bias line: 42 um diode, 12 of them in each follower source for 0.6 mA
-xmleg2 vbf ibias nleg2 vss sg13_hv_nmos w=16.5u l=1u ng=1 as=5.61p ad=5.61p ps=33.68u pd=33.68u
+xmleg2 vbf ibias nleg2 vss sg13_hv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xrleg2 nleg2 vss vss rppd w=2u l=7.3u b=0
 xmfref vbf vbf vdd vdd sg13_hv_pmos w=42u l=0.5u ng=2 as=7.98p ad=7.98p ps=45u pd=42.8u
 * pulls the follower line to vdd while disabled
 xmfoff vbf enx vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * common-gate bias: 50 uA through a CG replica near the CG's density, over 8 kOhm of rppd,
-* so the fold nodes sit at 0.38 V at tt and fall with the bcs resistors of a fast corner
+* so the fold nodes sit near 0.38 V at tt
 xmcgsrc vcg vbp ncgs vdd sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xrcgsrc vdd ncgs vss rppd w=2u l=22u b=0
 xmcgrep vcg vcg ncgr vss sg13_hv_nmos w=16u l=0.45u ng=2 as=3.04p ad=3.04p ps=20.7u pd=19.5u
 xrcgrep ncgr vss vss rppd w=1u l=30u b=0
+* Switch replica: gate at vss like an on switch, own well. It starts to conduct as the fold
+* level nears the switches' saturation edge (vss plus their |Vt|), so where fast, hot PMOS
+* meets wcs resistors it takes the replica current from the rppd and holds the fold nodes
+* below that edge. Wide, so it conducts near threshold.
+xmswrep ncgr vss vss ncgr sg13_hv_pmos w=200u l=0.5u ng=8 as=38p ad=38p ps=240u pd=220u
 * grounds v_cg while disabled
 xmcgoff vcg enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 150 fF holds v_cg against the common gates' Cgs

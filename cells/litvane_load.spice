@@ -10,10 +10,8 @@ xmd2 ln ln vdd vdd sg13_hv_pmos w=13u l=1u ng=2 as=4.42p ad=2.47p ps=27.36u pd=1
 xmx1 lp ln vdd vdd sg13_hv_pmos w=7.8u l=1u ng=2 as=2.65p ad=1.48p ps=16.96u pd=8.56u
 xmx2 ln lp vdd vdd sg13_hv_pmos w=7.8u l=1u ng=2 as=2.65p ad=1.48p ps=16.96u pd=8.56u
 
-* shunt: 10.5 kOhm, set with alpha on the load_thd sweep for the best THD near unity gain at 0 dB
-xrsh lp ln vss rppd w=1u l=40u b=0
+* shunt: 8.9 kOhm. Shorter than the load_thd optimum at tt (10.5 kOhm) to centre the 0 dB
+* code 0.8 dB low, so cold, fast, wcs corners no longer overdrive the cross pair and followers
+xrsh lp ln vss rppd w=1u l=34u b=0
 
-* wires, estimated
-xcwp lp vss cparasitic c=10f
-xcwn ln vss cparasitic c=10f
 .ends litvane_load

@@ -10,8 +10,4 @@ xmi2 dp inn sp sp sg13_hv_pmos w=220u l=1u ng=10 as=48.4p ad=41.8p ps=268.4u pd=
 * linearizing pair in parallel between the tail nodes, Ws = Wi/7
 xms1 sp inp sn sn sg13_hv_pmos w=31.4u l=1u ng=2 as=10.7p ad=5.97p ps=64.16u pd=32.16u
 xms2 sn inn sp sp sg13_hv_pmos w=31.4u l=1u ng=2 as=10.7p ad=5.97p ps=64.16u pd=32.16u
-
-* wires, estimated
-xcwdp dp vss cparasitic c=20f
-xcwdn dn vss cparasitic c=20f
 .ends litvane_vi

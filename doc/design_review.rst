@@ -3,7 +3,9 @@ Design review of the Litvane plan
 
 The plan was read against the specification before any design work, by readers who had only the two
 documents, and each fault was worked through a concrete case. A second reading of the revised plan added
-R1 and R2. The table keeps each case, what was done about it, and the bench or run that covers it.
+R1 and R2. A run of the first cut at the corner crossings, and a reading of the drawn-core plan with the
+netlists, added C1 to C8. The table keeps each case, what was done about it, and the bench or run that
+covers it.
 
 .. list-table::
    :header-rows: 1
@@ -115,4 +117,55 @@ R1 and R2. The table keeps each case, what was done about it, and the bench or r
        corner, so the switches keep 73 mV of margin at ff, 85 C, 3.0 V and full swing. Gain steps and THD
        are held to the specification's limits at ff, 85 C, 3.0 and 3.6 V. The fold sinks are then the
        closest devices, with 12 mV.
-     - signoff/litvane_ffhot.toml (gain and thd rows), margins at ff_hot_3v0, atten_dc
+     - Superseded by C1: the margin held only with bcs resistors, and fell to 0 mV with wcs ones.
+   * - C1
+     - At ff, 85 C with wcs resistors the fold level (an rppd drop) rises while the switches' saturation edge
+       falls, so the dump switches reach 0 mV of margin and the +6 to +12 dB step reads 6.37 dB at 3.0 V and
+       6.48 dB at 3.6 V. The switches' output conductance also puts the step 0.19 dB high everywhere.
+     - serious
+     - A switch replica across the fold-level rppd holds the fold below the switches' saturation edge, and
+       the switches are 0.8 um long. Worst step over the 32 crossings 6.15 dB, with 51 mV of switch margin.
+     - signoff/litvane_crossed.toml (steps with mismatch samples at ff, 85 C, 3.6 V, wcs), crossings record,
+       mc-lowv step spread, atten cell row (fold nodes behind 270 ohm)
+   * - C2
+     - At ss, 85 C with bcs resistors the fold level falls and the fold sinks leave saturation (-9.6 mV at
+       +12 dB full swing).
+     - moderate
+     - Reference, legs and sinks widened by one factor, so the sinks run at a lower overdrive. 7.7 mV there.
+     - margins at ss, 85 C, 3.0 V, bcs (make margins), a corner of signoff/litvane_crossed.toml
+   * - C3
+     - With the load mostly rppd, the 0 dB gain reaches +1.8 dB at ff, 0 C, 3.6 V, wcs. The cross pair then
+       drops into triode at the peaks and THD is -34.7 dBc.
+     - serious
+     - Shunt shortened to 8.9 kOhm, centring the 0 dB code 0.8 dB low. -39.3 dBc there, every crossing met.
+     - crossings record (thd at all 32), thd row in signoff/litvane_crossed.toml
+   * - C4
+     - load_dc's gap was sweep lag (0.38 to 0.50 mV of the 1 mV row), which extracted capacitance would eat,
+       and the row cost 80 transients.
+     - moderate
+     - Two DC sweeps, up then down, each point from the last solution.
+     - load_no_latch row, load_latch fault (1859 mV at tt with alpha 2.4)
+   * - C5
+     - The margins bench probes schematic device names, which extraction renumbers.
+     - minor
+     - make margins runs it with --schematic.
+     - make margins
+   * - C6
+     - fp and fn each run along both attenuator rows; side by side at minimum spacing their coupling would
+       count twice (about 170 fF a node against 60 fF).
+     - moderate
+     - The fold tracks sit on opposite sides of each row with the source track between them.
+     - extraction of litvane_atten (fp to fn 10.7 fF), bandwidth row
+   * - C7
+     - The extraction holds no n-well junction, so the attenuator wells on dp and dn and the V/I wells on sp
+       and sn would be missing from the signal nodes.
+     - moderate
+     - Estimates from the drawn well areas and perimeters at the kit's junction figures stay in the top cell
+       (172 fF on dp and dn, 113 fF on sn, 70 fF on sp).
+     - bandwidth row on the extracted core
+   * - C8
+     - Fast, cold, 3.6 V with wcs resistors: the follower current sources leave saturation at the +12 dB high
+       peak, where the output is up to 1.1 dB over full scale.
+     - moderate, open
+     - No row is taken there. The crossings stand as corners of the crossed configuration, whose rows are met.
+     - signoff/litvane_crossed.toml, crossings record

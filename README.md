@@ -9,22 +9,24 @@ positive feedback. PMOS source followers drive the ADC (1 pF differential). Four
 and +12 dB at 150 MHz of bandwidth or more.
 
 The load expands where the V/I compresses, so part of the V/I's distortion cancels. An rppd shunt of
-10.5 kOhm between the load nodes (5.25 kOhm per side) carries about half of the signal current. The pair's
-share, about 5.5 kOhm per side, is estimated from the 2.6 kOhm transimpedance that load_dc measures at tt.
-The cross pair's ratio (alpha = 0.6) and the shunt were set together on the load_thd sweep.
+8.9 kOhm between the load nodes (4.45 kOhm per side) carries more than half of the signal current. The pair's
+share, about 5.6 kOhm per side, is estimated from the 2.44 kOhm transimpedance that load_dc measures at tt
+(extracted core). The cross pair's ratio (alpha = 0.6) and the shunt were set together on the load_thd sweep,
+and the shunt was then shortened from 10.5 kOhm so that the 0 dB code sits about 0.8 dB low (design note
+"THD at cold, fast corners with worst-case resistors").
 
 ```
              litvane_bias: reference mirror, enable, V/I tails, fold sinks, v_cg, follower bias, input common mode
                   |               |                    |               |
- inp ---+--> litvane_vi ----> litvane_atten ----> fp,fn ---> litvane_sum ---> lp,ln ---> litvane_sf ---> outp
- inn ---+    (PMOS split      (PMOS pass and      fold       (NMOS common    litvane_load   (PMOS followers,   outn
-  (coupled     pair, MS in      dump units,        nodes      gate pair)      (PMOS diodes,  bulk to source)     |
-   outside)    parallel,        gates to vss        ^                          cross pair,                     1 pF
-               Ws = Wi/7)       or vdd)        repn, repp                       rppd shunt)
-```
+ inp ---+--> litvane_vi* ---> litvane_atten* ---> fp,fn ---> litvane_sum* --> lp,ln ---> litvane_sf ---> outp
+ inn ---+    (PMOS split      (PMOS pass and      fold       (NMOS common    litvane_load*  (PMOS followers,   outn
+  (coupled     pair, MS in      dump units)        nodes      gate pair)      (PMOS diodes,  bulk to source)     |
+   outside)    parallel,          ^                 ^                          cross pair,                     1 pF
+               Ws = Wi/7)   litvane_atten_drive  repn, repp                    rppd shunt)
+                            (gain-code lines)
 
-The replica pins are the fold nodes themselves, crossed: repp drives the n-side fold node, so a current into
-repp lowers outp - outn and out_d = A(code) in_d - Z_T (i_repp - i_repn).
+ * drawn by layout/core.py and simulated from its extraction; the others are schematic
+```
 
 ## Ports
 
@@ -40,34 +42,83 @@ repp lowers outp - outn and out_d = A(code) in_d - Z_T (i_repp - i_repn).
 
 ## Results
 
-All figures below are from the schematic (estimated wire loads, no layout yet), made by `signoff run
-signoff/litvane.toml` over the four locked corners: tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C), ss_hot
-(3.0 V, 85 C) and ff_cold (3.6 V, 0 C), with wcs or bcs passives at the slow and fast corners. The worst
-corner is named; the range covers all four.
+The rows below come from `signoff run signoff/litvane.toml` over the four locked corners: tt (3.3 V, 27 C),
+ss_cold (3.0 V, 0 C), ss_hot (3.0 V, 85 C) and ff_cold (3.6 V, 0 C), with wcs or bcs passives at the slow and
+fast corners. The V/I, attenuator, summing stage and load are simulated from their extracted layout
+(capacitance only), and the bias, line drivers and followers from their schematics with estimated wire loads.
+signoff labels such a mixed netlist "schematic" in its table. The noise row is a .noise analysis on the same
+netlist. The worst corner is named, and the range covers all four.
 
 | Row | Limit | Worst | Range over corners | Source |
 |---|---|---|---|---|
-| 0 dB code gain | -2.5 to +2.5 dB | +1.09 dB (ss_cold) | +0.06 to +1.09 dB | gain bench, schematic |
-| Step -6 to 0 dB | 5.7 to 6.3 dB | 6.03 dB | 6.03 to 6.03 dB | gain bench, schematic |
-| Step 0 to +6 dB | 5.7 to 6.3 dB | 6.06 dB | 6.05 to 6.06 dB | gain bench, schematic |
-| Step +6 to +12 dB | 5.7 to 6.3 dB | 6.19 dB (ff_cold) | 6.14 to 6.19 dB | gain bench, schematic |
-| Bandwidth at +12 dB | at least 150 MHz | 177 MHz (ss_hot) | 177 to 211 MHz | ac bench, schematic |
-| THD, 2 Vpp, 15.625 MHz, 0 dB | at most -38 dBc | -41.3 dBc (ss_hot) | -45.6 to -41.3 dBc | thd bench, schematic |
-| Input noise at 10 MHz, +12 dB | at most 25 nV/rtHz | 15.7 (ss_hot) | 12.3 to 15.7 | noise bench (.noise), schematic |
-| Mismatch yield, ss_hot, 20 samples | at least 19 of 20 | 20 of 20 | | mc bench, schematic |
-| Supply power, tt, worst code | at most 15 mW | 13.8 mW | | power bench (transient), schematic |
-| Echo suppression, whole amplifier | at least 20 dB | 29.3 dB (ss_cold) | 29.3 to 31.3 dB | function bench, schematic |
-| Load DC sweep gap, 20 samples each corner | at most 1 mV | 0.50 mV | 0.38 to 0.50 mV | load_dc bench, schematic |
-| Enable to settled (1%) | at most 2000 ns | 139 ns (ss_hot) | 118 to 139 ns | startup bench, schematic |
+| 0 dB code gain | -2.5 to +2.5 dB | +0.54 dB (ss_cold) | -0.46 to +0.54 dB | gain bench, extracted core |
+| Step -6 to 0 dB | 5.7 to 6.3 dB | 6.025 dB | 6.024 to 6.025 dB | gain bench, extracted core |
+| Step 0 to +6 dB | 5.7 to 6.3 dB | 6.038 dB (ss_hot) | 6.032 to 6.038 dB | gain bench, extracted core |
+| Step +6 to +12 dB | 5.7 to 6.3 dB | 6.089 dB (ss_hot) | 6.068 to 6.089 dB | gain bench, extracted core |
+| Bandwidth at +12 dB | at least 150 MHz | 172 MHz (ss_hot) | 172 to 204 MHz | ac bench, extracted core |
+| THD, 2 Vpp, 15.625 MHz, 0 dB | at most -38 dBc | -40.8 dBc (ss_hot) | -43.9 to -40.8 dBc | thd bench, extracted core |
+| Input noise at 10 MHz, +12 dB | at most 25 nV/rtHz | 16.0 (ss_hot) | 12.4 to 16.0 | noise bench (.noise), extracted core |
+| Mismatch yield, ss_hot, 20 samples | at least 19 of 20 | 20 of 20 | | mc bench, extracted core |
+| Supply power, tt, worst code | at most 15 mW | 13.7 mW | | power bench (transient), extracted core |
+| Echo suppression, whole amplifier | at least 20 dB | 27.9 dB (ss_cold) | 27.9 to 29.2 dB | function bench, extracted core |
+| Load DC sweep gap, 20 samples each corner | at most 1 mV | 0.14 mV | 0.02 to 0.14 mV | load_dc bench (two DC sweeps), extracted core |
+| Enable to settled (1%) | at most 2000 ns | 153 ns (ss_hot) | 130 to 153 ns | startup bench, extracted core |
 | PAM-5 SNDR, model | at least 34 dB | not measured | | model not built yet |
 | Model THD against transistors | within 2 dB | not measured | | model not built yet |
 
-The stretch rows are missed: THD reaches -45.6 dBc at tt but -41.3 dBc at ss_hot (stretch -45 dBc), and the
-bandwidth is 177 MHz at ss_hot (stretch 250 MHz). At fast transistors and 85 C, outside the locked corners,
-signoff/litvane_ffhot.toml holds the gain steps and THD to the same limits at 3.0 and 3.6 V.
+The stretch rows are missed: THD reaches -43.9 dBc at tt but -40.8 dBc at ss_hot (stretch -45 dBc), and the
+bandwidth is 172 MHz at ss_hot (stretch 250 MHz). The planted load_latch fault (cross pair widened to alpha
+2.4 in schematic and layout) is caught by the load DC sweep row.
 
-With the replica port left open, the 0 dB gain falls by 0.39 dB at tt, because the common-gate stage then
-carries the 100 uA per side that the DAC would source (design note "Replica port left open").
+### Corner crossings
+
+Every crossing of ss, sf, fs and ff with 0 and 85 C, 3.0 and 3.6 V, and wcs and bcs passives (32 in all) was
+run once on the schematic with the gain, margins, THD, noise and ac benches (`make crossings`, recorded in
+doc/results). Every row is met at every crossing. Seven crossings became corners of
+signoff/litvane_crossed.toml, which holds the gain, step, THD and bandwidth rows at the specification's limits
+on the extracted core, with eight fixed-seed mismatch samples on the steps at ff, 85 C, 3.6 V, wcs:
+
+| Crossing | Why it is kept | Figures there (`signoff run signoff/litvane_crossed.toml`, extracted core) |
+|---|---|---|
+| ff, 85 C, 3.6 V, wcs | switches closest to triode | step +6 to +12 dB 6.154 dB, 6.139 to 6.176 dB over 8 samples; 176 MHz |
+| ff, 0 C, 3.6 V, wcs | follower sources leave saturation at the +12 dB peak; highest gain | 0 dB gain +1.07 dB; THD -39.4 dBc |
+| sf, ss and fs, 0 C, 3.6 V, wcs | follower sources leave saturation at the +12 dB peak | THD -40.2 to -42.2 dBc |
+| ff, 0 C, 3.0 V, wcs | load cross pair at its saturation edge at the +12 dB peak | THD -41.5 dBc |
+| ss, 85 C, 3.0 V, bcs | fold sinks closest to triode (7.7 mV); lowest gain | 0 dB gain -1.84 dB; THD -41.7 dBc |
+
+At 0 C, 3.6 V with wcs passives the output at +12 dB full scale is up to 1.1 dB over full scale, and the
+follower sources leave saturation at its high peak (-66 mV at ff). No row is taken there, and it stands in
+signoff/pending as a design finding.
+
+With the replica port left open, the 0 dB gain falls by 0.37 dB at tt (gain bench with `--at replica_dc=0`,
+extracted core), because the common-gate stage then carries the 100 uA per side that the DAC would source
+(design note "Replica port left open").
+
+## Drawn core
+
+layout/core.py draws the four core cells with gdstk, into build/gds. One function draws a thick-oxide finger
+row with its contacts, and each cell places and straps its devices by hand: the V/I's sn well in two halves
+either side of the sp well, so that each pair is common-centroid; the attenuator's units in the order g2 g1
+g2 f g0 g2 g1 g2 in two mirrored rows, one n-well per side on its V/I drain, with each dump half centred on
+its pass device; the common-gate pair interdigitated ABBA in a ptap ring; the load's diode and cross pairs
+ABBA in one n-well, with the shunt as one straight rppd body. Each cell has its own configuration
+(signoff/litvane_vi.toml and so on) with DRC, LVS, extraction and one row of its own, all at SIGNOFF PASS.
+
+Sizes and areas are the drawn cells' bounding boxes; the rows come from `signoff run` of each cell's own
+configuration, on its extracted netlist.
+
+| Cell | Size | Area | Own row (tt, ss_hot, ff_cold, extracted) |
+|---|---|---|---|
+| litvane_vi | 53.9 x 46.6 um | 2512 um2 | THD of the V/I current alone, -45.1, -41.9 and -44.9 dBc (limit -41 dBc) |
+| litvane_atten | 157.6 x 27.0 um | 4252 um2 | three steps with the fold nodes behind 270 ohm, 6.02 to 6.09 dB (limit 5.7 to 6.3 dB) |
+| litvane_sum | 20.8 x 13.5 um | 281 um2 | fold-node input resistance, 237 to 291 ohm (limit 400 ohm) |
+| litvane_load | 37.7 x 21.6 um | 815 um2 | DC sweep gap of the load alone, under 0.04 mV (limit 1 mV) |
+| Core | | 7860 um2 | |
+
+The extraction holds no n-well junction, so the top cell keeps an estimate for each well on a signal node,
+from the drawn area and perimeter at the kit's junction figures (172 fF on each V/I drain, 113 fF on sn and
+70 fF on sp). doc/layout_core.png shows the four cells at one scale (generated by layout/plot.py). A planted
+layout slip (one unit's dump gates strapped to its pass line) is caught by the attenuator's LVS.
 
 ## Use
 
@@ -81,10 +132,11 @@ make check    # the tests: pytest, then signoff run on every configuration in si
 `make check` needs `signoff`, the project's sign-off tool, installed on the machine. It judges every row of
 the specification over the corners and mismatch samples. Only a run whose last line is SIGNOFF PASS is signed
 off; SIGNOFF OPEN means that everything that failed stands in signoff/pending, which `make check` prints.
-Other targets: `make corners`, `make mc` (for example `make mc CORNER=ss VDD=3.0 TEMP=85`), `make mc-lowv N=200`,
-`make design` (the design benches at tt) and `make margins` (saturation margins at the slow corners).
-`make layout`, `make model`, `make pam5` and `make datasheet` stop with a message: those parts are not built
-yet.
+Other targets: `make layout` (the core's GDS into build/gds, which `make sim` and `make check` run first),
+`make corners` (the locked and crossed corners), `make mc` (for example `make mc CORNER=ss VDD=3.0 TEMP=85`),
+`make mc-lowv N=200`, `make design` (the design benches at tt), `make margins` (saturation margins at both
+slow corners and the two crossings that bound the switches and the sinks) and `make crossings` (all 32
+crossings). `make model`, `make pam5` and `make datasheet` stop with a message: those parts are not built yet.
 
 ## Run time
 
