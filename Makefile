@@ -43,9 +43,10 @@ mc-lowv:
 	$(SIGNOFF) sim $(CONFIG) mc --corner ss_hot --samples $(N) --out build/mc-lowv | tee $(RESULTS)/mc_lowv.log
 	python3 tools/mc_record.py build/mc-lowv > $(RESULTS)/mc_lowv.csv
 
+# on the schematic: atten_dc, vi_dc and margins probe devices by name, which extraction renumbers
 design:
 	@for bench in $(DESIGN_BENCHES); do \
-	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt | grep -v '^Not a sign-off' || exit 1; \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --schematic | grep -v '^Not a sign-off' || exit 1; \
 	done
 
 margins:

@@ -46,7 +46,7 @@ covers it.
      - At ss, 3.0 V, 0 C the 0 dB full-scale output needs 2.99 V of stack.
      - serious, open
      - No fix closes it on paper. The load overdrive and the 0 dB code's centring are the levers.
-     - thd row at ss_cold (-44.4 dBc on the schematic), margins at ss_cold (follower sources 44 mV)
+     - thd row at ss_cold (-42.7 dBc, extracted core), margins at ss_cold (follower sources 75 mV, schematic)
    * - D7
      - A replica set at tt leaves 18% of each echo at ss_hot, since Gm moves with the corner.
      - serious
@@ -84,12 +84,12 @@ covers it.
      - serious, open
      - No fix on paper. The pair's overdrive, the CG and sink overdrives and the sink's degeneration are the
        levers.
-     - margins at both slow corners (common gate 31 mV at ss_hot), thd and mismatch_yield rows
+     - margins at both slow corners (common gate 89 mV at ss_hot, schematic), thd and mismatch_yield rows
    * - D14
      - With the tt sizes the bandwidth falls to 142 to 149 MHz at ss_hot.
      - serious
      - Pole budget set at ss_hot.
-     - bandwidth row at ss_hot (177 MHz on the schematic), ac bench pole split
+     - bandwidth row at ss_hot (172 MHz, extracted core), ac bench pole split
    * - D15
      - With the replica port open the common-gate current rises, the gain falls and the load clips.
      - moderate

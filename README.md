@@ -134,7 +134,7 @@ the specification over the corners and mismatch samples. Only a run whose last l
 off; SIGNOFF OPEN means that everything that failed stands in signoff/pending, which `make check` prints.
 Other targets: `make layout` (the core's GDS into build/gds, which `make sim` and `make check` run first),
 `make corners` (the locked and crossed corners), `make mc` (for example `make mc CORNER=ss VDD=3.0 TEMP=85`),
-`make mc-lowv N=200`, `make design` (the design benches at tt), `make margins` (saturation margins at both
+`make mc-lowv N=200`, `make design` (the design benches at tt, on the schematic because some probe devices by name), `make margins` (saturation margins at both
 slow corners and the two crossings that bound the switches and the sinks) and `make crossings` (all 32
 crossings). `make model`, `make pam5` and `make datasheet` stop with a message: those parts are not built yet.
 

@@ -34,3 +34,11 @@ We tried weaker pull-downs with longer starve devices in a scratch copy of the a
 Slower edges only halve the dip, and the drain still falls below the switches' threshold, so the cell was
 left as built. No specification row covers a code change. The open item stands in signoff/pending; a fix
 would bound the charge per edge (for example by switching the units one at a time) rather than the slope.
+
+## With 0.8 um switches
+
+The switches were later made 0.8 um long and 30% wider to hold the +6 to +12 dB step (design note "Step error
+from the switches' output conductance"), which adds gate charge to every edge. On the extracted core at tt
+(code_change bench) a change from 111 to 000 now drops each V/I drain by 1.15 V, to -0.15 V, the output
+glitches by 370 to 447 mV, and it recovers within 105 ns. Between 001 and 011 the drains dip by 0.33 V and the
+glitch is 133 to 196 mV. The overlap is 32 ns (111 to 000) and 59 ns (001 to 011). The finding stays open.

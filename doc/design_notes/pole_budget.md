@@ -14,3 +14,8 @@ No stage reaches the 300 MHz target, though the whole path meets the 150 MHz row
 drains carry about 0.86 pF of switch gates and n-well, and the fold nodes about 1 pF with the replica DAC's
 0.3 pF. The extracted core will add wiring to these nodes, so the margin is the first thing to check once the
 layout exists.
+
+With the core drawn and extracted, the longer attenuator switches and the n-well estimates on the V/I drains
+and tail nodes, the same split at ss_hot reads 192 MHz to the fold nodes, 280 MHz to the load nodes and
+291 MHz to the outputs, 172 MHz in all (`signoff run` of the locked configuration, extracted core). The input
+side, now carrying the 0.8 um switches' gates, sets the bandwidth.

@@ -29,4 +29,7 @@ g_o grew sharply near the edge.
 
 From the crossings record (schematic, all 32 crossings): the worst +6 to +12 dB step is 6.15 dB at ff, 85 C,
 3.6 V, wcs, where the dump switches keep 51 mV of margin at the 0 dB code. At tt the steps are 6.02, 6.04 and
-6.08 dB on the extracted core. The spread over mismatch is in the mc-lowv record.
+6.08 dB on the extracted core. Over the 200 mismatch samples of mc-lowv (ss_hot, extracted core) the +6 to
++12 dB step runs from 6.062 to 6.116 dB (mean 6.089, sigma 0.010), against 6.125 to 6.259 dB in the first
+cut. The worst step error of any sample is 0.116 dB from 6 dB, inside the 0.15 dB we aimed for, and all 200
+samples meet the step and THD rows.

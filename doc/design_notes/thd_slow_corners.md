@@ -15,3 +15,8 @@ Both slow corners meet the -38 dBc row. ss_hot is the worst: the load pair's ove
 its expansion no longer matches the V/I's compression, and the common-gate pair comes within 31 mV of leaving
 saturation at the +12 dB peak (margins bench). At ss_cold the follower current sources keep 44 mV at the +12 dB high peak.
 Neither corner reaches the -45 dBc stretch row.
+
+On the extracted core, after the shunt was shortened to centre the 0 dB code low (design note "THD at cold,
+fast corners with worst-case resistors"), the same row reads -43.9 dBc at tt, -42.7 dBc at ss_cold, -40.8 dBc
+at ss_hot and -41.6 dBc at ff_cold (`signoff run` of the locked configuration). The common-gate pair keeps
+89 mV at ss_hot and the follower sources 75 mV at ss_cold (make margins, schematic).
