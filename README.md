@@ -10,7 +10,7 @@ and +12 dB at 150 MHz of bandwidth or more.
 
 The load expands where the V/I compresses, so part of the V/I's distortion cancels. An rppd shunt of
 8.9 kOhm between the load nodes (4.45 kOhm per side) carries more than half of the signal current. The pair's
-share, about 5.6 kOhm per side, is estimated from the 2.44 kOhm transimpedance that load_dc measures at tt
+share, about 5.8 kOhm per side, is estimated from the 2.44 kOhm transimpedance that load_dc measures at tt
 (extracted core). The cross pair's ratio (alpha = 0.6) and the shunt were set together on the load_thd sweep,
 and the shunt was then shortened from 10.5 kOhm so that the 0 dB code sits about 0.8 dB low (design note
 "THD at cold, fast corners with worst-case resistors").
@@ -140,10 +140,12 @@ crossings). `make model`, `make pam5` and `make datasheet` stop with a message: 
 
 ## Run time
 
-CI runs `.ci/run` on a fresh clone: it installs make and the Python packages, then `make check`. On 8 cores
-the whole of it took 6 min 25 s on a clean clone, of which the locked configuration's spec check was 354 s
-(the function bench at four corners and the 80 load_dc runs are most of it) and the fast-hot configuration's
-18 s. Corners and samples run side by side, one ngspice thread each, and the THD window is eight periods
-after three of settling. Longer runs are make targets whose results are kept in doc/results:
-`make mc-lowv N=200` (200 mismatch samples at ss_hot, all 200 met the step and THD rows, about 13 minutes)
-and `make margins` (saturation margins of every device at full swing at ss_cold, ss_hot and ff, 85 C).
+CI runs `.ci/run` on a fresh clone: it installs make and the Python packages, then `make check`, which draws
+the core and runs every configuration. On 8 cores the whole of it took 9 min 7 s on a clean clone with an
+empty HOME. The locked configuration's spec check took 401 s (the function bench at four corners is most of
+it) and its planted fault 66 s, the crossed configuration 46 s, and each drawn cell's configuration under
+15 s. Corners and samples run side by side, one ngspice thread each, and the THD window is eight periods
+after three of settling. Longer runs are make targets whose results are kept in doc/results, failures
+included: `make mc-lowv N=200` (200 mismatch samples at ss_hot on the extracted core, all 200 met the step and
+THD rows, about 17 minutes), `make crossings` (all 32 crossings on the schematic, about 12 minutes) and
+`make margins` (saturation margins of every device at full swing, schematic, under 2 minutes).
