@@ -11,7 +11,7 @@ xmx1 lp ln vdd vdd sg13_hv_pmos w=7.8u l=1u ng=2 as=2.65p ad=1.48p ps=16.96u pd=
 xmx2 ln lp vdd vdd sg13_hv_pmos w=7.8u l=1u ng=2 as=2.65p ad=1.48p ps=16.96u pd=8.56u
 
 * shunt: 8.9 kOhm. Shorter than the load_thd optimum at tt (10.5 kOhm) to centre the 0 dB
-* code 0.8 dB low, so cold, fast, wcs corners no longer overdrive the cross pair and followers
+* code 0.8 dB low, so THD holds at cold, fast corners with wcs resistors
 xrsh lp ln vss rppd w=1u l=34u b=0
 
 .ends litvane_load
