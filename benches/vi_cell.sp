@@ -13,14 +13,14 @@ xrtailp vdd ntailp 0 rppd w=20u l=11u b=0
 xmtailn sn vbp ntailn vdd sg13_hv_pmos w=200u l=0.5u ng=10 as=37.4p ad=38p ps=230u pd=204u
 xrtailn vdd ntailn 0 rppd w=20u l=11u b=0
 
-* Attenuator input stand-in: all eight units' on width (8 x 36u at 0.5u) as one
+* Attenuator input stand-in: all eight units' on width (8 x 46.8u at 0.8u) as one
 * switch with its gate at vss and its bulk on the V/I drain, as in the attenuator.
-* Each V/I drain then sits at the switch's Vsg above the fold level (0.94 V at tt).
+* Each V/I drain then sits at the switch's Vsg above the fold level (1.00 V at tt).
 * The fold node is a low impedance (the common-gate sources), held here by a
 * source whose current is the drain current that the attenuator passes on.
 .param fold=0.39
-xswp foldp 0 dp dp sg13_hv_pmos w=288u l=0.5u ng=64 as=65.5p ad=54.7p ps=389.1u pd=312.3u
-xswn foldn 0 dn dn sg13_hv_pmos w=288u l=0.5u ng=64 as=65.5p ad=54.7p ps=389.1u pd=312.3u
+xswp foldp 0 dp dp sg13_hv_pmos w=374.4u l=0.8u ng=64 as=84.8p ad=71.1p ps=500u pd=400.2u
+xswn foldn 0 dn dn sg13_hv_pmos w=374.4u l=0.8u ng=64 as=84.8p ad=71.1p ps=500u pd=400.2u
 vfoldp foldp 0 {fold}
 vfoldn foldn 0 {fold}
 

@@ -109,7 +109,7 @@ configuration, on its extracted netlist.
 
 | Cell | Size | Area | Own row (tt, ss_hot, ff_cold, extracted) |
 |---|---|---|---|
-| litvane_vi | 53.9 x 46.6 um | 2512 um2 | THD of the V/I current alone, -45.1, -41.9 and -44.9 dBc (limit -41 dBc) |
+| litvane_vi | 53.9 x 46.6 um | 2512 um2 | THD of the V/I current alone, -44.3, -41.3 and -44.0 dBc (limit -41 dBc) |
 | litvane_atten | 157.6 x 27.0 um | 4252 um2 | three steps with the fold nodes behind 270 ohm, 6.02 to 6.09 dB (limit 5.7 to 6.3 dB) |
 | litvane_sum | 20.8 x 13.5 um | 281 um2 | fold-node input resistance, 237 to 291 ohm (limit 400 ohm) |
 | litvane_load | 37.7 x 21.6 um | 815 um2 | DC sweep gap of the load alone, under 0.04 mV (limit 1 mV) |

@@ -23,7 +23,10 @@ g_o grew sharply near the edge.
 - A switch replica (xmswrep, a wide PMOS with gate and drain at vss and its own well) now sits across the
   rppd that sets the fold level. It starts to conduct as the fold level nears the switches' saturation edge,
   so where fast, hot PMOS meets wcs resistors it takes the current from the rppd and holds the fold below
-  that edge. Elsewhere it carries almost nothing and the fold level stays where it was.
+  that edge. Elsewhere it carries almost nothing and the fold level stays where it was. We first replaced
+  the rppd with the replica alone, so that the fold level tracked |Vt| fully. The fold then ran from 0.41 to
+  0.62 V over the crossings, and the common-gate pair lost saturation at ss with wcs resistors (-92 mV at
+  85 C, -101 mV at 0 C, +12 dB full swing), so the replica went across the rppd instead.
 
 ## Result
 
