@@ -7,6 +7,8 @@ MAIN_BENCHES := gain ac thd noise power load_dc startup function
 DESIGN_BENCHES := vi_dc load_thd code_change atten_dc atten_edges
 RESULTS := doc/results
 
+MODEL_CORNER ?= tt
+
 # mismatch runs: make mc CORNER=ss VDD=3.0 TEMP=85 N=20
 CORNER ?= ss
 N ?= 20
@@ -78,7 +80,18 @@ check test: deps layout
 layout:
 	python3 layout/core.py
 
-model pam5 datasheet:
+# behavioural model fitted at one corner: make model MODEL_CORNER=ss_hot
+model: deps layout
+	@mkdir -p build/model
+	$(SIGNOFF) sim $(CONFIG) model --corner $(MODEL_CORNER) --out build/model/$(MODEL_CORNER) | grep -v '^Not a sign-off'
+	cp build/model/$(MODEL_CORNER)/spec/model/$(MODEL_CORNER)/model.json build/model/$(MODEL_CORNER).json
+
+# the model's PAM-5 record against gain code, echo level and coefficient bits, kept in doc/results
+pam5: model
+	@mkdir -p $(RESULTS)
+	OMP_NUM_THREADS=1 python3 -m litvane.pam5 sweep --model build/model/$(MODEL_CORNER).json --out $(RESULTS)/pam5_$(MODEL_CORNER)
+
+datasheet:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2
 	@exit 1
 

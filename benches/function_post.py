@@ -1,18 +1,46 @@
 """Echo suppression of the function bench: echo and residual against the far-end-only run."""
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from litvane import measure
+from litvane import measure, pam5
 
 # the burst starts at 1 us; skip its first echoes' settling, stop before the record ends
 WINDOW = (1.3e-6, 3.035e-6)
 STEP = 0.25e-9
 
 folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
+def seconds(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    match = re.fullmatch(r"([-+.\deE]+)([fpnum]?)s?", text.lower())
+    if match is None:
+        sys.exit(f"function_post: cannot read the time {text!r} in the deck")
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+# every record must outlast the runs, the replica's by its delay as well
+deck = (folder / "run.sp").read_text()
+log = (folder / "run.log").read_text()
+stops = [seconds(value) for value in re.findall(r"^\s*tran\s+\S+\s+(\S+)", deck, re.M)]
+records = re.findall(r'^\.model\s+\S+\s+filesource\s*\(file="([^"]+)"', deck, re.M)
+delay = re.search(r"^replica_delay_ns = (\S+)$", log, re.M)
+if not stops or len(records) != 3 or delay is None:
+    sys.exit(f"function_post: found {len(stops)} transient runs, {len(records)} of 3 filesource records "
+             f"and {'a' if delay else 'no'} replica delay in {folder}")
+if max(stops) < WINDOW[1]:
+    sys.exit(f"function_post: the runs stop at {max(stops):.6g} s, inside the window that ends at {WINDOW[1]:.6g} s")
+for record in records:
+    try:
+        pam5.require_cover(record, max(stops), float(delay.group(1)) * 1e-9)
+    except ValueError as error:
+        sys.exit(f"function_post: {error}")
+
 points = int(round((WINDOW[1] - WINDOW[0]) / STEP))
 outputs = {}
 for run in ("far", "echo", "cancel"):

@@ -470,3 +470,67 @@ def worst_margin(margins):
     checked = {name: _finite_number(value, f"margin of {name}") for name, value in margins.items()}
     name = min(checked, key=checked.get)
     return name, checked[name]
+
+
+# Symbol-rate records
+
+MIN_ROWS_PER_TERM = 16
+
+
+def symbol_fit(samples, symbols, pre=1, post=4):
+    """Least-squares fit of samples[n] on symbols[n + pre] .. symbols[n - post] and a constant.
+
+    Only rows whose taps all lie inside the record are fitted. Returns the taps (first for
+    symbols[n + pre]), the fitted part without its constant, and the residual.
+    """
+    samples = _finite_vector(samples, "samples")
+    symbols = _finite_vector(symbols, "symbols")
+    _same_length(samples, symbols, ("samples", "symbols"))
+    pre = _positive_integer(pre, "pre", minimum=0)
+    post = _positive_integer(post, "post", minimum=0)
+
+    terms = pre + post + 2
+    rows = samples.size - pre - post
+    if rows < MIN_ROWS_PER_TERM * terms:
+        raise MeasurementError(
+            f"{samples.size} samples leave {max(rows, 0)} rows for {terms} fitted terms, "
+            f"need at least {MIN_ROWS_PER_TERM * terms} rows ({MIN_ROWS_PER_TERM * terms + pre + post} samples)")
+
+    # column j holds symbols[n + pre - j] for the rows n = post .. size - pre - 1
+    columns = [symbols[pre + post - shift:symbols.size - shift] for shift in range(pre + post + 1)]
+    matrix = np.column_stack(columns + [np.ones(rows)])
+    if np.linalg.matrix_rank(matrix) < terms:
+        raise MeasurementError("the symbols do not vary enough to fit every tap")
+    target = samples[post:samples.size - pre]
+
+    solution = np.linalg.lstsq(matrix, target, rcond=None)[0]
+    taps = solution[:-1]
+    fitted = matrix[:, :-1] @ taps
+    return taps, fitted - np.mean(fitted), target - matrix @ solution
+
+
+def symbol_sndr_db(samples, symbols, pre=1, post=4):
+    """Power linear in the symbols over the power of everything else, in dB.
+
+    The main cursor is the largest tap. A negative main cursor means the output is inverted,
+    which is refused rather than fitted.
+    """
+    taps, signal, error = symbol_fit(samples, symbols, pre, post)
+    signal_power = np.mean(signal ** 2)
+    error_power = np.mean(error ** 2)
+    if signal_power <= MIN_FUNDAMENTAL ** 2 * np.mean(np.asarray(samples, dtype=float) ** 2):
+        raise MeasurementError("the samples hold nothing linear in the symbols")
+    main = int(np.argmax(np.abs(taps)))
+    if taps[main] < 0:
+        symbol = "n" if main == pre else f"n{pre - main:+d}"
+        raise MeasurementError(f"the output is inverted: main cursor (symbol {symbol}) is {taps[main]:.4g}")
+    return float(10.0 * np.log10(signal_power / error_power))
+
+
+def worst_sndr(sndrs):
+    """The lowest of {name: SNDR in dB}, as (name, SNDR)."""
+    if not sndrs:
+        raise MeasurementError("no SNDRs to compare")
+    checked = {name: _finite_number(value, f"SNDR of {name}") for name, value in sndrs.items()}
+    name = min(checked, key=checked.get)
+    return name, checked[name]

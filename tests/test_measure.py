@@ -12,7 +12,10 @@ from litvane.measure import (
     load_wrdata,
     resample,
     sndr_db,
+    symbol_fit,
+    symbol_sndr_db,
     thd_dbc,
+    worst_sndr,
     worst_step_error_db,
 )
 
@@ -239,3 +242,87 @@ def test_mismatched_lengths_fail(call):
 def test_degenerate_ratios_fail(call, message):
     with pytest.raises(MeasurementError, match=message):
         call()
+
+
+# PAM-5 symbol records
+
+def pam5_record(count=20000, noise_rms=0.01, delay=0):
+    """0.5 s[n] + 0.2 s[n-1], delay symbols late, plus seeded white noise."""
+    symbols = np.random.default_rng(3).integers(-2, 3, size=count).astype(float)
+    clean = 0.5 * symbols + 0.2 * np.concatenate(([0.0], symbols[:-1]))
+    clean = np.concatenate((np.zeros(delay), clean[:count - delay]))
+    noise = noise_rms * np.random.default_rng(4).standard_normal(count)
+    return symbols, clean + noise
+
+
+def test_symbol_sndr_of_known_record():
+    symbols, samples = pam5_record()
+    expected = 10 * np.log10((0.5 ** 2 + 0.2 ** 2) * 2.0 / 0.01 ** 2)
+    assert symbol_sndr_db(samples, symbols) == pytest.approx(expected, abs=0.1)
+
+
+def test_symbol_sndr_sees_twice_the_noise_power():
+    symbols, samples = pam5_record()
+    _, noisier = pam5_record(noise_rms=0.01 * np.sqrt(2))
+    difference = symbol_sndr_db(samples, symbols) - symbol_sndr_db(noisier, symbols)
+    assert difference == pytest.approx(3.01, abs=0.05)
+
+
+def test_symbol_sndr_ignores_offset_and_finds_late_cursor():
+    symbols, samples = pam5_record()
+    _, late = pam5_record(delay=2)
+    reference = symbol_sndr_db(samples, symbols)
+    assert symbol_sndr_db(samples + 0.3, symbols) == pytest.approx(reference, abs=1e-9)
+    assert symbol_sndr_db(late, symbols) == pytest.approx(reference, abs=0.1)
+
+
+def test_symbol_fit_taps():
+    symbols, samples = pam5_record(noise_rms=0.0)
+    taps, signal, error = symbol_fit(samples, symbols, pre=1, post=2)
+    assert taps == pytest.approx([0.0, 0.5, 0.2, 0.0], abs=1e-12)
+    assert signal.size == error.size == symbols.size - 3
+    assert np.max(np.abs(error)) < 1e-12
+
+
+def test_symbol_sndr_refuses_inverted_output():
+    symbols, samples = pam5_record()
+    with pytest.raises(MeasurementError, match="inverted"):
+        symbol_sndr_db(-samples, symbols)
+
+
+@pytest.mark.parametrize("samples, symbols, message", [
+    (None, np.ones(200), "one-dimensional"),
+    ([], [], "empty"),
+    (np.full(200, np.nan), np.ones(200), "nan"),
+    (np.ones(200), np.ones(199), "samples"),
+    (np.ones(60), np.arange(60.0), "need at least"),
+    (np.ones(200), np.ones(200), "do not vary"),
+])
+def test_bad_symbol_record_fails(samples, symbols, message):
+    with pytest.raises(MeasurementError, match=message):
+        symbol_sndr_db(samples, symbols)
+
+
+def test_symbol_sndr_refuses_record_without_signal():
+    symbols, _ = pam5_record()
+    with pytest.raises(MeasurementError, match="nothing linear"):
+        symbol_sndr_db(np.full(symbols.size, 0.4), symbols)
+
+
+@pytest.mark.parametrize("sndrs, expected", [
+    ({"tt": 41.0, "ss_hot": 36.5}, ("ss_hot", 36.5)),
+    ({"ss_hot": 36.5, "tt": 41.0}, ("ss_hot", 36.5)),
+    ({"ff_cold": 38.0, "tt": 41.0, "ss_cold": 39.0}, ("ff_cold", 38.0)),
+])
+def test_worst_sndr_in_either_order(sndrs, expected):
+    assert worst_sndr(sndrs) == expected
+
+
+@pytest.mark.parametrize("sndrs, message", [
+    ({}, "no SNDRs"),
+    ({"tt": 40.0, "ss_hot": float("nan")}, "ss_hot is nan"),
+    ({"tt": "40"}, "not a number"),
+])
+def test_worst_sndr_bad_input_fails(sndrs, message):
+    with pytest.raises(MeasurementError, match=message):
+        worst_sndr(sndrs)

@@ -1,15 +1,37 @@
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
+from litvane.model import Model
 from litvane.pam5 import (
+    ECHO_DELAYS,
+    ECHO_TAPS,
+    FIRST_SYMBOL,
+    MODEL_FAR_VOLTS,
+    RECORDS,
     SYMBOL_PERIOD,
+    TAIL_SYMBOLS,
+    WINDOW_SYMBOLS,
+    Training,
+    dac_lsb,
+    dac_output,
     echo,
+    fewest_bits,
+    hybrid,
     main,
+    measure_record,
+    model_sndr,
     partial_response,
+    pwl_span,
+    read_records,
     read_symbols,
+    record_window,
+    require_cover,
     symbols,
+    train,
+    transmit_steps,
     waveform,
     write_pwl,
 )
@@ -117,3 +139,164 @@ def test_write_pwl_plain_pairs(tmp_path):
 def test_write_pwl_rejects_unordered_times(tmp_path):
     with pytest.raises(ValueError, match="increasing"):
         write_pwl(tmp_path / "bad.txt", [0.0, 2e-9, 1e-9], [0.0, 1.0, 0.0])
+
+
+# Model record
+
+MODEL_RECORDS = [
+    ("pam5_model_far.txt", 11),
+    ("pam5_model_near.txt", 12),
+    ("pam5_train_far.txt", 13),
+    ("pam5_train_near.txt", 14),
+]
+QUIET = 1e-18
+
+
+def linear_model(gain=1.0, transimpedance=2440.0):
+    return Model.linear({0: gain}, transimpedance, 190e6, QUIET)
+
+
+@pytest.mark.parametrize("name, seed", MODEL_RECORDS)
+def test_model_records_match_generator(name, seed):
+    path = CASES / name
+    words = path.read_text().splitlines()[0].split()
+    assert words[:6] == ["#", "generated", "by:", "python3", "-m", "litvane.pam5"]
+    count = int(words[words.index("--count") + 1])
+    assert int(words[words.index("--seed") + 1]) == seed
+    assert words[words.index("--out") + 1] == f"tests/cases/{name}"
+    assert count >= FIRST_SYMBOL + WINDOW_SYMBOLS + TAIL_SYMBOLS
+    assert np.array_equal(read_symbols(path), symbols(count, seed))
+
+
+def test_hybrid_peak_and_dac_full_scale():
+    # every echo at its own sign's extreme on the last symbol
+    far = np.full(16, 2)
+    near = np.zeros(16, dtype=int)
+    for delay, tap in zip(ECHO_DELAYS, ECHO_TAPS):
+        near[[15 - delay, 14 - delay]] = 2 * np.sign(tap)
+    assert np.max(np.abs(hybrid(far, near, 1.0, 1.0))) == pytest.approx(1.0)
+    assert dac_lsb(10) * 8 * 512 == pytest.approx(200e-6)
+    current, requested = dac_output([100e-6, 0.0, 0.0, 0.0], np.full(16, 8.0), 0)
+    assert np.max(requested) == pytest.approx(800e-6)
+    assert np.max(current) == pytest.approx(200e-6)
+
+
+def test_linear_model_without_echo_or_noise():
+    assert model_sndr(linear_model(), echo_level=0.0).sndr_db > 90.0
+
+
+def test_echo_without_replica_gives_its_level():
+    model = linear_model()
+    far, near = read_records(RECORDS, "measure")
+    settled = Training(adc_phase=28, dac_phase=0, weights=None)
+    levels = {}
+    for level in (0.5, 1.0):
+        levels[level] = measure_record(model, 0, far, near, level, 1.0, settled, 10).sndr_db
+        expected = 10 * np.log10(MODEL_FAR_VOLTS ** 2 / (level ** 2 * np.sum(np.square(ECHO_TAPS))))
+        assert levels[level] == pytest.approx(expected, abs=0.15)
+    assert levels[0.5] - levels[1.0] == pytest.approx(6.02, abs=0.1)
+
+
+def test_training_cancels_echo_to_quantization():
+    gain, transimpedance = 0.95, 2440.0
+    result = model_sndr(linear_model(gain, transimpedance))
+    exact = gain * np.array(ECHO_TAPS) / (4 * transimpedance * result.lsb)
+    assert result.coefficients == tuple(np.rint(exact).astype(int))
+    assert result.dac_phase == 0.0
+    assert result.clipped == 0
+
+    # what rounding the coefficients leaves at the sampling instants
+    far, near = read_records(RECORDS, "measure")
+    window = record_window(far, near, "measured record")
+    rounding = transimpedance * result.lsb * echo(transmit_steps(near), result.coefficients - exact, ECHO_DELAYS)
+    signal = gain * MODEL_FAR_VOLTS * partial_response(far)
+    expected = 10 * np.log10(np.var(signal[window]) / np.mean(rounding[window] ** 2))
+    assert result.sndr_db == pytest.approx(expected, abs=0.3)
+
+
+def test_inverted_model_is_refused():
+    with pytest.raises(ValueError, match="inverted"):
+        model_sndr(linear_model(gain=-1.0), replica=False)
+
+
+def write_records(folder, count, near_count=None):
+    for name, seed in MODEL_RECORDS:
+        size = near_count if near_count and "near" in name else count
+        main(["symbols", "--count", str(size), "--seed", str(seed), "--out", str(folder / name)])
+
+
+@pytest.mark.parametrize("count, near_count, message", [
+    (2000, None, "2000 symbols, the model record needs at least 2093"),
+    (2100, 2099, "far-end stream has 2100 symbols and near-end stream 2099"),
+])
+def test_short_record_fails(tmp_path, count, near_count, message):
+    write_records(tmp_path, count, near_count)
+    with pytest.raises(ValueError, match=message):
+        model_sndr(linear_model(), records=tmp_path)
+
+
+def test_short_stream_fails_without_files():
+    stream = symbols(FIRST_SYMBOL + WINDOW_SYMBOLS, 1)
+    with pytest.raises(ValueError, match="training record: .* needs at least"):
+        train(linear_model(), 0, stream, stream, 1.0, 1.0)
+
+
+@pytest.mark.parametrize("options, message", [
+    ({"echo_level": float("nan")}, "echo level"),
+    ({"echo_level": -1.0}, "echo level"),
+    ({"bits": 1}, "bits"),
+    ({"bits": 10.0}, "bits"),
+    ({"scale": 0.0}, "scale"),
+    ({"code": 6}, "no gain code"),
+])
+def test_bad_record_options_fail(options, message):
+    with pytest.raises(ValueError, match=message):
+        model_sndr(linear_model(), **options)
+
+
+# Coefficient bits
+
+def bit_results(pairs):
+    return [SimpleNamespace(bits=bits, sndr_db=sndr) for bits, sndr in pairs]
+
+
+@pytest.mark.parametrize("pairs, expected", [
+    ([(6, 31.0), (7, 35.0), (8, 40.0)], 7),
+    ([(8, 40.0), (7, 35.0), (6, 31.0)], 7),
+    ([(6, 35.0), (7, 33.0), (8, 40.0)], 8),
+    ([(8, 33.0), (6, 35.0), (7, 36.0)], None),
+])
+def test_fewest_bits_in_either_order(pairs, expected):
+    assert fewest_bits(bit_results(pairs)) == expected
+
+
+def test_sweep_command_refuses_missing_model(tmp_path, capsys):
+    assert main(["sweep", "--model", str(tmp_path / "none.json"), "--out", str(tmp_path)]) == 1
+    assert "no such model file" in capsys.readouterr().err
+
+
+# Records played by filesource
+
+def test_function_records_cover_the_bench():
+    for name in ("function_far.pwl", "function_echo.pwl"):
+        assert pwl_span(CASES / name) == (0.0, pytest.approx(3.048e-6))
+        require_cover(CASES / name, 3.04e-6, 1.2e-9)
+
+
+def test_record_ending_inside_the_run_fails():
+    with pytest.raises(ValueError, match="run needs 0 to 3.04e-06"):
+        require_cover(CASES / "record_short.pwl", 3.04e-6)
+
+
+def test_shift_counts_in_either_direction():
+    for shift in (10e-9, -10e-9):
+        with pytest.raises(ValueError, match="shift"):
+            require_cover(CASES / "function_echo.pwl", 3.04e-6, shift)
+
+
+@pytest.mark.parametrize("name, message", [("record_backwards.pwl", "does not follow"),
+                                           ("pam5_garbled.txt", "not a time and a value"),
+                                           ("no_such_record.pwl", "no such record")])
+def test_bad_record_fails(name, message):
+    with pytest.raises(ValueError, match=message):
+        pwl_span(CASES / name)

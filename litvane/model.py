@@ -1,0 +1,266 @@
+"""Behavioural model of the amplifier at one corner, fitted from block benches by litvane.fit.
+
+Each gain code is a chain of stages. A stage is a polynomial p(x) taken from a DC sweep, plus the time
+derivative of a second polynomial q(x) for the distortion that grows with frequency, followed by a linear
+filter H(f) of unit DC gain:
+
+    y = H(f) * ( p(x) + d/dt q(x) ),    p(x) = c_1 x + c_2 x^2 + c_3 x^3 + ...,    q(x) = e_2 x^2 + e_3 x^3 + ...
+
+The chain, with every quantity differential:
+
+    v_g  = H_in * (a_1 v_s)                 input network, hybrid source behind 50 ohm to the V/I gates
+    i_vi = H_vi * (g(v_g) + d/dt ...)       V/I, odd and even terms of Gm
+    i_f  = H_at * (r(i_vi) + d/dt ...)      attenuator, r_1 about n/8
+    i_l  = H_cg * (b(i_f - i_rep) + ...)    common gate, where the replica current joins at the fold nodes
+    v_l  = H_ld * (z(i_l) + ...)            load, expanding where the V/I compresses
+    v_o  = H_sf * (s(v_l) + ...)            followers
+
+with i_rep = i_repp - i_repn. Each H has a zero and either two real poles or a complex pair, fitted to the ac run of the same split.
+The small-signal gain is A = a_1 g_1 r_1 b_1 z_1 s_1 and the replica port's transimpedance Z_T = b_1 z_1 s_1, so
+v_o = A v_s - Z_T i_rep. Noise is the input-referred density from .noise at the code, carried to the output by
+the main path's small-signal response. The offset is the spread of the output over mismatch samples, untrimmed.
+"""
+
+import json
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+CODES = (-6, 0, 6, 12)
+STAGES = ("input", "vi", "atten", "sum", "load", "follower")
+PAD_SECONDS = 200e-9
+
+
+class ModelError(ValueError):
+    """A model file or an argument that the model cannot use."""
+
+
+# Stages
+
+@dataclass
+class Stage:
+    poly: list                      # c_1, c_2, ... of p(x) = sum c_k x^k, from DC
+    poles: list = field(default_factory=list)   # Hz
+    zeros: list = field(default_factory=list)   # Hz, left half plane
+    dpoly: list = field(default_factory=list)   # e_1, e_2, ... of q(x), seconds times the output unit
+    pairs: list = field(default_factory=list)   # complex pole pairs as [f_0 in Hz, Q]
+    span: list = field(default_factory=lambda: [-math.inf, math.inf])   # input range of the fit
+
+    def _power_series(self, coefficients, x):
+        y = np.zeros_like(x)
+        for order in range(len(coefficients), 0, -1):
+            y = (y + coefficients[order - 1]) * x
+        return y
+
+    def static(self, x):
+        """p(x), carried on along its end slope outside the fitted range."""
+        x = np.asarray(x, dtype=float)
+        low, high = self.span
+        inside = np.clip(x, low, high)
+        y = self._power_series(self.poly, inside)
+        beyond = x - inside
+        if np.any(beyond):
+            slopes = [k * c for k, c in enumerate(self.poly, start=1)]
+            edge_slope = slopes[0] + self._power_series(slopes[1:], inside)
+            y = y + edge_slope * beyond
+        return y
+
+    def dynamic(self, x, rate):
+        """d/dt q(x): the distortion that grows with frequency."""
+        if not self.dpoly:
+            return np.zeros_like(x)
+        inside = np.clip(np.asarray(x, dtype=float), *self.span)
+        return np.gradient(self._power_series(self.dpoly, inside), 1.0 / rate)
+
+    @property
+    def slope(self):
+        return self.poly[0]
+
+    def response(self, freq):
+        s = 1j * np.asarray(freq, dtype=float)
+        h = np.ones_like(s)
+        for zero in self.zeros:
+            h = h * (1 + s / zero)
+        for pole in self.poles:
+            h = h / (1 + s / pole)
+        for natural, quality in self.pairs:
+            h = h / (1 + s / (quality * natural) + (s / natural) ** 2)
+        return h
+
+
+def _filtered(values, rate, stage):
+    """The stage's filter applied to a record that starts from rest, padded so nothing wraps round."""
+    if not stage.poles and not stage.zeros and not stage.pairs:
+        return values
+    pad = int(math.ceil(PAD_SECONDS * rate))
+    size = values.size + pad
+    spectrum = np.fft.rfft(np.concatenate((values, np.zeros(pad))))
+    spectrum *= stage.response(np.fft.rfftfreq(size, 1.0 / rate))
+    return np.fft.irfft(spectrum, size)[:values.size]
+
+
+# The model
+
+@dataclass
+class Model:
+    corner: str
+    codes: dict                     # code -> {stage name: Stage}
+    noise_freq: list                # Hz
+    noise_density: dict             # code -> input-referred V/rtHz at noise_freq
+    offset_sigma: float = math.nan  # V at the output, 0 dB code
+    notes: dict = field(default_factory=dict)
+
+    def chain(self, code):
+        if code not in self.codes:
+            raise ModelError(f"the model at {self.corner} has no gain code {code!r}; it has {sorted(self.codes)}")
+        return self.codes[code]
+
+    def respond(self, v_in, i_rep, code, rate):
+        """Differential output for source volts v_in and replica current i_rep, both sampled at rate."""
+        v_in = _record(v_in, "v_in")
+        i_rep = _record(i_rep, "i_rep")
+        if v_in.size != i_rep.size:
+            raise ModelError(f"v_in has {v_in.size} samples and i_rep {i_rep.size}")
+        if not (math.isfinite(rate) and rate > 0):
+            raise ModelError(f"rate must be positive, got {rate!r}")
+        stages = self.chain(code)
+
+        signal = v_in
+        for name in STAGES:
+            stage = stages[name]
+            if name == "sum":
+                signal = signal - i_rep
+            signal = _filtered(stage.static(signal) + stage.dynamic(signal, rate), rate, stage)
+        return signal
+
+    def gain(self, code):
+        """Small-signal main-path gain at low frequency, source to output."""
+        return float(np.prod([self.chain(code)[name].slope for name in STAGES]))
+
+    def transimpedance(self, code):
+        """Z_T in ohms: output volts per ampere of i_repp - i_repn, sign taken out."""
+        stages = self.chain(code)
+        return float(np.prod([stages[name].slope for name in ("sum", "load", "follower")]))
+
+    def main_response(self, freq, code):
+        stages = self.chain(code)
+        h = np.ones(np.shape(freq), dtype=complex) * self.gain(code)
+        for name in STAGES:
+            h = h * stages[name].response(freq)
+        return h
+
+    def replica_response(self, freq, code):
+        stages = self.chain(code)
+        h = np.ones(np.shape(freq), dtype=complex) * -self.transimpedance(code)
+        for name in ("sum", "load", "follower"):
+            h = h * stages[name].response(freq)
+        return h
+
+    # Noise
+
+    def input_noise(self, freq, code):
+        """Input-referred density in V/rtHz, log-interpolated from the .noise points."""
+        if code not in self.noise_density:
+            raise ModelError(f"no noise for gain code {code!r}")
+        freq = np.asarray(freq, dtype=float)
+        known = np.log(np.asarray(self.noise_freq))
+        values = np.log(np.asarray(self.noise_density[code]))
+        return np.exp(np.interp(np.log(np.clip(freq, self.noise_freq[0], self.noise_freq[-1])), known, values))
+
+    def output_noise_psd(self, freq, code):
+        return (self.input_noise(freq, code) * np.abs(self.main_response(freq, code))) ** 2
+
+    def noise_power(self, code, low, high, points=2000):
+        """Output noise in V^2 between low and high."""
+        freq = np.geomspace(low, high, points)
+        psd = self.output_noise_psd(freq, code)
+        return float(np.sum(0.5 * (psd[1:] + psd[:-1]) * np.diff(freq)))
+
+    def output_noise(self, count, rate, code, seed):
+        """count samples of output noise at rate, Gaussian with the output spectrum, from a fixed seed."""
+        if isinstance(count, bool) or not isinstance(count, (int, np.integer)) or count < 2:
+            raise ModelError(f"count must be an integer of at least 2, got {count!r}")
+        rng = np.random.default_rng(seed)
+        white = rng.standard_normal(count)
+        freq = np.fft.rfftfreq(count, 1.0 / rate)
+        freq[0] = freq[1]
+        shape = np.sqrt(self.output_noise_psd(freq, code) * rate / 2)
+        return np.fft.irfft(np.fft.rfft(white) * shape, count)
+
+    # Files
+
+    def save(self, path):
+        data = {
+            "corner": self.corner,
+            "codes": {str(code): {name: vars(stage) for name, stage in stages.items()}
+                      for code, stages in self.codes.items()},
+            "noise_freq": list(self.noise_freq),
+            "noise_density": {str(code): list(values) for code, values in self.noise_density.items()},
+            "offset_sigma": self.offset_sigma,
+            "notes": self.notes,
+        }
+        Path(path).write_text(json.dumps(data, indent=1) + "\n")
+
+    @classmethod
+    def load(cls, path):
+        path = Path(path)
+        if not path.is_file():
+            raise ModelError(f"{path}: no such model file")
+        try:
+            data = json.loads(path.read_text())
+            codes = {int(code): {name: Stage(**stages[name]) for name in STAGES}
+                     for code, stages in data["codes"].items()}
+            noise = {int(code): [float(v) for v in values] for code, values in data["noise_density"].items()}
+            model = cls(data["corner"], codes, [float(f) for f in data["noise_freq"]], noise,
+                        float(data["offset_sigma"]), data.get("notes", {}))
+        except (KeyError, TypeError, ValueError) as error:
+            raise ModelError(f"{path}: not a model file ({error})") from None
+        model.check()
+        return model
+
+    def check(self):
+        for code, stages in self.codes.items():
+            for name in STAGES:
+                stage = stages.get(name)
+                if stage is None or not stage.poly:
+                    raise ModelError(f"code {code}: stage {name} is missing")
+                corners = list(stage.poles) + list(stage.zeros) + [v for pair in stage.pairs for v in pair]
+                values = list(stage.poly) + list(stage.dpoly) + corners
+                if not all(math.isfinite(v) for v in values):
+                    raise ModelError(f"code {code}: stage {name} holds nan or inf")
+                if any(v <= 0 for v in corners):
+                    raise ModelError(f"code {code}: stage {name} has a pole or zero that is not positive")
+        if len(self.noise_freq) < 2 or any(d <= 0 for d in np.diff(self.noise_freq)):
+            raise ModelError("noise frequencies must rise and be at least two")
+        for code, values in self.noise_density.items():
+            if len(values) != len(self.noise_freq) or not all(v > 0 and math.isfinite(v) for v in values):
+                raise ModelError(f"code {code}: noise density is not positive and finite at every point")
+
+    # Stand-in for tests of the code that uses a model
+
+    @classmethod
+    def linear(cls, gains, transimpedance, pole_hz, noise_density, corner="linear"):
+        """A model with no distortion: gains {code: V/V}, one pole on the output, flat input noise."""
+        codes = {}
+        for code, gain in gains.items():
+            codes[code] = {
+                "input": Stage([1.0]),
+                "vi": Stage([gain / transimpedance]),
+                "atten": Stage([1.0]),
+                "sum": Stage([1.0]),
+                "load": Stage([transimpedance]),
+                "follower": Stage([1.0], [pole_hz]),
+            }
+        freq = [1e5, 1e10]
+        return cls(corner, codes, freq, {code: [noise_density] * 2 for code in gains})
+
+
+def _record(values, label):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size == 0:
+        raise ModelError(f"{label} must be a non-empty one-dimensional record")
+    if not np.all(np.isfinite(array)):
+        raise ModelError(f"{label} holds nan or inf")
+    return array
