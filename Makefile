@@ -91,9 +91,9 @@ pam5: model
 	@mkdir -p $(RESULTS)
 	OMP_NUM_THREADS=1 python3 -m litvane.pam5 sweep --model build/model/$(MODEL_CORNER).json --out $(RESULTS)/pam5_$(MODEL_CORNER)
 
-datasheet:
-	@echo "make $@: not built yet; it stands in signoff/pending" >&2
-	@exit 1
+# datasheet runs side by side, then doc/datasheet.md and its curves
+datasheet: deps layout
+	python3 tools/datasheet.py
 
 clean:
 	rm -rf build

@@ -4,7 +4,8 @@ Design review of the Litvane plan
 The plan was read against the specification before any design work, by readers who had only the two
 documents, and each fault was worked through a concrete case. A second reading of the revised plan added
 R1 and R2. A run of the first cut at the corner crossings, and a reading of the drawn-core plan with the
-netlists, added C1 to C8. The table keeps each case, what was done about it, and the bench or run that
+netlists, added C1 to C8. Building the behavioural model, its PAM-5 record and the planted fault on it
+added M1 to M5. The table keeps each case, what was done about it, and the bench or run that
 covers it.
 
 .. list-table::
@@ -169,3 +170,40 @@ covers it.
      - moderate, open
      - No row is taken there. The crossings stand as corners of the crossed configuration, whose rows are met.
      - signoff/litvane_crossed.toml, crossings record
+   * - M1
+     - The model fitted from DC sweeps alone gives -54.8 dBc at the thd row's tone at tt against -43.9 dBc
+       from the transistors. At speed the attenuator adds about 5 dB of HD3 at the V/I drains, which no DC
+       sweep shows, and the load's cancellation is lost.
+     - serious
+     - Each stage adds the time derivative of a second polynomial, fitted from a 25 MHz tone and checked at
+       15.625 MHz. Stages take a complex pole pair where the load's transfer peaks.
+     - model_thd_agreement row (0.18 dB at tt); the model bench prints it at every corner (0.13 to 0.67 dB)
+   * - M2
+     - A function-bench record that ends at 3.0 us, inside the window that ends at 3.035 us, drops the
+       filesource to zero, and the echo suppression reads -1.9 dB with no message.
+     - moderate
+     - The function bench's post step reads the deck's filesource records, its transient stop and the replica
+       delay, and refuses a record shorter than the stop plus the delay. The model's symbol records check
+       their length against the settling, the echoes and the window.
+     - tests of the record checks (a record ending at 3.0 us fails), function row
+   * - M3
+     - The replica taps are trained at each corner, so they absorb a gain error of the main path, and a slip
+       that moves the gain can leave the PAM-5 SNDR unchanged (38.7 dB with one unit on the wrong fold node).
+     - moderate
+     - The model's own gain steps are project rows in the models configuration, at the specification's step
+       limits.
+     - model_step rows; short_attenuator_unit fault (+6 to +12 dB step 4.90 dB)
+   * - M4
+     - The trained replica asks up to 207 uA at ff_cold for the record's echoes, against the port's 200 uA
+       (100 uA of signal a pin). The DAC clips on 3 of 2048 symbols there, and on 160 at 1.5 times the echo,
+       where SNDR falls to 22 dB.
+     - moderate, open
+     - None in the circuit. The port's range is the plan's, and the datasheet states the echo it can cancel.
+     - make pam5 (SNDR against echo level at each corner)
+   * - M5
+     - Sixteen mismatch copies of the amplifier in one operating point took 170 s per code in gmin stepping,
+       more than the rest of the model bench.
+     - minor
+     - One operating point with KLU, eight copies at each of the 0 dB and +12 dB codes (23 s). The sigma from
+       eight samples is known to about 25%, which the datasheet says.
+     - model bench

@@ -14,8 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from litvane import measure, pam5
-from litvane.model import CODES, STAGES, Model, ModelError, Stage
-from litvane.model import _filtered as model_filtered
+from litvane.model import CODES, STAGES, Model, ModelError, Stage, filtered
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "cells" / "litvane.spice"
@@ -68,7 +67,7 @@ def split_cell():
         lines.append(line.replace(".subckt litvane ", ".subckt litvane_split ", 1))
     if renames:
         raise FitError(f"{TOP}: instances {sorted(renames)} not found")
-    ammeters = ["* ammeters: current out of the V/I, out of the attenuator, and into the common gates",
+    ammeters = ["* zero-volt ammeters, which leave the circuit as it is",
                 "vam_vi_p vi_p dp 0", "vam_vi_n vi_n dn 0",
                 "vam_at_p at_p repn 0", "vam_at_n at_n repp 0",
                 "vam_cg_p lp cg_p 0", "vam_cg_n ln cg_n 0"]
@@ -266,9 +265,9 @@ def fit_dynamic(stage, x, y, rate, window, label):
     if scale == 0:
         raise FitError(f"{label}: the tone did not reach this block")
     unit = x / scale
-    residual = y - model_filtered(stage.static(x), rate, stage)
-    columns = [model_filtered(unit, rate, stage), model_filtered(np.gradient(unit, 1.0 / rate), rate, stage)]
-    columns += [model_filtered(np.gradient(unit ** k, 1.0 / rate), rate, stage)
+    residual = y - filtered(stage.static(x), rate, stage)
+    columns = [filtered(unit, rate, stage), filtered(np.gradient(unit, 1.0 / rate), rate, stage)]
+    columns += [filtered(np.gradient(unit ** k, 1.0 / rate), rate, stage)
                 for k in range(2, DYNAMIC_ORDER + 1)]
     matrix = np.stack([column[window] for column in columns], axis=1)
     solution, *_ = np.linalg.lstsq(matrix, residual[window], rcond=None)

@@ -90,7 +90,7 @@ class Stage:
         return h
 
 
-def _filtered(values, rate, stage):
+def filtered(values, rate, stage):
     """The stage's filter applied to a record that starts from rest, padded so nothing wraps round."""
     if not stage.poles and not stage.zeros and not stage.pairs:
         return values
@@ -132,7 +132,7 @@ class Model:
             stage = stages[name]
             if name == "sum":
                 signal = signal - i_rep
-            signal = _filtered(stage.static(signal) + stage.dynamic(signal, rate), rate, stage)
+            signal = filtered(stage.static(signal) + stage.dynamic(signal, rate), rate, stage)
         return signal
 
     def gain(self, code):

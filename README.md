@@ -63,12 +63,23 @@ netlist. The worst corner is named, and the range covers all four.
 | Echo suppression, whole amplifier | at least 20 dB | 27.9 dB (ss_cold) | 27.9 to 29.2 dB | function bench, extracted core |
 | Load DC sweep gap, 20 samples each corner | at most 1 mV | 0.14 mV | 0.02 to 0.14 mV | load_dc bench (two DC sweeps), extracted core |
 | Enable to settled (1%) | at most 2000 ns | 153 ns (ss_hot) | 130 to 153 ns | startup bench, extracted core |
-| PAM-5 SNDR, model | at least 34 dB | not measured | | model not built yet |
-| Model THD against transistors | within 2 dB | not measured | | model not built yet |
+| PAM-5 SNDR, 0 dB code | at least 34 dB | 37.4 dB (ss_cold) | 37.4 to 40.4 dB | model bench, model fitted on the extracted core |
+| Model THD against transistors, tt | within 2 dB | 0.18 dB | 0.13 to 0.67 dB at the four corners | model bench, model and extracted core |
+
+The supply power row holds at typical only, as the specification writes it; at ff_cold the amplifier draws
+15.13 mW. doc/datasheet.md (written by `make datasheet`) gives the curves behind these rows, all eight gain
+codes, the noise contributors, supply rejection, the replica port, power-down, start-up and the code-change
+glitch.
 
 The stretch rows are missed: THD reaches -43.9 dBc at tt but -40.8 dBc at ss_hot (stretch -45 dBc), and the
-bandwidth is 172 MHz at ss_hot (stretch 250 MHz). The planted load_latch fault (cross pair widened to alpha
-2.4 in schematic and layout) is caught by the load DC sweep row.
+bandwidth is 172 MHz at ss_hot (stretch 250 MHz). Three attempts at each are recorded in the design note "THD
+and bandwidth stretch rows". The best reach -43.4 dBc worst case, and 251.9 MHz at the cost of the crossed THD
+and step rows, both on the schematic. None was kept. Both rows are limited at the V/I drains.
+
+Two planted faults are in circuits. load_latch (cross pair widened to alpha 2.4 in schematic and layout) is
+caught by the load DC sweep row. short_attenuator_unit (one +12 dB unit's pass drain on the wrong fold node,
+in schematic and layout alike, so LVS still matches) is caught by the model's +6 to +12 dB step, which falls to
+4.90 dB at tt.
 
 ### Corner crossings
 
@@ -93,6 +104,52 @@ signoff/pending as a design finding.
 With the replica port left open, the 0 dB gain falls by 0.37 dB at tt (gain bench with `--at replica_dc=0`,
 extracted core), because the common-gate stage then carries the 100 uA per side that the DAC would source
 (design note "Replica port left open").
+
+## Model
+
+litvane/model.py is a behavioural model of the amplifier at one corner, and litvane/fit.py fits it from block
+runs. The fit splits the top cell with zero-volt ammeters between the V/I, the attenuator, the common-gate
+stage and the load, and reads each block's output against its own input. Each stage is
+
+```
+y = H(f) * ( p(x) + d/dt q(x) )
+```
+
+with p from a DC sweep at each gain code (odd and even terms to the ninth order for the V/I, the load and the
+followers), H from the ac run of the same split (a zero and two real poles or a complex pair), and q from a
+25 MHz full-scale tone at the 0 dB code. The q terms carry the distortion that grows with frequency, mostly
+the attenuator's at the V/I drains (design note "Model distortion at speed"). The replica current joins at
+the fold nodes, so Z_T is the product of the common-gate, load and follower slopes and
+out = A in - Z_T (i_repp - i_repn). Input-referred noise comes from .noise at each code, and the output offset
+from eight mismatch copies of the amplifier at each of the 0 dB and +12 dB codes, untrimmed.
+
+In signoff it is one command bench, model, which runs these blocks through the corner's header and netlist
+(the drawn cells extracted), then the whole amplifier at the thd row's conditions, and prints the model's THD
+against it. `make model MODEL_CORNER=ss_hot` runs it alone and keeps build/model/ss_hot.json.
+
+| Figure (model bench) | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Gain, -6 / 0 / +6 / +12 dB codes | -6.05 / -0.03 / 6.00 / 12.08 | -5.51 / 0.51 / 6.55 / 12.63 | -6.48 / -0.45 / 5.56 / 11.65 | -6.02 / 0.00 / 6.08 / 12.18 |
+| Z_T, replica port | 2.46 kOhm | 2.59 kOhm | 2.68 kOhm | 2.28 kOhm |
+| THD, model / transistors | -44.05 / -43.88 dBc | -42.92 / -42.68 dBc | -40.63 / -40.76 dBc | -42.27 / -41.60 dBc |
+| Output offset sigma, 0 dB / +12 dB | 8.9 / 15.0 mV | 8.8 / 14.9 mV | 9.0 / 15.1 mV | 9.0 / 15.0 mV |
+| PAM-5 SNDR, 0 dB code | 38.7 dB | 37.4 dB | 38.7 dB | 40.4 dB |
+
+The offset sigma comes from eight samples at each code, so it is known to about 25%.
+
+The PAM-5 record (litvane/pam5.py) runs 125 MBd symbols with 75%/25% partial response, 0.22 V a level at the
+hybrid, and four echoes of the own transmit stream, which together reach 1.7 Vpp on the measured record. The replica is a
+four-tap filter at the echo delays with 10-bit coefficients, trained by least squares on one seeded record at
+the corner, quantized, and held over a second record. Its current goes into the model's replica port, with
+200 uA differential full scale and 1 ns edges. The ADC samples once a symbol, and the SNDR counts everything
+that is not linear in the far-end symbols: distortion, the model's noise and the echo residual. The symbol
+records are in tests/cases. `make pam5` records SNDR against gain code, echo level and coefficient bits in
+doc/results (pam5_CORNER). With every corner's model, six or seven coefficient bits hold 34 dB.
+
+The replica port's range is what limits the echo. The record's echoes peak at 0.48 V at the hybrid, for
+which the trained replica asks 167 to 207 uA at its peak against the port's 200 uA (100 uA of signal a pin).
+At ff_cold the DAC clips on 3 of the 2048 measured symbols and SNDR is still 40.4 dB, but at 1.5 times the
+echo level it clips on 160 symbols and SNDR falls to 22.0 dB (tt).
 
 ## Drawn core
 
@@ -136,7 +193,9 @@ Other targets: `make layout` (the core's GDS into build/gds, which `make sim` an
 `make corners` (the locked and crossed corners), `make mc` (for example `make mc CORNER=ss VDD=3.0 TEMP=85`),
 `make mc-lowv N=200`, `make design` (the design benches at tt, on the schematic because some probe devices by name), `make margins` (saturation margins at both
 slow corners and the two crossings that bound the switches and the sinks) and `make crossings` (all 32
-crossings). `make model`, `make pam5` and `make datasheet` stop with a message: those parts are not built yet.
+crossings), `make model` and `make pam5` (both at MODEL_CORNER, tt by default), and `make datasheet`
+(doc/datasheet.md and its curves, from the runs of sweeps/datasheet.toml and the model bench at the four
+corners, about 12 minutes on 8 cores).
 
 ## Run time
 
