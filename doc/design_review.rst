@@ -176,8 +176,9 @@ covers it.
        sweep shows, and the load's cancellation is lost.
      - serious
      - Each stage adds the time derivative of a second polynomial, fitted from a 25 MHz tone and checked at
-       15.625 MHz. Stages take a complex pole pair where the load's transfer peaks.
-     - model_thd_agreement row (0.18 dB at tt); the model bench prints it at every corner (0.13 to 0.67 dB)
+       15.625 MHz. Each stage's filter is a rational fit with stable poles, since the load's transfer peaks
+       and the common-gate stage's dips.
+     - model_thd_agreement row (0.10 dB at tt); the model bench prints it at every corner (0.06 to 0.64 dB)
    * - M2
      - A function-bench record that ends at 3.0 us, inside the window that ends at 3.035 us, drops the
        filesource to zero, and the echo suppression reads -1.9 dB with no message.
@@ -188,7 +189,8 @@ covers it.
      - tests of the record checks (a record ending at 3.0 us fails), function row
    * - M3
      - The replica taps are trained at each corner, so they absorb a gain error of the main path, and a slip
-       that moves the gain can leave the PAM-5 SNDR unchanged (38.7 dB with one unit on the wrong fold node).
+       that moves the gain can leave the PAM-5 SNDR unchanged (38.76 dB at tt with one unit on the wrong fold
+       node, as without it).
      - moderate
      - The model's own gain steps are project rows in the models configuration, at the specification's step
        limits.

@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from litvane import measure, pam5
-from litvane.model import CODES, STAGES, Model, ModelError, Stage, filtered
+from litvane.model import CODES, F_REF, STAGES, Model, ModelError, Stage, filtered
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "cells" / "litvane.spice"
@@ -276,84 +276,50 @@ def fit_dynamic(stage, x, y, rate, window, label):
     return [0.0] + [float(e / scale ** k) for k, e in zip(range(2, DYNAMIC_ORDER + 1), solution[2:])], error
 
 
-POLE_GRID = np.geomspace(30e6, 60e9, 56)
-ZERO_GRID = np.concatenate((np.geomspace(100e6, 60e9, 29), [math.inf]))
-NATURAL_GRID = np.geomspace(50e6, 6e9, 43)
-QUALITY_GRID = np.geomspace(0.3, 4, 23)
+# rational fits tried for each block's filter, (zeros, poles), simplest first
+ORDERS = ((0, 1), (1, 1), (0, 2), (1, 2), (2, 2), (2, 3), (3, 3), (3, 4))
+# a higher order is taken only if it cuts the error by this factor
+ORDER_GAIN = 0.8
 DYNAMICS_LIMIT = 1.5e9
-REFINE_STEPS = 60
+FIT_PASSES = 8
 
 
-def _log_response(s, poles, zeros, pairs):
-    total = np.zeros_like(s)
-    for zero in zeros:
-        total = total + np.log(1 + s / zero)
-    for pole in poles:
-        total = total - np.log(1 + s / pole)
-    for natural, quality in pairs:
-        total = total - np.log(1 + s / (quality * natural) + (s / natural) ** 2)
-    return total
+def fit_rational(freq, h, zeros, poles):
+    """N(s) / D(s) with N(0) = D(0) = 1 following h(f) scaled to unit gain at its lowest point, s = jf / F_REF.
 
-
-def _refine(s, target, poles, zeros, pairs):
-    """Coordinate search on the logarithm of each corner, from the grid's best point."""
-    values = list(poles) + list(zeros) + [v for pair in pairs for v in pair]
-    counts = (len(poles), len(zeros))
-
-    def unpack(vector):
-        rest = vector[counts[0] + counts[1]:]
-        return (vector[:counts[0]], vector[counts[0]:counts[0] + counts[1]],
-                [rest[i:i + 2] for i in range(0, len(rest), 2)])
-
-    def cost(vector):
-        return float(np.sum(np.abs(_log_response(s, *unpack(vector)) - target) ** 2))
-
-    best = cost(values)
-    step = 0.1
-    for _ in range(REFINE_STEPS):
-        improved = False
-        for index in range(len(values)):
-            for factor in (math.exp(step), math.exp(-step)):
-                trial = list(values)
-                trial[index] *= factor
-                value = cost(trial)
-                if value < best:
-                    best, values, improved = value, trial, True
-        if not improved:
-            step /= 2
-    return (*unpack(values), best)
-
-
-def fit_dynamics(freq, h):
-    """A zero and either two real poles or a complex pair, following h(f) / h(f_0) up to DYNAMICS_LIMIT.
-
-    Returns (poles, zeros, pairs, rms error of the complex logarithm).
+    Each pass solves N - h D = 0 by least squares, weighted by the last pass's 1 / |D| (Sanathanan and
+    Koerner). Returns (numerator, denominator, rms error of the complex logarithm).
     """
     keep = freq <= DYNAMICS_LIMIT
-    target = np.log(h[keep] / h[0])
-    s = 1j * freq[keep]
-    real = np.log(1 + s[None, :] / POLE_GRID[:, None])
-    natural = NATURAL_GRID[:, None, None]
-    quality = QUALITY_GRID[None, :, None]
-    pair = np.log(1 + s / (quality * natural) + (s / natural) ** 2)
+    s = 1j * freq[keep] / F_REF
+    # scale by the lowest point's magnitude and sign only, so that its small phase stays in the fit
+    target = h[keep] / (abs(h[0]) * np.sign(h[0].real))
+    weight = np.ones(s.size)
+    for _ in range(FIT_PASSES):
+        columns = [s ** k for k in range(1, zeros + 1)] + [-target * s ** k for k in range(1, poles + 1)]
+        matrix = np.stack(columns, axis=1) * weight[:, None]
+        right = (target - 1) * weight
+        solution = np.linalg.lstsq(np.concatenate((matrix.real, matrix.imag)),
+                                   np.concatenate((right.real, right.imag)), rcond=None)[0]
+        numerator = [1.0] + [float(c) for c in solution[:zeros]]
+        denominator = [1.0] + [float(c) for c in solution[zeros:]]
+        weight = 1 / np.abs(np.polyval(denominator[::-1], s))
+    fitted = np.polyval(numerator[::-1], s) / np.polyval(denominator[::-1], s)
+    return numerator, denominator, float(np.sqrt(np.mean(np.abs(np.log(fitted / target)) ** 2)))
+
+
+def fit_dynamics(freq, h, label):
+    """The simplest stable rational fit of h, unless a higher order does clearly better."""
     best = None
-    for zero in ZERO_GRID:
-        numerator = np.log(1 + s / zero) if math.isfinite(zero) else np.zeros_like(s)
-        zeros = [zero] if math.isfinite(zero) else []
-        cost = np.sum(np.abs(numerator - real[:, None, :] - real[None, :, :] - target) ** 2, axis=2)
-        first, second = np.unravel_index(np.argmin(cost), cost.shape)
-        candidate = (cost[first, second], [POLE_GRID[first], POLE_GRID[second]], zeros, [])
-        if best is None or candidate[0] < best[0]:
-            best = candidate
-        cost = np.sum(np.abs(numerator - pair - target) ** 2, axis=2)
-        index = np.unravel_index(np.argmin(cost), cost.shape)
-        candidate = (cost[index], [], zeros, [[NATURAL_GRID[index[0]], QUALITY_GRID[index[1]]]])
-        if candidate[0] < best[0]:
-            best = candidate
-    _, poles, zeros, pairs = best
-    poles, zeros, pairs, cost = _refine(s, target, poles, zeros, pairs)
-    return ([float(p) for p in sorted(poles)], [float(z) for z in zeros],
-            [[float(f), float(q)] for f, q in pairs], float(math.sqrt(cost / s.size)))
+    for zeros, poles in ORDERS:
+        numerator, denominator, error = fit_rational(freq, h, zeros, poles)
+        if np.any(Stage([1.0], numerator, denominator).poles().real >= 0):
+            continue
+        if best is None or error < ORDER_GAIN * best[2]:
+            best = (numerator, denominator, error)
+    if best is None:
+        raise FitError(f"{label}: no stable fit of the ac response")
+    return best
 
 
 def fit_model(folder, corner):
@@ -370,14 +336,16 @@ def fit_model(folder, corner):
         # static transfer of each block from its own input to its output
         stages = {}
         input_gain = abs(phasor["v_g"][0] / phasor["v_s"][0])
-        poles, zeros, pairs, error = fit_dynamics(freq, phasor["v_g"] / phasor["v_s"])
-        stages["input"] = Stage([float(input_gain)], poles, zeros, pairs=pairs)
-        notes[f"{tag}.input"] = {"gain": input_gain, "pole_fit_error": error}
+        numerator, denominator, error = fit_dynamics(freq, phasor["v_g"] / phasor["v_s"], f"{tag} input")
+        stages["input"] = Stage([float(input_gain)], numerator, denominator)
+        notes[f"{tag}.input"] = {"gain": float(input_gain), "filter_fit_error": error}
         for name, (source, target) in PAIRS.items():
             poly, poly_error, span = fit_poly(dc[source], dc[target], POLY_ORDER[name], f"{tag} {name}")
-            poles, zeros, pairs, error = fit_dynamics(freq, phasor[target] / phasor[source])
-            stages[name] = Stage(poly, poles, zeros, span=span, pairs=pairs)
-            notes[f"{tag}.{name}"] = {"poly_fit_error": poly_error, "span": span, "pole_fit_error": error}
+            numerator, denominator, error = fit_dynamics(freq, phasor[target] / phasor[source], f"{tag} {name}")
+            stages[name] = Stage(poly, numerator, denominator, span=span)
+            notes[f"{tag}.{name}"] = {"poly_fit_error": poly_error, "filter_fit_error": error,
+                                      "poles_mhz": [[round(p.real / 1e6, 1), round(p.imag / 1e6, 1)]
+                                                    for p in stages[name].poles()]}
         codes[code] = stages
 
     # terms that grow with frequency, from the tone at the 0 dB code

@@ -15,7 +15,8 @@ The chain, with every quantity differential:
     v_l  = H_ld * (z(i_l) + ...)            load, expanding where the V/I compresses
     v_o  = H_sf * (s(v_l) + ...)            followers
 
-with i_rep = i_repp - i_repn. Each H has a zero and either two real poles or a complex pair, fitted to the ac run of the same split.
+with i_rep = i_repp - i_repn. Each H is a ratio of polynomials in jf / 1 GHz, of unit DC gain, fitted to the
+ac run of the same split with stable poles.
 The small-signal gain is A = a_1 g_1 r_1 b_1 z_1 s_1 and the replica port's transimpedance Z_T = b_1 z_1 s_1, so
 v_o = A v_s - Z_T i_rep. Noise is the input-referred density from .noise at the code, carried to the output by
 the main path's small-signal response. The offset is the spread of the output over mismatch samples, untrimmed.
@@ -31,6 +32,7 @@ import numpy as np
 CODES = (-6, 0, 6, 12)
 STAGES = ("input", "vi", "atten", "sum", "load", "follower")
 PAD_SECONDS = 200e-9
+F_REF = 1e9
 
 
 class ModelError(ValueError):
@@ -42,10 +44,9 @@ class ModelError(ValueError):
 @dataclass
 class Stage:
     poly: list                      # c_1, c_2, ... of p(x) = sum c_k x^k, from DC
-    poles: list = field(default_factory=list)   # Hz
-    zeros: list = field(default_factory=list)   # Hz, left half plane
+    numerator: list = field(default_factory=lambda: [1.0])     # of H, in powers of jf / F_REF
+    denominator: list = field(default_factory=lambda: [1.0])
     dpoly: list = field(default_factory=list)   # e_1, e_2, ... of q(x), seconds times the output unit
-    pairs: list = field(default_factory=list)   # complex pole pairs as [f_0 in Hz, Q]
     span: list = field(default_factory=lambda: [-math.inf, math.inf])   # input range of the fit
 
     def _power_series(self, coefficients, x):
@@ -79,20 +80,17 @@ class Stage:
         return self.poly[0]
 
     def response(self, freq):
-        s = 1j * np.asarray(freq, dtype=float)
-        h = np.ones_like(s)
-        for zero in self.zeros:
-            h = h * (1 + s / zero)
-        for pole in self.poles:
-            h = h / (1 + s / pole)
-        for natural, quality in self.pairs:
-            h = h / (1 + s / (quality * natural) + (s / natural) ** 2)
-        return h
+        s = 1j * np.asarray(freq, dtype=float) / F_REF
+        return np.polyval(self.numerator[::-1], s) / np.polyval(self.denominator[::-1], s)
+
+    def poles(self):
+        """Poles of H in Hz, as complex numbers."""
+        return np.roots(self.denominator[::-1]) * F_REF
 
 
 def filtered(values, rate, stage):
     """The stage's filter applied to a record that starts from rest, padded so nothing wraps round."""
-    if not stage.poles and not stage.zeros and not stage.pairs:
+    if len(stage.numerator) == 1 and len(stage.denominator) == 1:
         return values
     pad = int(math.ceil(PAD_SECONDS * rate))
     size = values.size + pad
@@ -226,12 +224,13 @@ class Model:
                 stage = stages.get(name)
                 if stage is None or not stage.poly:
                     raise ModelError(f"code {code}: stage {name} is missing")
-                corners = list(stage.poles) + list(stage.zeros) + [v for pair in stage.pairs for v in pair]
-                values = list(stage.poly) + list(stage.dpoly) + corners
+                values = list(stage.poly) + list(stage.dpoly) + list(stage.numerator) + list(stage.denominator)
                 if not all(math.isfinite(v) for v in values):
                     raise ModelError(f"code {code}: stage {name} holds nan or inf")
-                if any(v <= 0 for v in corners):
-                    raise ModelError(f"code {code}: stage {name} has a pole or zero that is not positive")
+                if stage.numerator[0] != 1 or stage.denominator[0] != 1:
+                    raise ModelError(f"code {code}: stage {name} has a filter without unit DC gain")
+                if len(stage.denominator) > 1 and np.any(stage.poles().real >= 0):
+                    raise ModelError(f"code {code}: stage {name} has a pole that is not stable")
         if len(self.noise_freq) < 2 or any(d <= 0 for d in np.diff(self.noise_freq)):
             raise ModelError("noise frequencies must rise and be at least two")
         for code, values in self.noise_density.items():
@@ -251,7 +250,7 @@ class Model:
                 "atten": Stage([1.0]),
                 "sum": Stage([1.0]),
                 "load": Stage([transimpedance]),
-                "follower": Stage([1.0], [pole_hz]),
+                "follower": Stage([1.0], denominator=[1.0, F_REF / pole_hz]),
             }
         freq = [1e5, 1e10]
         return cls(corner, codes, freq, {code: [noise_density] * 2 for code in gains})

@@ -63,8 +63,10 @@ netlist. The worst corner is named, and the range covers all four.
 | Echo suppression, whole amplifier | at least 20 dB | 27.9 dB (ss_cold) | 27.9 to 29.2 dB | function bench, extracted core |
 | Load DC sweep gap, 20 samples each corner | at most 1 mV | 0.14 mV | 0.02 to 0.14 mV | load_dc bench (two DC sweeps), extracted core |
 | Enable to settled (1%) | at most 2000 ns | 153 ns (ss_hot) | 130 to 153 ns | startup bench, extracted core |
-| PAM-5 SNDR, 0 dB code | at least 34 dB | 37.4 dB (ss_cold) | 37.4 to 40.4 dB | model bench, model fitted on the extracted core |
-| Model THD against transistors, tt | within 2 dB | 0.18 dB | 0.13 to 0.67 dB at the four corners | model bench, model and extracted core |
+| PAM-5 SNDR, 0 dB code | at least 34 dB | 37.3 dB (ss_cold) | 37.3 to 40.4 dB | model bench, model fitted on the extracted core |
+| Model THD against transistors, tt | within 2 dB | 0.10 dB | 0.06 to 0.64 dB at the four corners | model bench, model and extracted core |
+| THD, stretch row | at most -45 dBc | -40.8 dBc (ss_hot), missed | -43.9 to -40.8 dBc | thd bench, extracted core; gates nothing |
+| Bandwidth at +12 dB, stretch row | at least 250 MHz | 172 MHz (ss_hot), missed | 172 to 204 MHz | ac bench, extracted core; gates nothing |
 
 The supply power row holds at typical only, as the specification writes it; at ff_cold the amplifier draws
 15.13 mW. doc/datasheet.md (written by `make datasheet`) gives the curves behind these rows, all eight gain
@@ -116,7 +118,7 @@ y = H(f) * ( p(x) + d/dt q(x) )
 ```
 
 with p from a DC sweep at each gain code (odd and even terms to the ninth order for the V/I, the load and the
-followers), H from the ac run of the same split (a zero and two real poles or a complex pair), and q from a
+followers), H from the ac run of the same split (a ratio of polynomials with up to four stable poles), and q from a
 25 MHz full-scale tone at the 0 dB code. The q terms carry the distortion that grows with frequency, mostly
 the attenuator's at the V/I drains (design note "Model distortion at speed"). The replica current joins at
 the fold nodes, so Z_T is the product of the common-gate, load and follower slopes and
@@ -131,9 +133,10 @@ against it. `make model MODEL_CORNER=ss_hot` runs it alone and keeps build/model
 |---|---|---|---|---|
 | Gain, -6 / 0 / +6 / +12 dB codes | -6.05 / -0.03 / 6.00 / 12.08 | -5.51 / 0.51 / 6.55 / 12.63 | -6.48 / -0.45 / 5.56 / 11.65 | -6.02 / 0.00 / 6.08 / 12.18 |
 | Z_T, replica port | 2.46 kOhm | 2.59 kOhm | 2.68 kOhm | 2.28 kOhm |
-| THD, model / transistors | -44.05 / -43.88 dBc | -42.92 / -42.68 dBc | -40.63 / -40.76 dBc | -42.27 / -41.60 dBc |
+| THD, model / transistors | -43.97 / -43.88 dBc | -42.74 / -42.68 dBc | -40.53 / -40.76 dBc | -42.24 / -41.60 dBc |
 | Output offset sigma, 0 dB / +12 dB | 8.9 / 15.0 mV | 8.8 / 14.9 mV | 9.0 / 15.1 mV | 9.0 / 15.0 mV |
-| PAM-5 SNDR, 0 dB code | 38.7 dB | 37.4 dB | 38.7 dB | 40.4 dB |
+| -3 dB bandwidth at +12 dB | 191.5 MHz | 190.2 MHz | 171.9 MHz | 204.8 MHz |
+| PAM-5 SNDR, 0 dB code | 38.8 dB | 37.3 dB | 38.8 dB | 40.4 dB |
 
 The offset sigma comes from eight samples at each code, so it is known to about 25%.
 
@@ -149,7 +152,7 @@ doc/results (pam5_CORNER). With every corner's model, six or seven coefficient b
 The replica port's range is what limits the echo. The record's echoes peak at 0.48 V at the hybrid, for
 which the trained replica asks 167 to 207 uA at its peak against the port's 200 uA (100 uA of signal a pin).
 At ff_cold the DAC clips on 3 of the 2048 measured symbols and SNDR is still 40.4 dB, but at 1.5 times the
-echo level it clips on 160 symbols and SNDR falls to 22.0 dB (tt).
+echo level it clips on 159 symbols and SNDR falls to 22.1 dB (tt).
 
 ## Drawn core
 

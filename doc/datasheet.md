@@ -286,9 +286,9 @@ four-tap replica of 10-bit coefficients. The specification asks for at least 34 
 
 | Corner | SNDR, dB |
 |---|---|
-| tt | 38.7 |
-| ss_cold | 37.4 |
-| ss_hot | 38.7 |
+| tt | 38.8 |
+| ss_cold | 37.3 |
+| ss_hot | 38.8 |
 | ff_cold | 40.4 |
 
 Source: model bench of signoff/litvane.toml, tt, ss_cold, ss_hot, ff_cold, model.

@@ -30,15 +30,22 @@ not share a record. The attenuator's q is scaled with its small-signal ratio at 
 other blocks' q terms are used unchanged, since their inputs carry the same swing at full-scale output.
 
 A second miss was in the poles. The load's own transfer (load-node voltage over common-gate current) peaks
-by 1.1 dB near 100 MHz and falls at 82 degrees by 300 MHz, which two real poles follow with 17% error. Each
-stage now takes either two real poles or a complex pair, with one zero, whichever fits better up to 1.5 GHz.
+by 1.1 dB near 100 MHz and falls at 82 degrees by 300 MHz, which two real poles follow with 17% error. A grid
+of one zero with two real poles or a complex pair did better, but the common-gate stage's transfer dips by
+1.6 dB between 100 and 250 MHz with little phase, and the whole chain then came out at 196 MHz against the ac
+bench's 191 MHz at tt. Each stage's filter is now a ratio of polynomials fitted by weighted least squares
+(Sanathanan and Koerner's iteration) up to 1.5 GHz. A higher order, up to three zeros and four poles, is
+taken only where its poles are stable and it cuts the error by a fifth or more.
 
 With both changes the model bench gives (model bench, extracted core):
 
 | Corner | Model THD | Transistor THD | Difference |
 |---|---|---|---|
-| tt | -44.05 dBc | -43.88 dBc | 0.18 dB |
-| ss_hot | -40.63 dBc | -40.76 dBc | 0.13 dB |
+| tt | -43.97 dBc | -43.88 dBc | 0.10 dB |
+| ss_cold | -42.74 dBc | -42.68 dBc | 0.06 dB |
+| ss_hot | -40.53 dBc | -40.76 dBc | 0.23 dB |
+| ff_cold | -42.24 dBc | -41.60 dBc | 0.64 dB |
 
-The model's small-signal gains follow the gain bench within 0.03 dB at tt, and its -3 dB bandwidth the ac
-bench's within the grid of the ac run.
+At tt the model's small-signal gains follow the gain bench within 0.03 dB. Its -3 dB bandwidth at +12 dB is
+191.5, 190.2, 171.9 and 204.8 MHz at tt, ss_cold, ss_hot and ff_cold, against the ac bench's 191.2, 189.9,
+171.6 and 204.4 MHz on the same extracted core.
