@@ -203,11 +203,15 @@ corners, about 12 minutes on 8 cores).
 ## Run time
 
 CI runs `.ci/run` on a fresh clone: it installs make and the Python packages, then `make check`, which draws
-the core and runs every configuration. On 8 cores the whole of it took 9 min 7 s on a clean clone with an
-empty HOME. The locked configuration's spec check took 401 s (the function bench at four corners is most of
-it) and its planted fault 66 s, the crossed configuration 46 s, and each drawn cell's configuration under
-15 s. Corners and samples run side by side, one ngspice thread each, and the THD window is eight periods
-after three of settling. Longer runs are make targets whose results are kept in doc/results, failures
-included: `make mc-lowv N=200` (200 mismatch samples at ss_hot on the extracted core, all 200 met the step and
-THD rows, about 17 minutes), `make crossings` (all 32 crossings on the schematic, about 12 minutes) and
-`make margins` (saturation margins of every device at full swing, schematic, under 2 minutes).
+the core and runs every configuration. On 8 cores the whole of it took 18 min 6 s on a clean clone with an
+empty HOME. The locked configuration's spec check took 751 s, most of it the function bench (about 500 s a
+corner, its three 3 us transients) beside the model bench (about 135 s a corner), and its two planted faults
+204 s, most of it the short attenuator unit's model runs at four corners. The crossed configuration took 75 s
+and each drawn cell's configuration under 15 s. Corners and samples run side by side, one ngspice thread each,
+and the THD window is eight periods after three of settling.
+
+Longer runs are make targets whose results are kept in doc/results, failures included: `make mc-lowv N=200`
+(200 mismatch samples at ss_hot on the extracted core, all 200 met the step and THD rows, about 17 minutes),
+`make crossings` (all 32 crossings on the schematic, about 12 minutes), `make margins` (saturation margins of
+every device at full swing, schematic, under 2 minutes) and `make pam5` (the model bench at one corner, then
+the PAM-5 sweeps, about 3 minutes). `make datasheet` takes about 12 minutes.
