@@ -463,13 +463,17 @@ def saturation_margin(t, vds, vdss, ids, start):
     return float(margin[index]), float(np.abs(ids[window][index])), float(t[window][index])
 
 
-def worst_margin(margins):
-    """The smallest of {device: margin}, as (device, margin)."""
-    if not margins:
-        raise MeasurementError("no margins to compare")
-    checked = {name: _finite_number(value, f"margin of {name}") for name, value in margins.items()}
+def _lowest(values, label):
+    if not values:
+        raise MeasurementError(f"no {label}s to compare")
+    checked = {name: _finite_number(value, f"{label} of {name}") for name, value in values.items()}
     name = min(checked, key=checked.get)
     return name, checked[name]
+
+
+def worst_margin(margins):
+    """The smallest of {device: margin}, as (device, margin)."""
+    return _lowest(margins, "margin")
 
 
 # Symbol-rate records
@@ -529,8 +533,4 @@ def symbol_sndr_db(samples, symbols, pre=1, post=4):
 
 def worst_sndr(sndrs):
     """The lowest of {name: SNDR in dB}, as (name, SNDR)."""
-    if not sndrs:
-        raise MeasurementError("no SNDRs to compare")
-    checked = {name: _finite_number(value, f"SNDR of {name}") for name, value in sndrs.items()}
-    name = min(checked, key=checked.get)
-    return name, checked[name]
+    return _lowest(sndrs, "SNDR")
