@@ -15,7 +15,8 @@ vacp srcp hybp dc 0 ac {0.5 * acin}
 vacn srcn hybn dc 0 ac {0.5 * acin} 180
 
 * replica DAC signal: polarity from the port equation, out_d = A in_d - Z_T (i_repp - i_repn)
-* The DAC plays the echo record with the clock phase that lines it up with the main path.
+* The DAC plays the echo record 0.54 ns late at every corner, the port's stated timing
+* (litvane.pam5.REPLICA_DELAY). Only its scale follows the corner, as an LMS loop's would.
 arep %vd([replica 0]) replicafile
 .model replicafile filesource (file="$ROOT/tests/cases/function_echo.pwl" amploffset=[0] amplscale=[1]
 + timeoffset={replica_delay} timescale=1 timerelative=false amplstep=false)
@@ -29,7 +30,8 @@ vg0 g0 0 {vdd}
 vg1 g1 0 0
 vg2 g2 0 0
 
-.param kecho=0 krep=0 acin=0 acrep=0 replica_delay=0
+.param kecho=0 krep=0 acin=0 acrep=0
+.param replica_delay=0.54n
 .save v(outp) v(outn) v(srcp) v(srcn)
 .control
 set wr_singlescale
@@ -56,17 +58,16 @@ let replica = -(v(outp) - v(outn))
 let zt = real(abs(replica))
 let replica_scale = $main_str / zt
 let phase_lag = $main_phase_str - real(cph(replica))
-let delay = -phase_lag / (2 * pi * 20e6)
+let path_lead = -phase_lag / (2 * pi * 20e6)
 set krep_str = "$&replica_scale"
-set delay_str = "$&delay"
 set phase_str = "$&phase_lag"
 let replica_kohm = zt / 1e3
 let replica_scale_ms = replica_scale * 1e3
-let replica_delay_ns = delay * 1e9
+let path_lead_ns = path_lead * 1e9
 echo "main_gain = $main_str"
 echo "replica_kohm = $&replica_kohm"
 echo "replica_scale_ms = $&replica_scale_ms"
-echo "replica_delay_ns = $&replica_delay_ns"
+echo "path_lead_ns = $&path_lead_ns"
 alterparam acrep=0
 
 * far end alone, then with echo, then with echo and replica
@@ -84,7 +85,6 @@ wrdata function_echo.txt vout
 * A phase beyond 20 degrees means the port does not follow its equation: no cancelling run then.
 if abs($phase_str) < 0.35
   alterparam krep=$krep_str
-  alterparam replica_delay=$delay_str
   reset
   tran 0.2n 3.04u 0 0.2n
   let vout = v(outp) - v(outn)

@@ -29,15 +29,17 @@ deck = (folder / "run.sp").read_text()
 log = (folder / "run.log").read_text()
 stops = [seconds(value) for value in re.findall(r"^\s*tran\s+\S+\s+(\S+)", deck, re.M)]
 records = re.findall(r'^\.model\s+\S+\s+filesource\s*\(file="([^"]+)"', deck, re.M)
-delay = re.search(r"^replica_delay_ns = (\S+)$", log, re.M)
-if not stops or len(records) != 3 or delay is None:
-    sys.exit(f"function_post: found {len(stops)} transient runs, {len(records)} of 3 filesource records "
-             f"and {'a' if delay else 'no'} replica delay in {folder}")
+delays = re.findall(r"^\.param\s+replica_delay\s*=\s*(\S+)\s*$", deck, re.M)
+lead = re.search(r"^path_lead_ns = (\S+)$", log, re.M)
+if not stops or len(records) != 3 or len(delays) != 1 or lead is None:
+    sys.exit(f"function_post: found {len(stops)} transient runs, {len(records)} of 3 filesource records, "
+             f"{len(delays)} replica delay parameters and {'a' if lead else 'no'} path lead in {folder}")
+delay = seconds(delays[0])
 if max(stops) < WINDOW[1]:
     sys.exit(f"function_post: the runs stop at {max(stops):.6g} s, inside the window that ends at {WINDOW[1]:.6g} s")
 for record in records:
     try:
-        pam5.require_cover(record, max(stops), float(delay.group(1)) * 1e-9)
+        pam5.require_cover(record, max(stops), delay)
     except ValueError as error:
         sys.exit(f"function_post: {error}")
 
@@ -53,3 +55,5 @@ print(f"echo_suppression_db = {measure.echo_suppression_db(echo, residual):.3f}"
 print(f"echo_rms_mv = {1e3 * np.sqrt(np.mean(echo ** 2)):.3f}")
 print(f"residual_rms_mv = {1e3 * np.sqrt(np.mean(residual ** 2)):.3f}")
 print(f"far_rms_mv = {1e3 * np.sqrt(np.mean(outputs['far'] ** 2)):.3f}")
+print(f"replica_delay_ns = {delay * 1e9:.3f}")
+print(f"timing_error_ns = {delay * 1e9 - float(lead.group(1)):.3f}")

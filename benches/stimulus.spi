@@ -18,8 +18,8 @@ csrcp nsrcp inp 10n
 rsrcn srcn nsrcn 50
 csrcn nsrcn inn 10n
 
-* replica DAC, 100 uA sourced into each pin (replica_dc = 0 leaves the port open)
-.param replica_dc=100u
+* replica DAC, 150 uA sourced into each pin (replica_dc = 0 leaves the port open)
+.param replica_dc=150u
 irepp 0 repp dc {replica_dc}
 rrepp repp 0 1meg
 crepp repp 0 0.3p

@@ -17,14 +17,15 @@ xmrefoff ibias enb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8
 * 150 fF keeps sink noise and supply coupling off the gate line
 xcref ibias vss cap_cmim w=10u l=10u
 
-* fold sinks: 36 reference widths give 1.48 mA; 37 ohm keeps the 50 mV drop. 720 um leaves
-* the sink saturated at +12 dB full swing down to the fold level of ss, 85 C with bcs resistors
-xmsinkp fp ibias nsinkp vss sg13_hv_nmos w=720u l=1u ng=18 as=131p ad=130p ps=802u pd=728u
-xrsinkp nsinkp vss vss rppd w=20u l=2.7u b=0
-xmsinkn fn ibias nsinkn vss sg13_hv_nmos w=720u l=1u ng=18 as=131p ad=130p ps=802u pd=728u
-xrsinkn nsinkn vss vss rppd w=20u l=2.7u b=0
+* fold sinks: V/I 1.0 mA, load 0.25 mA and the replica DAC's 150 uA DC. 37.4 reference widths,
+* with the degeneration scaled alike to keep the 50 mV drop. The density is the one that leaves
+* the sink saturated at +12 dB full swing down to the fold level of ss, 85 C with bcs resistors.
+xmsinkp fp ibias nsinkp vss sg13_hv_nmos w=747u l=1u ng=18 as=136p ad=135p ps=832u pd=755u
+xrsinkp nsinkp vss vss rppd w=20.75u l=2.7u b=0
+xmsinkn fn ibias nsinkn vss sg13_hv_nmos w=747u l=1u ng=18 as=136p ad=135p ps=832u pd=755u
+xrsinkn nsinkn vss vss rppd w=20.75u l=2.7u b=0
 
-* fold clamps while disabled: 100 uA of replica current at a few mV
+* fold clamps while disabled: 150 uA of replica current at a few mV
 xmclampp fp enb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmclampn fn enb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 

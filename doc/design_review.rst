@@ -138,7 +138,7 @@ covers it.
      - With the load mostly rppd, the 0 dB gain reaches +1.8 dB at ff, 0 C, 3.6 V, wcs. The cross pair then
        drops into triode at the peaks and THD is -34.7 dBc.
      - serious
-     - Shunt shortened to 8.9 kOhm, centring the 0 dB code 0.8 dB low. -39.3 dBc there, every crossing met.
+     - Shunt shortened to 8.8 kOhm, centring the 0 dB code 0.8 dB low. -39.3 dBc there, every crossing met.
      - crossings record (thd at all 32), thd row in signoff/litvane_crossed.toml
    * - C4
      - load_dc's gap was sweep lag (0.38 to 0.50 mV of the 1 mV row), which extracted capacitance would eat,

@@ -35,7 +35,7 @@ MODEL_RATE = 256 * TONE_HZ
 # the dynamic terms come from a faster tone than the one the model is checked on
 FIT_TONE_HZ = 25e6
 FIT_PERIODS = (3, 3)
-OFFSET_COPIES = 8
+OFFSET_COPIES = 16
 
 # each block's input and output in the split's records
 PAIRS = {"vi": ("v_g", "i_vi"), "atten": ("i_vi", "i_at"), "sum": ("i_at", "i_cg"),
@@ -171,6 +171,40 @@ def tone_deck(header, netlist):
     return "\n".join(lines) + "\n"
 
 
+def pam5_deck(header, netlist, hybrid_path, replica_path, stop):
+    """The whole amplifier on the model's short PAM-5 record, echo and replica, 0 dB code."""
+    lines = ["* Model check: the transistors on the model's short PAM-5 record, 0 dB code",
+             f".include {header}", OPTIONS, f".include {netlist}", f".include {TOP}", surroundings(),
+             "xdut vdd 0 inp inn repp repn outp outn ibias en g0 g1 g2 litvane",
+             "ahyb %vd([hyb 0]) hybfile",
+             f'.model hybfile filesource (file="{hybrid_path}" amploffset=[0] amplscale=[1] timeoffset=0',
+             "+ timescale=1 timerelative=false amplstep=false)",
+             "bhybp srcp 0 v = 0.5 * v(hyb)", "bhybn srcn 0 v = -0.5 * v(hyb)",
+             "* the replica current into the pins, i_repp - i_repn as the model's",
+             "adac %vd([dac 0]) dacfile",
+             f'.model dacfile filesource (file="{replica_path}" amploffset=[0] amplscale=[1] timeoffset=0',
+             "+ timescale=1 timerelative=false amplstep=false)",
+             "bdacp 0 repp i = 0.5 * v(dac)", "bdacn 0 repn i = -0.5 * v(dac)", GAIN_PINS,
+             ".save v(outp) v(outn)", ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+             f"tran 0.1n {stop * 1e9:.3f}n 0 0.1n", "let vout = v(outp) - v(outn)", "wrdata pam5_short.txt vout",
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pam5_comparison(folder, header, netlist, model):
+    """SNDR of the model and of the transistors on the same short record, noise left out of both."""
+    v_in, current, far, window = pam5.short_stimulus(model)
+    times = np.arange(v_in.size) / pam5.RATE
+    pam5.write_pwl(folder / "pam5_hybrid.pwl", times, v_in)
+    pam5.write_pwl(folder / "pam5_replica.pwl", times, current)
+    run(folder, "pam5_short", pam5_deck(header, netlist, folder / "pam5_hybrid.pwl",
+                                         folder / "pam5_replica.pwl", times[-1]))
+    record = measure.load_wrdata(folder / "pam5_short.txt")
+    transistor = np.interp(times, record["time"], record["vout"])
+    model_output = model.respond(v_in, current, 0, pam5.RATE)
+    return pam5.short_sndr(model_output, far, window), pam5.short_sndr(transistor, far, window)
+
+
 def mismatch_header(header):
     """The corner's header with the kit's mismatch sections in place of its plain ones."""
     text = Path(header).read_text()
@@ -194,8 +228,8 @@ def offset_deck(header, netlist):
                 f"x{name} vdd 0 inp{name} inn{name} repp{name} repn{name} outp{name} outn{name} ibias{name} "
                 f"en {g0} {g1} {g2} litvane",
                 f"cinp{name} inp{name} 0 10n", f"cinn{name} inn{name} 0 10n",
-                f"irepp{name} 0 repp{name} dc 100u", f"rrepp{name} repp{name} 0 1meg",
-                f"irepn{name} 0 repn{name} dc 100u", f"rrepn{name} repn{name} 0 1meg",
+                f"irepp{name} 0 repp{name} dc 150u", f"rrepp{name} repp{name} 0 1meg",
+                f"irepn{name} 0 repn{name} dc 150u", f"rrepn{name} repn{name} 0 1meg",
                 f"iref{name} 0 ibias{name} dc 50u", f"rref{name} ibias{name} 0 1meg",
                 f"cadc{name} outp{name} outn{name} 1p"]
     lines += [".control", "set numdgt=12", "op"]
@@ -364,17 +398,32 @@ def fit_model(folder, corner):
             ratio = codes[code][name].slope / codes[0][name].slope if name == "atten" else 1.0
             codes[code][name].dpoly = [ratio * e for e in dpoly]
 
+    noise_freq, density = fit_noise(folder)
+    return Model(corner, codes, noise_freq, density, notes=notes)
+
+
+def input_density(noise, ac):
+    """Output noise density of a .noise run over the source-to-output gain of the ac run at its code."""
+    gain = np.abs((ac["v_o_re"] + 1j * ac["v_o_im"]) / (ac["v_s_re"] + 1j * ac["v_s_im"]))
+    freq = noise["frequency"]
+    if freq[0] < ac["frequency"][0] or freq[-1] > ac["frequency"][-1]:
+        raise FitError("the noise run reaches past the ac run's frequencies")
+    return freq, noise["onoise_spectrum"] / np.interp(freq, ac["frequency"], gain)
+
+
+def fit_noise(folder):
+    """Input-referred density at every code, each from its own code's noise and ac runs."""
     noise_freq = None
     density = {}
     for code in CODES:
         tag = _tag(code)
-        record = measure.load_wrdata(folder / f"noise_{tag}.txt")
-        ac = measure.load_wrdata(folder / f"ac_{tag}.txt")
-        gain = np.abs((ac["v_o_re"] + 1j * ac["v_o_im"]) / (ac["v_s_re"] + 1j * ac["v_s_im"]))
-        freq = record["frequency"]
-        density[code] = list(record["onoise_spectrum"] / np.interp(freq, ac["frequency"], gain))
+        freq, values = input_density(measure.load_wrdata(folder / f"noise_{tag}.txt"),
+                                     measure.load_wrdata(folder / f"ac_{tag}.txt"))
+        if noise_freq is not None and not np.allclose(freq, noise_freq):
+            raise FitError(f"the noise run at code {code} has other frequencies than the others")
         noise_freq = list(freq)
-    return Model(corner, codes, noise_freq, density, notes=notes)
+        density[code] = list(values)
+    return noise_freq, density
 
 
 def offsets(log):
@@ -445,6 +494,8 @@ def main(argv=None):
         print(f"hd{order}_model_dbc = {harmonics[order]:.2f}")
     record = pam5.model_sndr(model, code=0)
     print(f"pam5_sndr_db = {record.sndr_db:.3f}")
+    print(f"pam5_offset_mv = {1e3 * record.offset:.3f}")
+    print(f"pam5_sndr_no_offset_db = {pam5.model_sndr(model, code=0, offset=0.0).sndr_db:.3f}")
     print(f"pam5_replica_peak_ua = {1e6 * record.replica_peak:.1f}")
     print("pam5 replica coefficients: " + " ".join(str(c) for c in record.coefficients))
     if not options.skip_transistor_thd:
@@ -453,6 +504,10 @@ def main(argv=None):
         transistor = measure.thd_dbc(record["time"], record["vout"], TONE_HZ)
         print(f"thd_transistor_dbc = {transistor:.3f}")
         print(f"thd_error_db = {abs(thd - transistor):.3f}")
+        model_sndr, transistor_sndr = pam5_comparison(folder, header, netlist, model)
+        print(f"pam5_short_model_db = {model_sndr:.3f}")
+        print(f"pam5_short_transistor_db = {transistor_sndr:.3f}")
+        print(f"pam5_short_error_db = {abs(model_sndr - transistor_sndr):.3f}")
     return 0
 
 

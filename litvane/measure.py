@@ -274,6 +274,29 @@ def worst_step_error_db(steps, nominal=6.0):
     return worst_name, worst_error
 
 
+def code_gain_errors_db(gains):
+    """Each code's gain against 20 log10(n / 2) from code 001, n = code + 1 units passed.
+
+    gains maps the code (0 to 7, g2 g1 g0) to its gain in dB. Returns (signed errors by code, the
+    smallest step between adjacent codes).
+    """
+    missing = [code for code in range(8) if code not in gains]
+    if missing:
+        raise MeasurementError(f"gain codes {missing} are missing")
+    measured = [_finite_number(gains[code], f"gain of code {code:03b}") for code in range(8)]
+    errors = {code: measured[code] - measured[1] - 20.0 * np.log10((code + 1) / 2.0) for code in range(8)}
+    smallest = min(measured[code + 1] - measured[code] for code in range(7))
+    return errors, smallest
+
+
+def worst_code_error_db(errors):
+    """The largest error in size, as (code, signed error)."""
+    if not errors:
+        raise MeasurementError("no code errors to compare")
+    code = max(errors, key=lambda key: abs(errors[key]))
+    return code, errors[code]
+
+
 # Sweeps and settling
 
 def sweep_gap(x, y, points=201):

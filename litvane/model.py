@@ -1,26 +1,4 @@
-"""Behavioural model of the amplifier at one corner, fitted from block benches by litvane.fit.
-
-Each gain code is a chain of stages. A stage is a polynomial p(x) taken from a DC sweep, plus the time
-derivative of a second polynomial q(x) for the distortion that grows with frequency, followed by a linear
-filter H(f) of unit DC gain:
-
-    y = H(f) * ( p(x) + d/dt q(x) ),    p(x) = c_1 x + c_2 x^2 + c_3 x^3 + ...,    q(x) = e_2 x^2 + e_3 x^3 + ...
-
-The chain, with every quantity differential:
-
-    v_g  = H_in * (a_1 v_s)                 input network, hybrid source behind 50 ohm to the V/I gates
-    i_vi = H_vi * (g(v_g) + d/dt ...)       V/I, odd and even terms of Gm
-    i_f  = H_at * (r(i_vi) + d/dt ...)      attenuator, r_1 about n/8
-    i_l  = H_cg * (b(i_f - i_rep) + ...)    common gate, where the replica current joins at the fold nodes
-    v_l  = H_ld * (z(i_l) + ...)            load, expanding where the V/I compresses
-    v_o  = H_sf * (s(v_l) + ...)            followers
-
-with i_rep = i_repp - i_repn. Each H is a ratio of polynomials in jf / 1 GHz, of unit DC gain, fitted to the
-ac run of the same split with stable poles.
-The small-signal gain is A = a_1 g_1 r_1 b_1 z_1 s_1 and the replica port's transimpedance Z_T = b_1 z_1 s_1, so
-v_o = A v_s - Z_T i_rep. Noise is the input-referred density from .noise at the code, carried to the output by
-the main path's small-signal response. The offset is the spread of the output over mismatch samples, untrimmed.
-"""
+"""Behavioural model of the amplifier at one corner, fitted from block benches by litvane.fit."""
 
 import json
 import math
@@ -115,8 +93,12 @@ class Model:
             raise ModelError(f"the model at {self.corner} has no gain code {code!r}; it has {sorted(self.codes)}")
         return self.codes[code]
 
-    def respond(self, v_in, i_rep, code, rate):
-        """Differential output for source volts v_in and replica current i_rep, both sampled at rate."""
+    def respond(self, v_in, i_rep, code, rate, offset=0.0):
+        """Differential output for source volts v_in and replica current i_rep, both sampled at rate.
+
+        offset is an output offset in volts. Most of it comes from the fold sinks, so it enters as a
+        fold-node current and passes the load's and the followers' curvature, where it makes HD2.
+        """
         v_in = _record(v_in, "v_in")
         i_rep = _record(i_rep, "i_rep")
         if v_in.size != i_rep.size:
@@ -124,12 +106,15 @@ class Model:
         if not (math.isfinite(rate) and rate > 0):
             raise ModelError(f"rate must be positive, got {rate!r}")
         stages = self.chain(code)
+        if not math.isfinite(offset):
+            raise ModelError(f"offset must be finite, got {offset!r}")
+        fold_offset = -offset / self.transimpedance(code)
 
         signal = v_in
         for name in STAGES:
             stage = stages[name]
             if name == "sum":
-                signal = signal - i_rep
+                signal = signal - i_rep - fold_offset
             signal = filtered(stage.static(signal) + stage.dynamic(signal, rate), rate, stage)
         return signal
 
@@ -155,6 +140,22 @@ class Model:
         for name in ("sum", "load", "follower"):
             h = h * stages[name].response(freq)
         return h
+
+    def offset_spread(self, code):
+        """Output offset sigma at a code, from the 0 and +12 dB figures.
+
+        The fold sinks and the stages after them give a part a that is the same at every code, and the
+        V/I a part b that scales with the units passed (n of 8, 2 at 0 dB): sigma^2 = a^2 + (n/2)^2 b^2.
+        """
+        units = {-6: 1, 0: 2, 6: 4, 12: 8}
+        if code not in units:
+            raise ModelError(f"no offset for gain code {code!r}")
+        low, high = self.offset_sigma, self.notes.get("offset_sigma_12", math.nan)
+        if not (math.isfinite(low) and math.isfinite(high)):
+            return math.nan
+        b_squared = max(0.0, (high ** 2 - low ** 2) / 15)
+        a_squared = max(0.0, low ** 2 - b_squared)
+        return math.sqrt(a_squared + (units[code] / 2) ** 2 * b_squared)
 
     # Noise
 

@@ -206,7 +206,11 @@ SAMPLES_PER_SYMBOL = 32
 RATE = SAMPLES_PER_SYMBOL / SYMBOL_PERIOD
 HYBRID_EDGE = 1e-9
 DAC_EDGE = 1e-9
-DAC_FULL_SCALE = 200e-6
+DAC_FULL_SCALE = 300e-6
+# The replica enters after the V/I and the switches, so its path leads the main path by 0.50 to 0.58 ns
+# over the corners. The DAC's edges come this much after the hybrid's at every corner; it cannot retune.
+REPLICA_DELAY = 0.54e-9
+SNDR_LIMIT = 34.0
 STEP_RANGE = 8                  # largest |3 s[n] + s[n-1]|
 SETTLE_SYMBOLS = 32
 FIRST_SYMBOL = SETTLE_SYMBOLS + max(ECHO_DELAYS) + 1
@@ -216,6 +220,7 @@ TAPS_BEFORE = 1
 TAPS_AFTER = 4
 REFINE_PASSES = 2
 NOISE_SEEDS = {"train": 21, "measure": 22}
+OFFSET_SEED = 23
 RECORDS = Path(__file__).resolve().parents[1] / "tests" / "cases"
 RECORD_FILES = {
     "train": ("pam5_train_far.txt", "pam5_train_near.txt"),
@@ -226,7 +231,7 @@ RECORD_FILES = {
 @dataclass
 class Training:
     adc_phase: int                  # samples after the symbol boundary
-    dac_phase: int
+    dac_delay: float                # seconds from the hybrid's edges to the DAC's
     weights: np.ndarray             # replica amperes per transmit step at each echo delay, None without replica
 
 
@@ -237,11 +242,12 @@ class Pam5Result:
     echo_level: float
     bits: int
     adc_phase: float                # seconds after the symbol boundary
-    dac_phase: float
+    dac_delay: float
     coefficients: tuple
     lsb: float                      # amperes
     replica_peak: float             # largest |i_repp - i_repn| asked of the DAC
     clipped: int                    # symbols the DAC held at full scale
+    offset: float = 0.0             # output offset the record carried, V
 
 
 def input_scale(code):
@@ -282,9 +288,9 @@ def record_window(far, near, label):
     return np.arange(FIRST_SYMBOL, far.size - TAIL_SYMBOLS)
 
 
-def sampled(values, edge, delay=0):
-    """values held one symbol each with linear edges, at RATE, starting delay samples late."""
-    times, volts = waveform(values, SYMBOL_PERIOD, edge, start=delay / RATE)
+def sampled(values, edge, delay=0.0):
+    """values held one symbol each with linear edges, at RATE, starting delay seconds late."""
+    times, volts = waveform(values, SYMBOL_PERIOD, edge, start=delay)
     grid = np.arange(len(values) * SAMPLES_PER_SYMBOL) / RATE
     return np.interp(grid, times, volts)
 
@@ -296,16 +302,16 @@ def hybrid(far, near, echo_level, scale):
     return scale * sampled(far_volts + echo_level * echo_volts, HYBRID_EDGE)
 
 
-def dac_output(weights, steps, phase):
+def dac_output(weights, steps, delay):
     """Replica current at RATE and the per-symbol current asked for before clipping."""
     requested = echo(steps, weights, ECHO_DELAYS)
     held = np.clip(requested, -DAC_FULL_SCALE, DAC_FULL_SCALE)
-    return sampled(held, DAC_EDGE, phase), requested
+    return sampled(held, DAC_EDGE, delay), requested
 
 
-def replica_unit(model, code, steps):
-    """Small-signal output for one ampere per transmit step on the replica port, DAC phase 0."""
-    wave = sampled(steps, DAC_EDGE)
+def replica_unit(model, code, steps, delay):
+    """Small-signal output for one ampere per transmit step on the replica port, DAC edges delay late."""
+    wave = sampled(steps, DAC_EDGE, delay)
     pad = SETTLE_SYMBOLS * SAMPLES_PER_SYMBOL
     size = wave.size + pad
     spectrum = np.fft.rfft(np.concatenate((wave, np.zeros(pad))))
@@ -333,11 +339,19 @@ def joint_fit(samples, far, replica):
     return np.var(signal) / np.mean(error ** 2), solution[far.shape[1]:]
 
 
-def train(model, code, far, near, echo_level, scale, replica=True):
-    """ADC and DAC phases and replica weights from the training record.
+def drawn_offset(model, code):
+    """One fixed-seed draw of the output offset at a code, 0 where the model has no offset spread."""
+    sigma = model.offset_spread(code)
+    if not math.isfinite(sigma):
+        return 0.0
+    return float(sigma * np.random.default_rng(OFFSET_SEED).standard_normal())
 
-    Every pair of phases gets a least-squares fit of the output without replica on the far-end taps
-    and the replica's small-signal columns, and the pair that leaves the least error is kept. The
+
+def train(model, code, far, near, echo_level, scale, replica=True, delay=REPLICA_DELAY, offset=0.0):
+    """ADC phase and replica weights from the training record, the DAC's timing held at delay.
+
+    Every ADC phase gets a least-squares fit of the output without replica on the far-end taps and
+    the replica's small-signal columns, and the phase that leaves the least error is kept. The
     weights are then refined on the model with the replica running, because cancelling at the fold
     nodes takes the echo out of the load's distortion.
     """
@@ -346,51 +360,50 @@ def train(model, code, far, near, echo_level, scale, replica=True):
     noise = model.output_noise(v_in.size, RATE, code, NOISE_SEEDS["train"])
     steps = transmit_steps(near)
     symbols = far_matrix(np.asarray(far, dtype=float), window)
-    output = model.respond(v_in, np.zeros_like(v_in), code, RATE) + noise
+    output = model.respond(v_in, np.zeros_like(v_in), code, RATE, offset) + noise
 
-    # phases
-    unit = replica_unit(model, code, steps) if replica else None
+    # ADC phase
+    unit = replica_unit(model, code, steps, delay) if replica else None
     best = None
     for adc in range(SAMPLES_PER_SYMBOL):
         samples = output[window * SAMPLES_PER_SYMBOL + adc]
-        for dac in range(SAMPLES_PER_SYMBOL if replica else 1):
-            columns = replica_matrix(unit, window, adc - dac) if replica else None
-            score, fitted = joint_fit(samples, symbols, columns)
-            if best is None or score > best[0]:
-                best = (score, adc, dac, -fitted)
-    _, adc, dac, weights = best
+        columns = replica_matrix(unit, window, adc) if replica else None
+        score, fitted = joint_fit(samples, symbols, columns)
+        if best is None or score > best[0]:
+            best = (score, adc, -fitted)
+    _, adc, weights = best
     if not replica:
-        return Training(adc, dac, None)
+        return Training(adc, delay, None)
 
     # weights on the model
-    columns = replica_matrix(unit, window, adc - dac)
+    columns = replica_matrix(unit, window, adc)
     for _ in range(REFINE_PASSES):
-        current, _ = dac_output(weights, steps, dac)
-        samples = (model.respond(v_in, current, code, RATE) + noise)[window * SAMPLES_PER_SYMBOL + adc]
+        current, _ = dac_output(weights, steps, delay)
+        samples = (model.respond(v_in, current, code, RATE, offset) + noise)[window * SAMPLES_PER_SYMBOL + adc]
         weights = weights - joint_fit(samples, symbols, columns)[1]
-    return Training(adc, dac, weights)
+    return Training(adc, delay, weights)
 
 
-def measure_record(model, code, far, near, echo_level, scale, training, bits):
-    """SNDR of the measured record with the trained phases and the quantized replica."""
+def measure_record(model, code, far, near, echo_level, scale, training, bits, offset=0.0):
+    """SNDR of the measured record with the trained ADC phase and the quantized replica."""
     window = record_window(far, near, "measured record")
     v_in = hybrid(far, near, echo_level, scale)
     current = np.zeros_like(v_in)
     coefficients, lsb, requested = (), math.nan, np.zeros(1)
     if training.weights is not None:
         coefficients, lsb = quantize(training.weights, bits)
-        current, requested = dac_output(coefficients * lsb, transmit_steps(near), training.dac_phase)
+        current, requested = dac_output(coefficients * lsb, transmit_steps(near), training.dac_delay)
 
-    output = model.respond(v_in, current, code, RATE)
+    output = model.respond(v_in, current, code, RATE, offset)
     output += model.output_noise(v_in.size, RATE, code, NOISE_SEEDS["measure"])
     samples = output[window * SAMPLES_PER_SYMBOL + training.adc_phase]
     sndr = measure.symbol_sndr_db(samples, np.asarray(far)[window], TAPS_BEFORE, TAPS_AFTER)
     return Pam5Result(
         sndr_db=sndr, code=code, echo_level=echo_level, bits=bits,
-        adc_phase=training.adc_phase / RATE, dac_phase=training.dac_phase / RATE,
+        adc_phase=training.adc_phase / RATE, dac_delay=training.dac_delay,
         coefficients=tuple(int(value) for value in coefficients), lsb=lsb,
         replica_peak=float(np.max(np.abs(requested))),
-        clipped=int(np.count_nonzero(np.abs(requested) > DAC_FULL_SCALE)))
+        clipped=int(np.count_nonzero(np.abs(requested) > DAC_FULL_SCALE)), offset=offset)
 
 
 def read_records(folder, kind):
@@ -400,8 +413,12 @@ def read_records(folder, kind):
     return far, near
 
 
-def model_sndr(model, code=0, echo_level=1.0, bits=10, scale=None, replica=True, records=RECORDS):
-    """PAM-5 SNDR of the model at one gain code, trained and measured on the stored records."""
+def model_sndr(model, code=0, echo_level=1.0, bits=10, scale=None, replica=True, records=RECORDS,
+               delay=REPLICA_DELAY, offset=None):
+    """PAM-5 SNDR of the model at one gain code, trained and measured on the stored records.
+
+    The record carries the model's drawn output offset unless offset (V) is given.
+    """
     if not (isinstance(echo_level, (int, float)) and math.isfinite(echo_level) and echo_level >= 0):
         raise ValueError(f"echo level must be finite and not negative, got {echo_level!r}")
     scale = input_scale(code) if scale is None else scale
@@ -410,17 +427,104 @@ def model_sndr(model, code=0, echo_level=1.0, bits=10, scale=None, replica=True,
     dac_lsb(bits)
     model.chain(code)
 
-    training = train(model, code, *read_records(records, "train"), echo_level, scale, replica)
-    return measure_record(model, code, *read_records(records, "measure"), echo_level, scale, training, bits)
+    if not (isinstance(delay, (int, float)) and math.isfinite(delay) and delay >= 0):
+        raise ValueError(f"DAC delay must be finite and not negative, got {delay!r}")
+    offset = drawn_offset(model, code) if offset is None else offset
+    training = train(model, code, *read_records(records, "train"), echo_level, scale, replica, delay, offset)
+    return measure_record(model, code, *read_records(records, "measure"), echo_level, scale, training, bits,
+                          offset)
+
+
+def echo_suppression(model, code=0, delay=REPLICA_DELAY, bits=10, records=RECORDS):
+    """Echo at the output over what the trained, quantized replica leaves of it, in dB, without noise.
+
+    As in the function bench: the far end alone, then with the echo, then with echo and replica, and
+    the whole waveform over the measured window compared.
+    """
+    model.chain(code)
+    scale = input_scale(code)
+    training = train(model, code, *read_records(records, "train"), 1.0, scale, True, delay)
+    far, near = read_records(records, "measure")
+    window = record_window(far, near, "measured record")
+    coefficients, lsb = quantize(training.weights, bits)
+    current, _ = dac_output(coefficients * lsb, transmit_steps(near), delay)
+    span = slice(window[0] * SAMPLES_PER_SYMBOL, (window[-1] + 1) * SAMPLES_PER_SYMBOL)
+    quiet = np.zeros_like(current)
+    alone = model.respond(hybrid(far, near, 0.0, scale), quiet, code, RATE)[span]
+    echoed = model.respond(hybrid(far, near, 1.0, scale), quiet, code, RATE)[span]
+    cancelled = model.respond(hybrid(far, near, 1.0, scale), current, code, RATE)[span]
+    return measure.echo_suppression_db(echoed - alone, cancelled - alone)
+
+
+# Short record for the transistors
+
+SHORT_SYMBOLS = 170
+
+
+def short_stimulus(model, code=0, delay=REPLICA_DELAY, bits=10, records=RECORDS):
+    """The first SHORT_SYMBOLS of the measured record with echo and the model's trained replica.
+
+    Returns the source volts and the replica current at RATE, the far-end symbols and the sampled
+    window. The replica is trained on the model's long training record, as for model_sndr.
+    """
+    scale = input_scale(code)
+    training = train(model, code, *read_records(records, "train"), 1.0, scale, True, delay)
+    far, near = (values[:SHORT_SYMBOLS] for values in read_records(records, "measure"))
+    coefficients, lsb = quantize(training.weights, bits)
+    current, _ = dac_output(coefficients * lsb, transmit_steps(near), delay)
+    window = np.arange(FIRST_SYMBOL, SHORT_SYMBOLS - TAIL_SYMBOLS)
+    return hybrid(far, near, 1.0, scale), current, np.asarray(far), window
+
+
+def short_sndr(output, far, window):
+    """SNDR of an output at RATE over the window, at its best ADC phase, as model_sndr measures it."""
+    output = np.asarray(output, dtype=float)
+    if output.ndim != 1 or output.size < (window[-1] + 1) * SAMPLES_PER_SYMBOL:
+        raise ValueError(f"the output holds {output.size} samples, the window needs "
+                         f"{(window[-1] + 1) * SAMPLES_PER_SYMBOL}")
+    if not np.all(np.isfinite(output)):
+        raise ValueError("the output holds nan or inf")
+    return max(measure.symbol_sndr_db(output[window * SAMPLES_PER_SYMBOL + adc], far[window],
+                                      TAPS_BEFORE, TAPS_AFTER)
+               for adc in range(SAMPLES_PER_SYMBOL))
+
+
+def largest_echo(model, code, limit=SNDR_LIMIT, high=4.0, steps=7, records=RECORDS):
+    """The largest echo whose record holds limit, by bisection, as (level, result there).
+
+    Level 1 is the stored record's echo at the hybrid, at every code: the far end is scaled down for
+    the code's gain and the echo is not, since it comes from the own transmitter, so at +12 dB the
+    replica must supply four times the current of the 0 dB code. The SNDR falls with the echo once the
+    DAC clips, so the search assumes one crossing between 0 and high. Returns (0, None) if no echo at
+    all holds limit.
+    """
+    results = {}
+
+    def holds(level):
+        relative = level / input_scale(code)
+        results[level] = model_sndr(model, code=code, echo_level=relative, records=records)
+        return results[level].sndr_db >= limit
+
+    if not holds(0.0):
+        return 0.0, None
+    if holds(high):
+        return high, results[high]
+    low = 0.0
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        if holds(middle):
+            low = middle
+        else:
+            high = middle
+    return low, results[low]
 
 
 # Sweeps of one fitted model
 
 SWEEP_ECHO_LEVELS = (0.5, 1.0, 1.5, 2.0)
 SWEEP_BITS = tuple(range(4, 13))
-SNDR_LIMIT = 34.0
 CSV_COLUMNS = ("sweep", "code_db", "input_scale", "echo_level", "bits", "sndr_db", "adc_phase_ns",
-               "dac_phase_ns", "coefficients", "replica_peak_ua", "clipped_symbols")
+               "dac_delay_ns", "coefficients", "replica_peak_ua", "clipped_symbols")
 
 
 def sweep(model, echo_levels=SWEEP_ECHO_LEVELS, bits=SWEEP_BITS, records=RECORDS):
@@ -429,9 +533,10 @@ def sweep(model, echo_levels=SWEEP_ECHO_LEVELS, bits=SWEEP_BITS, records=RECORDS
     rows += [("echo_level", model_sndr(model, echo_level=level, records=records)) for level in echo_levels]
 
     # one training serves every bit count, since quantizing comes after it
-    training = train(model, 0, *read_records(records, "train"), 1.0, 1.0)
+    offset = drawn_offset(model, 0)
+    training = train(model, 0, *read_records(records, "train"), 1.0, 1.0, offset=offset)
     far, near = read_records(records, "measure")
-    rows += [("bits", measure_record(model, 0, far, near, 1.0, 1.0, training, count)) for count in bits]
+    rows += [("bits", measure_record(model, 0, far, near, 1.0, 1.0, training, count, offset)) for count in bits]
     return rows
 
 
@@ -449,19 +554,19 @@ def fewest_bits(results, limit=SNDR_LIMIT):
 
 def csv_row(name, result):
     values = (name, result.code, f"{input_scale(result.code):.4f}", f"{result.echo_level:g}", result.bits,
-              f"{result.sndr_db:.2f}", f"{result.adc_phase * 1e9:.2f}", f"{result.dac_phase * 1e9:.2f}",
+              f"{result.sndr_db:.2f}", f"{result.adc_phase * 1e9:.2f}", f"{result.dac_delay * 1e9:.2f}",
               " ".join(str(value) for value in result.coefficients),
               f"{result.replica_peak * 1e6:.1f}", result.clipped)
     return ",".join(str(value) for value in values)
 
 
 def sweep_table(rows, key, heading):
-    lines = [f"| {heading} | SNDR (dB) | ADC phase (ns) | DAC phase (ns) | Coefficients | Replica peak (uA) | Clipped symbols |",
+    lines = [f"| {heading} | SNDR (dB) | ADC phase (ns) | DAC delay (ns) | Coefficients | Replica peak (uA) | Clipped symbols |",
              "|---|---|---|---|---|---|---|"]
     for _, result in rows:
         coefficients = " ".join(str(value) for value in result.coefficients)
         lines.append(f"| {key(result)} | {result.sndr_db:.1f} | {result.adc_phase * 1e9:.2f} | "
-                     f"{result.dac_phase * 1e9:.2f} | {coefficients} | {result.replica_peak * 1e6:.0f} | "
+                     f"{result.dac_delay * 1e9:.2f} | {coefficients} | {result.replica_peak * 1e6:.0f} | "
                      f"{result.clipped} |")
     return lines
 
@@ -488,8 +593,9 @@ def write_sweep(model_path, out):
         f"# PAM-5 SNDR of the behavioural model at {model.corner}",
         "",
         f"The figures come from the behavioural model in {model_path}, not from a transistor run. For every "
-        "row the phases and the replica are trained on the training record and held for the measured "
-        "record. Codes above 0 dB take the hybrid "
+        "row the ADC phase and the replica are trained on the training record and held for the measured "
+        f"record, and the DAC's edges come {REPLICA_DELAY * 1e9:.2f} ns after the hybrid's at every corner. "
+        "Codes above 0 dB take the hybrid "
         "signal scaled down by their gain, and the -6 dB code takes the 0 dB code's signal. The DAC holds "
         f"its current within {DAC_FULL_SCALE * 1e6:.0f} uA, and the replica peak is what the trained "
         "coefficients ask of it before that limit.",

@@ -1,5 +1,7 @@
 from pathlib import Path
 
+from litvane import measure
+
 import numpy as np
 import pytest
 
@@ -326,3 +328,54 @@ def test_worst_sndr_in_either_order(sndrs, expected):
 def test_worst_sndr_bad_input_fails(sndrs, message):
     with pytest.raises(MeasurementError, match=message):
         worst_sndr(sndrs)
+
+
+# all eight codes
+
+def nominal_codes(offset=0.0):
+    return {code: offset + 20 * np.log10((code + 1) / 2) for code in range(8)}
+
+
+def test_code_errors_of_exact_gains_are_zero():
+    errors, smallest = measure.code_gain_errors_db(nominal_codes(offset=-0.4))
+    assert max(abs(value) for value in errors.values()) == pytest.approx(0.0, abs=1e-12)
+    # the smallest nominal step is from 7 to 8 units
+    assert smallest == pytest.approx(20 * np.log10(8 / 7))
+
+
+def test_code_error_picks_the_largest_in_either_order():
+    gains = nominal_codes()
+    gains[3] += 0.25
+    gains[6] -= 0.31
+    code, worst = measure.worst_code_error_db(measure.code_gain_errors_db(gains)[0])
+    assert (code, worst) == (6, pytest.approx(-0.31))
+    gains[3] += 0.1
+    code, worst = measure.worst_code_error_db(measure.code_gain_errors_db(gains)[0])
+    assert (code, worst) == (3, pytest.approx(0.35))
+
+
+def test_code_error_is_relative_to_the_0db_code():
+    gains = nominal_codes()
+    gains[1] += 0.2
+    errors, _ = measure.code_gain_errors_db(gains)
+    assert errors[0] == pytest.approx(-0.2)
+    assert errors[7] == pytest.approx(-0.2)
+
+
+def test_a_falling_step_shows_as_negative():
+    gains = nominal_codes()
+    gains[5], gains[4] = gains[4], gains[5]
+    assert measure.code_gain_errors_db(gains)[1] < 0
+
+
+def test_missing_or_garbled_code_fails():
+    gains = nominal_codes()
+    del gains[7]
+    with pytest.raises(measure.MeasurementError):
+        measure.code_gain_errors_db(gains)
+    gains = nominal_codes()
+    gains[2] = float("nan")
+    with pytest.raises(measure.MeasurementError):
+        measure.code_gain_errors_db(gains)
+    with pytest.raises(measure.MeasurementError):
+        measure.worst_code_error_db({})

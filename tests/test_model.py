@@ -146,7 +146,7 @@ def test_split_cell_puts_ammeters_between_the_blocks():
 
 def test_offsets_need_every_copy():
     log = "\n".join(f"offset 0_{copy} 0.001" for copy in range(fit.OFFSET_COPIES))
-    with pytest.raises(fit.FitError, match="0 of 8 outputs at code 12"):
+    with pytest.raises(fit.FitError, match=f"0 of {fit.OFFSET_COPIES} outputs at code 12"):
         fit.offsets(log)
 
 
@@ -155,3 +155,111 @@ def test_mismatch_header_needs_its_four_sections(tmp_path):
     header.write_text(".lib /kit/cornerMOShv.lib mos_tt\n")
     with pytest.raises(fit.FitError, match="found 1 of the four"):
         fit.mismatch_header(header)
+
+
+# noise
+
+def test_output_noise_samples_carry_the_noise_power():
+    model = Model.linear({0: 2.0}, 2440.0, 190e6, 10e-9)
+    rate = 4e9
+    samples = model.output_noise(2 ** 18, rate, 0, seed=3)
+    expected = model.noise_power(0, 1e3, rate / 2)
+    assert np.var(samples) == pytest.approx(expected, rel=0.1)
+    # density 10 nV at a gain of 2 through one pole p, up to F: (20 nV)^2 p atan(F / p)
+    assert expected == pytest.approx((20e-9) ** 2 * 190e6 * math.atan(rate / 2 / 190e6), rel=0.02)
+
+
+def test_noise_reaches_the_pam5_record():
+    from litvane import pam5
+    density = 4.5e-7
+    model = Model.linear({0: 1.0}, 2440.0, 190e6, density)
+    result = pam5.model_sndr(model, echo_level=0.0, delay=0.0)
+    signal = pam5.MODEL_FAR_VOLTS ** 2 * 2 * (0.75 ** 2 + 0.25 ** 2)
+    expected = 10 * math.log10(signal / model.noise_power(0, 1e3, pam5.RATE / 2))
+    assert result.sndr_db == pytest.approx(expected, abs=0.5)
+
+
+def write_record(path, names, columns):
+    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in zip(*columns)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_code_runs(folder, code, output_density, gain):
+    tag = fit._tag(code)
+    freq = np.geomspace(1e6, 1e9, 31)
+    write_record(folder / f"noise_{tag}.txt", ("frequency", "onoise_spectrum"),
+                 (freq, np.full(freq.size, output_density)))
+    write_record(folder / f"ac_{tag}.txt", ("frequency", "v_s_re", "v_s_im", "v_o_re", "v_o_im"),
+                 (freq, np.ones(freq.size), np.zeros(freq.size), np.zeros(freq.size), np.full(freq.size, gain)))
+
+
+def test_noise_is_referred_to_the_input_at_its_own_code(tmp_path):
+    # output density and gain differ at every code, and each code must take its own pair
+    runs = {-6: (30e-9, 0.5), 0: (40e-9, 1.0), 6: (60e-9, 2.0), 12: (80e-9, 4.0)}
+    for code, (output_density, gain) in runs.items():
+        write_code_runs(tmp_path, code, output_density, gain)
+    freq, density = fit.fit_noise(tmp_path)
+    assert len(freq) == 31
+    for code, (output_density, gain) in runs.items():
+        assert density[code] == pytest.approx([output_density / gain] * 31, rel=1e-6)
+
+
+def test_noise_fit_needs_every_code(tmp_path):
+    for code in (-6, 0, 6):
+        write_code_runs(tmp_path, code, 40e-9, 1.0)
+    with pytest.raises(measure.MeasurementError):
+        fit.fit_noise(tmp_path)
+
+
+def test_garbled_noise_run_fails(tmp_path):
+    for code in (-6, 0, 6, 12):
+        write_code_runs(tmp_path, code, 40e-9, 1.0)
+    (tmp_path / "noise_12.txt").write_text("frequency onoise_spectrum\n1e6 banana\n")
+    with pytest.raises(measure.MeasurementError):
+        fit.fit_noise(tmp_path)
+
+
+# offset
+
+def test_offset_moves_the_output_by_itself():
+    model = Model.linear({0: 1.0}, 2440.0, 190e6, 1e-9)
+    v_in = np.zeros(4000)
+    shifted = model.respond(v_in, np.zeros_like(v_in), 0, 4e9, offset=0.012)
+    assert shifted[2000] == pytest.approx(0.012, rel=1e-3)
+    with pytest.raises(ModelError):
+        model.respond(v_in, np.zeros_like(v_in), 0, 4e9, offset=math.nan)
+
+
+def test_offset_makes_second_harmonic_in_a_curved_load():
+    model = Model.linear({0: 1.0}, 2440.0, 190e6, 1e-9)
+    model.codes[0]["load"] = Stage([2440.0, 0.0, -2e9])
+    t, v_in = tone(0.2)
+    quiet = model.respond(v_in, np.zeros_like(v_in), 0, 256 * 15.625e6)
+    offset = model.respond(v_in, np.zeros_like(v_in), 0, 256 * 15.625e6, offset=0.05)
+    assert measure.harmonics_dbc(t, quiet, 15.625e6)[2] < -80
+    assert measure.harmonics_dbc(t, offset, 15.625e6)[2] > -60
+
+
+def test_offset_spread_between_codes():
+    model = Model.linear({code: 1.0 for code in (-6, 0, 6, 12)}, 2440.0, 190e6, 1e-9)
+    model.offset_sigma = 8.9e-3
+    model.notes["offset_sigma_12"] = 15.0e-3
+    assert model.offset_spread(0) == pytest.approx(8.9e-3)
+    assert model.offset_spread(12) == pytest.approx(15.0e-3)
+    assert model.offset_spread(-6) < model.offset_spread(0) < model.offset_spread(6) < model.offset_spread(12)
+    model.offset_sigma = math.nan
+    assert math.isnan(model.offset_spread(0))
+    with pytest.raises(ModelError):
+        model.offset_spread(3)
+
+
+def test_pam5_record_carries_the_drawn_offset():
+    from litvane import pam5
+    model = Model.linear({0: 1.0}, 2440.0, 190e6, 1e-12)
+    assert pam5.drawn_offset(model, 0) == 0.0
+    model.offset_sigma = 9e-3
+    model.notes["offset_sigma_12"] = 15e-3
+    drawn = pam5.drawn_offset(model, 0)
+    assert drawn == pam5.drawn_offset(model, 0) != 0.0
+    assert abs(drawn) < 4 * 9e-3
+    assert pam5.model_sndr(model, echo_level=0.0, delay=0.0).offset == drawn

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -11,15 +12,19 @@ from litvane.pam5 import (
     FIRST_SYMBOL,
     MODEL_FAR_VOLTS,
     RECORDS,
+    REPLICA_DELAY,
     SYMBOL_PERIOD,
     TAIL_SYMBOLS,
     WINDOW_SYMBOLS,
     Training,
+    DAC_FULL_SCALE,
     dac_lsb,
     dac_output,
     echo,
+    echo_suppression,
     fewest_bits,
     hybrid,
+    largest_echo,
     main,
     measure_record,
     model_sndr,
@@ -152,8 +157,8 @@ MODEL_RECORDS = [
 QUIET = 1e-18
 
 
-def linear_model(gain=1.0, transimpedance=2440.0):
-    return Model.linear({0: gain}, transimpedance, 190e6, QUIET)
+def linear_model(gain=1.0, transimpedance=2440.0, noise=QUIET):
+    return Model.linear({0: gain}, transimpedance, 190e6, noise)
 
 
 @pytest.mark.parametrize("name, seed", MODEL_RECORDS)
@@ -175,10 +180,11 @@ def test_hybrid_peak_and_dac_full_scale():
     for delay, tap in zip(ECHO_DELAYS, ECHO_TAPS):
         near[[15 - delay, 14 - delay]] = 2 * np.sign(tap)
     assert np.max(np.abs(hybrid(far, near, 1.0, 1.0))) == pytest.approx(1.0)
-    assert dac_lsb(10) * 8 * 512 == pytest.approx(200e-6)
+    # 150 uA of signal a pin, 300 uA differential
+    assert dac_lsb(10) * 8 * 512 == pytest.approx(300e-6)
     current, requested = dac_output([100e-6, 0.0, 0.0, 0.0], np.full(16, 8.0), 0)
     assert np.max(requested) == pytest.approx(800e-6)
-    assert np.max(current) == pytest.approx(200e-6)
+    assert np.max(current) == pytest.approx(300e-6)
 
 
 def test_linear_model_without_echo_or_noise():
@@ -188,7 +194,7 @@ def test_linear_model_without_echo_or_noise():
 def test_echo_without_replica_gives_its_level():
     model = linear_model()
     far, near = read_records(RECORDS, "measure")
-    settled = Training(adc_phase=28, dac_phase=0, weights=None)
+    settled = Training(adc_phase=28, dac_delay=0.0, weights=None)
     levels = {}
     for level in (0.5, 1.0):
         levels[level] = measure_record(model, 0, far, near, level, 1.0, settled, 10).sndr_db
@@ -199,10 +205,10 @@ def test_echo_without_replica_gives_its_level():
 
 def test_training_cancels_echo_to_quantization():
     gain, transimpedance = 0.95, 2440.0
-    result = model_sndr(linear_model(gain, transimpedance))
+    result = model_sndr(linear_model(gain, transimpedance), delay=0.0)
     exact = gain * np.array(ECHO_TAPS) / (4 * transimpedance * result.lsb)
     assert result.coefficients == tuple(np.rint(exact).astype(int))
-    assert result.dac_phase == 0.0
+    assert result.dac_delay == 0.0
     assert result.clipped == 0
 
     # what rounding the coefficients leaves at the sampling instants
@@ -300,3 +306,72 @@ def test_shift_counts_in_either_direction():
 def test_bad_record_fails(name, message):
     with pytest.raises(ValueError, match=message):
         pwl_span(CASES / name)
+
+
+def test_function_bench_uses_the_stated_replica_delay():
+    deck = (Path(__file__).resolve().parents[1] / "benches" / "function.sp").read_text()
+    values = re.findall(r"^\.param\s+replica_delay\s*=\s*([\d.]+)n\s*$", deck, re.M)
+    assert len(values) == 1
+    assert float(values[0]) * 1e-9 == pytest.approx(REPLICA_DELAY, abs=1e-15)
+
+
+def test_suppression_falls_with_the_timing_error():
+    model = linear_model()
+    aligned = echo_suppression(model, delay=0.0)
+    late = echo_suppression(model, delay=0.5e-9)
+    later = echo_suppression(model, delay=1.0e-9)
+    assert aligned > 40.0
+    assert aligned > late > later
+    # a replica 0.5 ns off leaves about 2 pi f tau of a 20 to 60 MHz echo
+    assert 10.0 < late < 30.0
+
+
+def test_largest_echo_is_where_the_record_stops_holding():
+    model = linear_model()
+    level, result = largest_echo(model, 0, steps=6)
+    assert result.sndr_db >= 34.0
+    assert model_sndr(model, echo_level=level + 4.0 / 2 ** 6).sndr_db < 34.0
+    # nothing clips below the DAC's full scale, so the level is at least that far
+    first = model_sndr(model, echo_level=1.0)
+    assert level >= 0.99 * DAC_FULL_SCALE / first.replica_peak
+
+
+def test_largest_echo_of_a_model_that_never_holds():
+    level, result = largest_echo(linear_model(noise=1e-6), 0, steps=3)
+    assert (level, result) == (0.0, None)
+
+
+def short_output(far, disturbance):
+    from litvane.pam5 import RATE, sampled
+    signal = sampled(MODEL_FAR_VOLTS * partial_response(far), 1e-9)
+    return signal + disturbance * np.sin(2 * np.pi * 37.1e6 * np.arange(signal.size) / RATE)
+
+
+def test_short_sndr_of_a_known_disturbance():
+    from litvane.pam5 import SHORT_SYMBOLS, short_sndr
+    far = np.asarray(read_records(RECORDS, "measure")[0][:SHORT_SYMBOLS], dtype=float)
+    window = np.arange(FIRST_SYMBOL, SHORT_SYMBOLS - TAIL_SYMBOLS)
+    signal_power = MODEL_FAR_VOLTS ** 2 * np.var(partial_response(far)[window])
+    for amplitude in (0.01, 0.02):
+        expected = 10 * np.log10(signal_power / (amplitude ** 2 / 2))
+        assert short_sndr(short_output(far, amplitude), far, window) == pytest.approx(expected, abs=1.0)
+    # the inverted output is refused, and so are a short and a garbled one
+    with pytest.raises(Exception, match="inverted"):
+        short_sndr(-short_output(far, 0.01), far, window)
+    with pytest.raises(ValueError):
+        short_sndr(short_output(far, 0.01)[:1000], far, window)
+    garbled = short_output(far, 0.01)
+    garbled[500] = np.nan
+    with pytest.raises(ValueError):
+        short_sndr(garbled, far, window)
+
+
+def test_short_stimulus_cancels_on_a_linear_model():
+    from litvane.pam5 import RATE, short_sndr, short_stimulus
+    model = linear_model()
+    v_in, current, far, window = short_stimulus(model, delay=0.0)
+    assert v_in.size == current.size == far.size * 32
+    cancelled = short_sndr(model.respond(v_in, current, 0, RATE), far, window)
+    echoed = short_sndr(model.respond(v_in, np.zeros_like(current), 0, RATE), far, window)
+    assert cancelled > 40.0
+    assert echoed < 15.0

@@ -20,7 +20,8 @@ import matplotlib.pyplot as plt
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from litvane import measure
+from litvane import measure, pam5
+from litvane.model import Model
 
 CONFIG = "sweeps/datasheet.toml"
 SIGNOFF_CONFIG = "signoff/litvane.toml"
@@ -95,6 +96,7 @@ RUNS = {run.name: run for run in (
     Run("thd_mismatch", "thd", ("ss_hot",), ("--samples", str(SAMPLES)), cores=5),
     Run("ds_thd", "ds_thd", ("ss_hot",), ("--at", "vpp=" + ",".join(AMPLITUDES)), cores=3),
     Run("model", "model", CORNERS, config=SIGNOFF_CONFIG, cores=2),
+    Run("function", "function", ("tt",), config=SIGNOFF_CONFIG),
     Run("startup", "startup", ("tt", "ss_hot"), cores=2),
     Run("power", "power", ("tt", "ff_cold"), cores=2),
     Run("ds_psrr_mismatch", "ds_psrr", ("tt", "ss_hot"), ("--samples", str(SAMPLES)), cores=2),
@@ -801,15 +803,15 @@ stage and passes through the same load and followers. At the outputs
 
 out_d = A(code) in_d - Z_T (i_repp - i_repn),
 
-where in_d is the differential source voltage. The DAC sources 100 uA DC into each pin, and the echo replica
+where in_d is the differential source voltage. The DAC sources 150 uA DC into each pin, and the echo replica
 rides on top of it. With the port left open the common-gate stage carries that current instead and the gain
 changes. To cancel an echo, the DAC's differential current must be the echo voltage times the replica scale
 A / Z_T. Z_T does not see the poles of the input side (source, V/I and its drains), so the replica path leads
 the main path a little, as the table gives. The range is where the incremental Z_T of the replica current
 alone, at DC, stays within 1 dB of its value at zero; the load's expansion first raises it slightly. The
-circuit's range is wider than the DAC's, which can swing each pin by no more than its 100 uA DC current, or
-200 uA differential. The echo that the port can cancel is therefore about 200 uA times Z_T / A at the hybrid,
-0.49 V at tt by the table, and make pam5 records how the model's SNDR falls past it.
+circuit's range is wider than the DAC's, which can swing each pin by no more than its 150 uA DC current, or
+300 uA differential. The echo that the port can cancel is therefore about 300 uA times Z_T / A at the hybrid
+at the 0 dB code, and the PAM-5 section below gives the largest echo that holds 34 dB at every code.
 
 ![Replica transimpedance against the main path, and the replica port's range](datasheet_replica.png)
 
@@ -940,18 +942,79 @@ and the recovery the time until the difference stays within 1% of the tone's amp
 """
 
 
-def section_pam5(run, left_out):
+TIMING_ERRORS_NS = (-0.5, -0.25, 0.0, 0.25, 0.5)
+
+
+def section_pam5(run, function, left_out):
     if left_out:
-        return LEFT_OUT.format(title="PAM-5 SNDR")
-    rows = [(corner, f"{figures_of(run.folder(corner), ('pam5_sndr_db',), bench='model')['pam5_sndr_db']:.1f}")
-            for corner in run.corners]
-    return f"""## PAM-5 SNDR
+        return LEFT_OUT.format(title="PAM-5 SNDR and the replica port")
+    names = ("pam5_sndr_db", "pam5_offset_mv", "pam5_sndr_no_offset_db", "pam5_short_model_db",
+             "pam5_short_transistor_db")
+    figures = {corner: figures_of(run.folder(corner), names, bench="model") for corner in run.corners}
+    models = {}
+    for corner in run.corners:
+        path = run.folder(corner) / "model.json"
+        try:
+            models[corner] = Model.load(path)
+        except ValueError as error:
+            raise DatasheetError(str(error)) from None
+    sndr_rows = [(corner, f"{f['pam5_sndr_db']:.1f}", f"{f['pam5_offset_mv']:+.1f}", f"{f['pam5_sndr_no_offset_db']:.1f}",
+                  f"{f['pam5_short_model_db']:.1f}", f"{f['pam5_short_transistor_db']:.1f}")
+                 for corner, f in figures.items()]
+
+    echo_rows = []
+    for code in (-6, 0, 6, 12):
+        cells = []
+        for corner in run.corners:
+            level, result = pam5.largest_echo(models[corner], code)
+            cells.append("none" if result is None else f"{level:.2f} ({result.replica_peak * 1e6:.0f} uA)")
+        echo_rows.append((f"{code:+d} dB", *cells))
+
+    timing_rows = []
+    for error in TIMING_ERRORS_NS:
+        delay = pam5.REPLICA_DELAY + error * 1e-9
+        timing_rows.append((f"{error:+.2f} ns", *(f"{pam5.echo_suppression(models[corner], delay=delay):.1f}"
+                                                  for corner in run.corners)))
+    point = figures_of(function.folder("tt"), ("echo_suppression_db", "timing_error_ns"))
+    delay_ns = pam5.REPLICA_DELAY * 1e9
+    return f"""## PAM-5 SNDR and the replica port
 
 The model runs a 125 MBd PAM-5 stream with 75/25 partial response and four echoes through the amplifier at the
 0 dB code, with each corner's parameters, and cancels the echoes through the replica port with a fixed
-four-tap replica of 10-bit coefficients. The specification asks for at least 34 dB.
+four-tap replica of 10-bit coefficients. The specification asks for at least 34 dB. The record carries one
+drawn output offset (a fixed-seed draw from the model's offset spread, entered at the fold nodes so that the
+load and the followers turn it into HD2). The short record is the first {pam5.SHORT_SYMBOLS} symbols with
+echo and replica, run through the model and through the transistors alike, without noise in either, since the
+devices are silent in transient.
 
-{table(("Corner", "SNDR, dB"), rows)}
+{table(("Corner", "SNDR, dB", "Drawn offset, mV", "SNDR without offset, dB", "Short record, model, dB",
+        "Short record, transistors, dB"), sndr_rows)}
+
+{source_line(run)}
+
+### Replica timing
+
+The replica enters at the fold nodes, after the V/I and the switches, so its path leads the main path by about
+half a nanosecond. The DAC's output edges must come {delay_ns:.2f} ns after the hybrid's edges, at every corner,
+since a PHY cannot retune its DAC's phase per corner. The table gives the echo suppression of the model's
+record (far end alone, with echo, and with echo and replica, compared over the whole waveform) when the DAC's
+timing is off by the error given. The function bench at tt, on the transistors with the stated timing, gives
+{point['echo_suppression_db']:.1f} dB, and there the circuit's own path lead differs from the stated timing by
+{point['timing_error_ns']:+.2f} ns.
+
+{table(("DAC timing error", *(f"{corner}, dB" for corner in run.corners)), timing_rows)}
+
+{source_line(run)}; function bench of {SIGNOFF_CONFIG}, tt, extracted core
+
+### Largest echo at each code
+
+The echo level is relative to the record's echoes at the hybrid (1.7 Vpp together), which do not shrink with
+the gain code, while the far-end signal is scaled down by the code's gain. The replica enters after the
+attenuator, so at +12 dB the same echo asks four times the current of the 0 dB code. Each entry is the largest
+level that still holds 34 dB of SNDR, with the largest differential current that the replica then asks of the
+DAC (300 uA full scale).
+
+{table(("Code", *run.corners), echo_rows)}
 
 {source_line(run)}
 """
@@ -994,7 +1057,7 @@ def write(left_out_model):
             section_supply(RUNS["ds_psrr"], RUNS["ds_psrr_mismatch"]),
             section_power(RUNS["power"], RUNS["ds_off"], RUNS["startup"]),
             section_code_change(RUNS["ds_code"]),
-            section_pam5(RUNS["model"], left_out_model),
+            section_pam5(RUNS["model"], RUNS["function"], left_out_model),
             section_layout(),
         ]
         if not (ROOT / DOC / "layout_core.png").is_file():

@@ -8,7 +8,7 @@ at ff, 0 C, 3.6 V, wcs and -36.4 dBc at sf there (crossings sweep, schematic, af
 
 ## Fix
 
-The shunt was shortened to 8.9 kOhm (34 um), which centres the 0 dB code about 0.8 dB low. The specification
+The shunt was shortened to 8.8 kOhm (34 um of rppd, 8.81 kOhm at tt by an operating point), which centres the 0 dB code about 0.8 dB low. The specification
 allows the 0 dB code within 2.5 dB, and the lowest crossing now reads -1.84 dB. A load_thd sweep of alpha 0.5
 to 0.7 and shunt 7.8 to 10.4 kOhm at ff, 0 C, 3.6 V, wcs, at sf there, at ss_hot, at ss, 85 C, bcs and at tt
 chose it:
