@@ -1,72 +1,66 @@
-* litvane_atten alone: fold-current split per gain code and the three 6 dB steps
-xdut vdd 0 dp dn fp fn pass0 dump0 pass1 dump1 pass2 dump2 litvane_atten
+* litvane_atten among its real neighbours: fold-current split per gain code and the three 6 dB steps
+.include stimulus.spi
 
-vsupply vdd 0 {vdd}
+* the top cell's wiring, with ammeters on the array's drain and fold pins (fp is repn, fn is repp)
+xbias vdd 0 ibias en sp sn repn repp vcg vbf inp inn litvane_bias
+xvi 0 inp inn sp sn drain_p drain_n litvane_vi
+xdrive vdd 0 g0 g1 g2 pass0 dump0 pass1a dump1a pass1b dump1b pass2a dump2a pass2b dump2b
++ pass2c dump2c pass2d dump2d litvane_atten_drive
+xdut vdd 0 dp dn fold_p fold_n pass0 dump0 pass1a dump1a pass1b dump1b pass2a dump2a pass2b dump2b
++ pass2c dump2c pass2d dump2d litvane_atten
+xsum 0 vcg repn repp lp ln litvane_sum
+xload vdd 0 lp ln litvane_load
+xsf vdd 0 vbf lp ln outp outn litvane_sf
+vmeter_dp drain_p dp 0
+vmeter_dn drain_n dn 0
+vmeter_fp fold_p repn 0
+vmeter_fn fold_n repp 0
+ven en 0 dc {vdd}
 
-* V/I drains fed by PMOS mirrors, 1.0 mA a side with a differential step of +-delta
-.param delta=0
-iref_p ref_p 0 {1m + delta}
-iref_n ref_n 0 {1m - delta}
-xref_p ref_p ref_p vdd vdd sg13_hv_pmos w=200u l=2u ng=10
-xref_n ref_n ref_n vdd vdd sg13_hv_pmos w=200u l=2u ng=10
-xsource_p source_p ref_p vdd vdd sg13_hv_pmos w=200u l=2u ng=10
-xsource_n source_n ref_n vdd vdd sg13_hv_pmos w=200u l=2u ng=10
-vmeter_p source_p dp 0
-vmeter_n source_n dn 0
-
-* Each fold node sees the common-gate source of the summing stage, 1/gm of about
-* 270 ohm at tt, so the fold nodes move in antiphase and the switches' output
-* conductance shows in the steps. The source sits 0.27 V low so that the 1 mA
-* each fold node takes leaves it at 0.4 V.
-vfold_p fold_p 0 0.13
-vfold_n fold_n 0 0.13
-rfold_p fp fold_p 270
-rfold_n fn fold_n 270
-
-* Static gate levels through 1 kohm: group k passes when k < level, so levels
-* 0 to 3 are codes 000, 001, 011 and 111 (-6, 0, +6 and +12 dB).
-.param level=0
-vpass0 pass0_drive 0 {level > 0.5 ? 0 : vdd}
-vdump0 dump0_drive 0 {level > 0.5 ? vdd : 0}
-vpass1 pass1_drive 0 {level > 1.5 ? 0 : vdd}
-vdump1 dump1_drive 0 {level > 1.5 ? vdd : 0}
-vpass2 pass2_drive 0 {level > 2.5 ? 0 : vdd}
-vdump2 dump2_drive 0 {level > 2.5 ? vdd : 0}
-rpass0 pass0_drive pass0 1k
-rdump0 dump0_drive dump0 1k
-rpass1 pass1_drive pass1 1k
-rdump1 dump1_drive dump1 1k
-rpass2 pass2_drive pass2 1k
-rdump2 dump2_drive dump2 1k
+* Codes 000, 001, 011 and 111 for 1 us each, on the code pins through 50 ohm with 1 ns
+* edges. In each window the hybrid steps by 0.5 V differential from 0.6 us to 1.0 us.
+vcode0 code0 0 pwl(0 0 1u 0 1.001u {vdd})
+vcode1 code1 0 pwl(0 0 2u 0 2.001u {vdd})
+vcode2 code2 0 pwl(0 0 3u 0 3.001u {vdd})
+rcode0 code0 g0 50
+rcode1 code1 g1 50
+rcode2 code2 g2 50
+vinp srcp 0 pwl(0 0 0.6u 0 0.601u 0.25 1u 0.25 1.001u 0 1.6u 0 1.601u 0.25 2u 0.25 2.001u 0
++ 2.6u 0 2.601u 0.25 3u 0.25 3.001u 0 3.6u 0 3.601u 0.25)
+vinn srcn 0 pwl(0 0 0.6u 0 0.601u -0.25 1u -0.25 1.001u 0 1.6u 0 1.601u -0.25 2u -0.25 2.001u 0
++ 2.6u 0 2.601u -0.25 3u -0.25 3.001u 0 3.6u 0 3.601u -0.25)
 
 .control
 set numdgt=6
+save i(vmeter_dp) i(vmeter_dn) i(vmeter_fp) i(vmeter_fn) v(dp)
+tran 1n 4u
+linearize
 
-* share = change of the fold difference over the change of the drain difference
-foreach level 0 1 2 3
-  alterparam level=$level
-  alterparam delta=0
-  reset
-  op
-  let fold_balanced = i(vfold_p) - i(vfold_n)
-  let drain_balanced = i(vmeter_p) - i(vmeter_n)
-  let drain_v = v(dp)
-  set fold_balanced = $&fold_balanced
-  set drain_balanced = $&drain_balanced
-  echo "vdp_l$level = $&drain_v"
-  alterparam delta=0.4m
-  reset
-  op
-  let share = (i(vfold_p) - i(vfold_n) - $fold_balanced)/(i(vmeter_p) - i(vmeter_n) - $drain_balanced)
+* share = change of the fold difference over the change of the drain difference, each
+* sampled 0.55 us (settled at the new code) and 0.95 us (stepped) into its window
+let step = time[1] - time[0]
+let fold_difference = i(vmeter_fp) - i(vmeter_fn)
+let drain_difference = i(vmeter_dp) - i(vmeter_dn)
+let window = 0
+foreach code 000 001 011 111
+  let balanced = floor((window*1u + 0.55u)/step + 0.5)
+  let stepped = floor((window*1u + 0.95u)/step + 0.5)
+  let drain_step = drain_difference[stepped] - drain_difference[balanced]
+  let share = (fold_difference[stepped] - fold_difference[balanced])/drain_step
   let gain = 20*log10(share)
-  echo "share_l$level = $&share"
-  echo "split_l{$level}_db = $&gain"
-  set gain_$level = $&gain
+  let drain = v(dp)[balanced]
+  let drain_step_ma = 1e3*drain_step
+  echo "share_c$code = $&share"
+  echo "split_c{$code}_db = $&gain"
+  echo "drain_step_c{$code}_ma = $&drain_step_ma"
+  echo "vdp_c$code = $&drain"
+  set gain_$code = $&gain
+  let window = window + 1
 end
 
-let step_m6_0 = $gain_1 - $gain_0
-let step_0_6 = $gain_2 - $gain_1
-let step_6_12 = $gain_3 - $gain_2
+let step_m6_0 = $gain_001 - $gain_000
+let step_0_6 = $gain_011 - $gain_001
+let step_6_12 = $gain_111 - $gain_011
 echo "step_m6_0_db = $&step_m6_0"
 echo "step_0_6_db = $&step_0_6"
 echo "step_6_12_db = $&step_6_12"

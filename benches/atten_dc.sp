@@ -1,46 +1,50 @@
 * litvane_atten steering shares, V/I drain voltage and switch saturation per code
+.include stimulus.spi
 
-.include "../cells/litvane_atten.spice"
-.include "../cells/litvane_atten_drive.spice"
+* the top cell's wiring, with ammeters on the array's drain and fold pins (fp is repn, fn is repp)
+xbias vdd 0 ibias en sp sn repn repp vcg vbf inp inn litvane_bias
+xvi 0 inp inn sp sn drain_p drain_n litvane_vi
+xdrive vdd 0 g0 g1 g2 pass0 dump0 pass1a dump1a pass1b dump1b pass2a dump2a pass2b dump2b
++ pass2c dump2c pass2d dump2d litvane_atten_drive
+xdut vdd 0 dp dn fold_p fold_n pass0 dump0 pass1a dump1a pass1b dump1b pass2a dump2a pass2b dump2b
++ pass2c dump2c pass2d dump2d litvane_atten
+xsum 0 vcg repn repp lp ln litvane_sum
+xload vdd 0 lp ln litvane_load
+xsf vdd 0 vbf lp ln outp outn litvane_sf
+vmeter_p drain_p dp 0
+vmeter_n drain_n dn 0
+vfold_p fold_p repn 0
+vfold_n fold_n repp 0
+ven en 0 dc {vdd}
 
-vsupply vdd 0 {vdd}
-
-* Bench current sources into the V/I drains. Each code gets 1 us: balanced
-* 1.0 mA per side, then from 0.6 us a +-0.4 mA differential step, from which
-* the share is taken so that offsets cancel. The last two windows (codes 000
-* and 111) feed the 1.8 mA peak with the fold nodes at 0.6 V.
-iref_p ref_p 0 pwl(0 1m
-+ 0.6u 1m 0.61u 1.4m 1u 1.4m 1.01u 1m 1.6u 1m 1.61u 1.4m 2u 1.4m 2.01u 1m
-+ 2.6u 1m 2.61u 1.4m 3u 1.4m 3.01u 1m 3.6u 1m 3.61u 1.4m 4u 1.4m 4.01u 1m
-+ 4.6u 1m 4.61u 1.4m 5u 1.4m 5.01u 1m 5.6u 1m 5.61u 1.4m 6u 1.4m 6.01u 1m
-+ 6.6u 1m 6.61u 1.4m 7u 1.4m 7.01u 1m 7.6u 1m 7.61u 1.4m 8u 1.4m 8.01u 1.8m)
-iref_n ref_n 0 pwl(0 1m
-+ 0.6u 1m 0.61u 0.6m 1u 0.6m 1.01u 1m 1.6u 1m 1.61u 0.6m 2u 0.6m 2.01u 1m
-+ 2.6u 1m 2.61u 0.6m 3u 0.6m 3.01u 1m 3.6u 1m 3.61u 0.6m 4u 0.6m 4.01u 1m
-+ 4.6u 1m 4.61u 0.6m 5u 0.6m 5.01u 1m 5.6u 1m 5.61u 0.6m 6u 0.6m 6.01u 1m
-+ 6.6u 1m 6.61u 0.6m 7u 0.6m 7.01u 1m 7.6u 1m 7.61u 0.6m 8u 0.6m 8.01u 1.8m)
-xref_p ref_p ref_p vdd vdd sg13_hv_pmos w=200u l=2u ng=10
-xref_n ref_n ref_n vdd vdd sg13_hv_pmos w=200u l=2u ng=10
-xsource_p source_p ref_p vdd vdd sg13_hv_pmos w=200u l=2u ng=10
-xsource_n source_n ref_n vdd vdd sg13_hv_pmos w=200u l=2u ng=10
-vmeter_p source_p dp 0
-vmeter_n source_n dn 0
-
-vfold_p fp 0 pwl(0 0.5 8u 0.5 8.01u 0.6)
-vfold_n fn 0 pwl(0 0.5 8u 0.5 8.01u 0.6)
-
-* codes 000 to 111, then 000 and 111 again at the peak
-vg0 g0 0 pwl(0 0 1u 0 1.001u {vdd} 2u {vdd} 2.001u 0 3u 0 3.001u {vdd} 4u {vdd} 4.001u 0
+* Codes 000 to 111 for 1 us each, then 000 and 111 again, on the code pins through 50 ohm
+* with 1 ns edges. In each of the first eight windows the hybrid steps by 0.5 V differential
+* from 0.6 us, and the share is taken from that step so that offsets cancel. The last two
+* windows hold the full-scale peak of their code: 1 V differential at 000, which takes one
+* V/I drain to about 1.8 mA, and 0.25 V at 111.
+vcode0 code0 0 pwl(0 0 1u 0 1.001u {vdd} 2u {vdd} 2.001u 0 3u 0 3.001u {vdd} 4u {vdd} 4.001u 0
 + 5u 0 5.001u {vdd} 6u {vdd} 6.001u 0 7u 0 7.001u {vdd} 8u {vdd} 8.001u 0 9u 0 9.001u {vdd})
-vg1 g1 0 pwl(0 0 2u 0 2.001u {vdd} 4u {vdd} 4.001u 0 6u 0 6.001u {vdd} 8u {vdd} 8.001u 0
+vcode1 code1 0 pwl(0 0 2u 0 2.001u {vdd} 4u {vdd} 4.001u 0 6u 0 6.001u {vdd} 8u {vdd} 8.001u 0
 + 9u 0 9.001u {vdd})
-vg2 g2 0 pwl(0 0 4u 0 4.001u {vdd} 8u {vdd} 8.001u 0 9u 0 9.001u {vdd})
-
-xdrive vdd 0 g0 g1 g2 pass0 dump0 pass1 dump1 pass2 dump2 litvane_atten_drive
-xdut vdd 0 dp dn fp fn pass0 dump0 pass1 dump1 pass2 dump2 litvane_atten
+vcode2 code2 0 pwl(0 0 4u 0 4.001u {vdd} 8u {vdd} 8.001u 0 9u 0 9.001u {vdd})
+rcode0 code0 g0 50
+rcode1 code1 g1 50
+rcode2 code2 g2 50
+vinp srcp 0 pwl(0 0
++ 0.6u 0 0.601u 0.25 1u 0.25 1.001u 0 1.6u 0 1.601u 0.25 2u 0.25 2.001u 0
++ 2.6u 0 2.601u 0.25 3u 0.25 3.001u 0 3.6u 0 3.601u 0.25 4u 0.25 4.001u 0
++ 4.6u 0 4.601u 0.25 5u 0.25 5.001u 0 5.6u 0 5.601u 0.25 6u 0.25 6.001u 0
++ 6.6u 0 6.601u 0.25 7u 0.25 7.001u 0 7.6u 0 7.601u 0.25 8u 0.25 8.001u 0.5
++ 9u 0.5 9.001u 0.125)
+vinn srcn 0 pwl(0 0
++ 0.6u 0 0.601u -0.25 1u -0.25 1.001u 0 1.6u 0 1.601u -0.25 2u -0.25 2.001u 0
++ 2.6u 0 2.601u -0.25 3u -0.25 3.001u 0 3.6u 0 3.601u -0.25 4u -0.25 4.001u 0
++ 4.6u 0 4.601u -0.25 5u -0.25 5.001u 0 5.6u 0 5.601u -0.25 6u -0.25 6.001u 0
++ 6.6u 0 6.601u -0.25 7u -0.25 7.001u 0 7.6u 0 7.601u -0.25 8u -0.25 8.001u -0.5
++ 9u -0.5 9.001u -0.125)
 
 .control
-save v(dp) v(dn) i(vmeter_p) i(vmeter_n) i(vfold_p) i(vfold_n)
+save v(dp) v(dn) v(repn) i(vmeter_p) i(vmeter_n) i(vfold_p) i(vfold_n)
 set switches = ( xpass xdumpp xdumpn )
 set units = ( xp0 xp1 xp2 xp3 xp4 xp5 xp6 xp7 xn0 xn1 xn2 xn3 xn4 xn5 xn6 xn7 )
 foreach unit $units
@@ -85,10 +89,18 @@ foreach code 000 001 010 011 100 101 110 111
   let window = window + 1
 end
 
-let peak_000 = margin[floor(8.95u/step + 0.5)]
-let peak_111 = margin[floor(9.95u/step + 0.5)]
-let drain = v(dp)[floor(9.95u/step + 0.5)]
-echo "margin_peak_c000 = $&peak_000"
-echo "margin_peak_c111 = $&peak_111"
+* the peaks, with the fold node where the common-gate stage and the sinks put it
+let peak_000 = floor(8.95u/step + 0.5)
+let peak_111 = floor(9.95u/step + 0.5)
+let margin_000 = margin[peak_000]
+let margin_111 = margin[peak_111]
+let drain = v(dp)[peak_000]
+let drain_ma = 1e3*i(vmeter_p)[peak_000]
+let fold = v(repn)[peak_000]
+echo "margin_peak_c000 = $&margin_000"
+echo "margin_peak_c111 = $&margin_111"
 echo "vdp_peak = $&drain"
+echo "idp_peak_ma = $&drain_ma"
+echo "vfp_peak = $&fold"
 .endc
+.end

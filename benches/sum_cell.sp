@@ -1,36 +1,31 @@
-* litvane_sum alone: fold-node input resistance and pair transfer at the 0.37 mA bias
-xdut 0 vcg fp fn lp ln litvane_sum
+* litvane_sum on its extracted layout, in the amplifier: resistance into each fold node at 1 MHz
+.include stimulus.spi
+xdut vdd 0 inp inn repp repn outp outn ibias en g0 g1 g2 litvane
 
-vsup vdd 0 {vdd}
-vcg vcg 0 1.3
-
-* fold sinks as bench sources, one AC unit current into each fold node in turn
-ifp fp 0 dc 0.37m ac {1 - side}
-rfp fp 0 1meg
-ifn fn 0 dc 0.37m ac {side}
-rfn fn 0 1meg
-.param side=0
-
-* load stood in by one PMOS diode per side as wide as the load's diode and cross device together,
-* which share a gate voltage in common mode, so the drain sits where the load holds it
-xdp lp lp vdd vdd sg13_hv_pmos w=20.8u l=1u ng=4 as=3.54p ad=3.54p ps=22.16u pd=22.16u
-xdn ln ln vdd vdd sg13_hv_pmos w=20.8u l=1u ng=4 as=3.54p ad=3.54p ps=22.16u pd=22.16u
+vinp srcp 0 dc 0
+vinn srcn 0 dc 0
+ven en 0 {vdd}
+vg0 g0 0 {vdd}
+vg1 g1 0 0
+vg2 g2 0 0
 
 .control
 set numdgt=6
-* every value printed as rin_fold_ohm is judged, so both sides are held to the row
+* The replica DAC's sources carry one AC unit into each fold node in turn; repn is the
+* summing stage's fp and repp its fn. Every value printed as rin_fold_ohm is judged.
+alter @irepn[acmag] = 1
 ac lin 1 1meg 1meg
-let rin = mag(v(fp))
+let rin = mag(v(repn))
 echo "rin_fp_ohm = $&rin"
 echo "rin_fold_ohm = $&rin"
-alterparam side=1
-reset
+alter @irepn[acmag] = 0
+alter @irepp[acmag] = 1
 ac lin 1 1meg 1meg
-let rin = mag(v(fn))
+let rin = mag(v(repp))
 echo "rin_fn_ohm = $&rin"
 echo "rin_fold_ohm = $&rin"
 op
-echo "fold_dc_v = $&v(fn)"
-echo "load_dc_v = $&v(ln)"
+echo "fold_dc_v = $&v(repp)"
+echo "load_dc_v = $&v(xdut.ln)"
 .endc
 .end

@@ -5,8 +5,10 @@
 * the fold nodes are the replica pins, crossed so that a current into repp lowers outp - outn
 xbias vdd vss ibias en sp sn repn repp vcg vbf inp inn litvane_bias
 xvi vss inp inn sp sn dp dn litvane_vi
-xdrive vdd vss g0 g1 g2 pass0 dump0 pass1 dump1 pass2 dump2 litvane_atten_drive
-xatten vdd vss dp dn repn repp pass0 dump0 pass1 dump1 pass2 dump2 litvane_atten
+xdrive vdd vss g0 g1 g2 pass0 dump0 pass1a dump1a pass1b dump1b pass2a dump2a pass2b dump2b
++ pass2c dump2c pass2d dump2d litvane_atten_drive
+xatten vdd vss dp dn repn repp pass0 dump0 pass1a dump1a pass1b dump1b pass2a dump2a pass2b dump2b
++ pass2c dump2c pass2d dump2d litvane_atten
 xsum vss vcg repn repp lp ln litvane_sum
 xload vdd vss lp ln litvane_load
 xsf vdd vss vbf lp ln outp outn litvane_sf
@@ -14,10 +16,11 @@ xsf vdd vss vbf lp ln outp outn litvane_sf
 * N-well junctions on signal nodes, which the extraction does not hold. Each is the
 * drawn well's area and perimeter at the kit's well junction figures (70 aF/um2 and
 * 471 aF/um at zero bias), taken at the node's reverse bias.
-* attenuator wells on the V/I drains, 1329 um2 and 327 um each, near 1.0 V
-xwell_dp dp vss cparasitic c=172f
-xwell_dn dn vss cparasitic c=172f
-* V/I wells on the tail nodes, near 1.9 V: sn 1197 um2 and 230 um in two halves, sp 879 um2 and 128 um
-xwell_sn sn vss cparasitic c=113f
-xwell_sp sp vss cparasitic c=70f
+* attenuator wells on the V/I drains, two pieces of 79.42 x 8.58 um a side, as the kit's
+* n-well to substrate junction so that they follow the drain voltage (191 fF at 1.0 V)
+xwell_dp dp vss ddnwpsub w=79.42u l=8.58u mf=2
+xwell_dn dn vss ddnwpsub w=79.42u l=8.58u mf=2
+* V/I wells on the tail nodes, two of 19.18 x 26.92 um on each, as the same junction (100 fF at 1.9 V)
+xwell_sn sn vss ddnwpsub w=19.18u l=26.92u mf=2
+xwell_sp sp vss ddnwpsub w=19.18u l=26.92u mf=2
 .ends litvane

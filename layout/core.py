@@ -277,18 +277,37 @@ def tracks(y0, y1, count, gap=0.40):
 
 # litvane_sum
 
+def abba_baab(units):
+    """Unit order of two devices, ABBA then BAAB, so the centroids meet and each device has the same islands."""
+    assert units % 4 == 0, "ABBA BAAB needs a multiple of four units per device"
+    return ("ABBABAAB" * units)[:2 * units]
+
+
+def tie_dummy(cell, row, box, side):
+    """An end dummy's gate bus onto the end stripe of the row beside it."""
+    middle = (row.active[0] + row.active[2]) / 2
+    outer = row.stripes[0][0] if box[2] < middle else row.stripes[-1][0]
+    x0, x1 = outer - STRIPE_M1 / 2, outer + STRIPE_M1 / 2
+    rect(cell, METAL1, min(x0, box[0]), box[1], max(x1, box[2]), box[3])
+    if side == "top":
+        rect(cell, METAL1, x0, row.stripe_span[1] - 0.3, x1, box[3])
+    else:
+        rect(cell, METAL1, x0, box[1], x1, row.stripe_span[0] + 0.3)
+
+
 def draw_sum():
     size = {
         "width": 80.0,     # total, per device
         "length": 0.45,
-        "fingers": 8,      # per device, a multiple of four
+        "fingers": 8,      # per device, a multiple of eight
     }
     cell = gdstk.Cell("litvane_sum")
     source = {"A": "fp", "B": "fn"}
     drain = {"A": "lp", "B": "ln"}
 
-    # two fingers a unit (source, drain, source), diffusion broken between devices
-    order = abba(size["fingers"] // 2)
+    # Two fingers a unit (source, drain, source), diffusion broken between devices. ABBA BAAB starts
+    # with A and ends with B, so fp and fn get the same number of islands, each with the same stripes.
+    order = abba_baab(size["fingers"] // 2)
     nets = [source[order[0]]]
     devices = []
     for index, device in enumerate(order):
@@ -296,10 +315,16 @@ def draw_sum():
             nets[-1] = (nets[-1], source[device])
         devices += [device, device]
         nets += [drain[device], source[device]]
-    stripes, fingers = with_dummies(nets, devices, "vss")
+
+    # a dummy at each end on the end source stripe, gate on that source so it is off
+    stripes = [nets[0]] + nets + [nets[-1]]
+    fingers = ["left"] + devices + ["right"]
     row = mos_row(cell, "nmos", 0, 0, size["width"] / size["fingers"], size["length"], stripes, fingers,
-                  gate_nets={"A": "vcg", "B": "vcg", None: "vss"},
-                  gate_sides={"A": "top", "B": "top", None: "bottom"})
+                  gate_nets={"A": "vcg", "B": "vcg", "left": nets[0], "right": nets[-1]},
+                  gate_sides={"A": "top", "B": "top", "left": "bottom", "right": "bottom"})
+    for _side, net, box in row.buses:
+        if net != "vcg":
+            tie_dummy(cell, row, box, "bottom")
 
     # Metal2 tracks, drains outside so each device sees the same neighbours
     x0, y0, x1, y1 = row.active
@@ -308,15 +333,7 @@ def draw_sum():
         label(cell, METAL2, net, (track[0] + track[2]) / 2, (low + high) / 2)
 
     reach = 0.60 + RING
-    ring = vss_ring(cell, row.bbox[0] - reach, row.bbox[1] - reach, row.bbox[2] + reach, row.bbox[3] + reach)
-
-    # dummies down to the ring
-    outer = [centre for centre, net in row.stripes if net == "vss"]
-    for box in buses_of(row, "bottom", "vss"):
-        rect(cell, METAL1, min(outer) - STRIPE_M1 / 2, ring[1], box[0] + GATE_BUS, box[3])
-        rect(cell, METAL1, box[2] - GATE_BUS, ring[1], max(outer) + STRIPE_M1 / 2, box[3])
-        for centre in outer:
-            rect(cell, METAL1, centre - STRIPE_M1 / 2, box[1], centre + STRIPE_M1 / 2, row.stripe_span[1])
+    vss_ring(cell, row.bbox[0] - reach, row.bbox[1] - reach, row.bbox[2] + reach, row.bbox[3] + reach)
     for box in buses_of(row, "top", "vcg"):
         label(cell, METAL1, "vcg", (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
     return cell
@@ -324,16 +341,24 @@ def draw_sum():
 
 # litvane_load
 
-def pmos_pair(cell, y, size, drains, gates, dummy_side):
-    """Two PMOS sourced from vdd, a finger a unit in ABBA order; A's gate heads on top, B's below."""
-    order = abba(size["fingers"])
-    nets = [drains[order[0]]]
-    for index, device in enumerate(order):
-        nets.append("vdd" if index % 2 == 0 else drains[device])
-    stripes, fingers = with_dummies(nets, order, "vdd")
-    return mos_row(cell, "pmos", 0, y, size["width"] / size["fingers"], size["length"], stripes, fingers,
-                   gate_nets={"A": gates["A"], "B": gates["B"], None: "vdd"},
-                   gate_sides={"A": "top", "B": "bottom", None: dummy_side})
+def pmos_pair(cell, y, size, drains, gates, outer_side):
+    """Two PMOS sourced from vdd, one finger a unit in ABBA order, A outside and B inside.
+
+    Each drain is a pair of end stripes on the breaks between A and B, so the two drains match. The
+    dummies share the outer vdd stripes, gates on vdd. A's and the dummies' gate heads go to outer_side,
+    B's to the other side.
+    """
+    assert size["fingers"] == 2, "one finger a unit: ABBA"
+    inner_side = "bottom" if outer_side == "top" else "top"
+    nets = ["vdd", (drains["A"], drains["B"]), "vdd", (drains["B"], drains["A"]), "vdd"]
+    stripes, fingers = with_dummies(nets, abba(size["fingers"]), "vdd")
+    row = mos_row(cell, "pmos", 0, y, size["width"] / size["fingers"], size["length"], stripes, fingers,
+                  gate_nets={"A": gates["A"], "B": gates["B"], None: "vdd"},
+                  gate_sides={"A": outer_side, "B": inner_side, None: outer_side})
+
+    for box in buses_of(row, outer_side, "vdd"):
+        tie_dummy(cell, row, box, outer_side)
+    return row
 
 
 def bus_vias(cell, box):
@@ -349,15 +374,16 @@ def draw_load():
     }
     cell = gdstk.Cell("litvane_load")
 
-    # diodes above, cross pair below, the ln gate buses facing each other
+    # Diodes above, cross pair below, MD1 and MX1 outside. Both rows have lp on top and ln below, so
+    # each net has one outer and one inner track and three gate runs.
     bus_gap = 0.60
     cross = pmos_pair(cell, 0, size["cross"], {"A": "lp", "B": "ln"}, {"A": "ln", "B": "lp"}, "bottom")
     diode_y = cross.active[3] + 2 * (GATE_CONT_GAP - (GATE_BUS - CONT_SIZE) / 2 + GATE_BUS) + bus_gap
     diode = pmos_pair(cell, diode_y, size["diode"], {"A": "lp", "B": "ln"}, {"A": "lp", "B": "ln"}, "top")
 
-    # Metal2 tracks, lp next to its gate bus in each row
+    # Metal2 tracks
     diode_tracks = dict(zip(("lp", "vdd", "ln"), tracks(diode.active[1] + 0.1, diode.active[3] - 0.1, 3)))
-    cross_tracks = dict(zip(("ln", "vdd", "lp"), tracks(cross.active[1] + 0.1, cross.active[3] - 0.1, 3)))
+    cross_tracks = dict(zip(("lp", "vdd", "ln"), tracks(cross.active[1] + 0.1, cross.active[3] - 0.1, 3)))
     for row, table in ((diode, diode_tracks), (cross, cross_tracks)):
         for net, (low, high) in table.items():
             strap(cell, row, net, low, high)
@@ -371,36 +397,20 @@ def draw_load():
     well = grow(cell, NWELL, ring, NWELL_OVER_NTAP)
     label(cell, METAL1, "vdd", (ring[0] + ring[2]) / 2, ring[3] - RING / 2)
 
-    # dummies straight to the ring
-    for row, side in ((diode, "top"), (cross, "bottom")):
-        for gate in row.gates:
-            if gate[2] is not None:
-                continue
-            near = [centre for centre, net in row.stripes
-                    if net == "vdd" and abs(centre - (gate[0] + gate[1]) / 2) < (gate[1] - gate[0]) / 2 + 0.5]
-            x0 = min(near) - STRIPE_M1 / 2
-            x1 = max(near) + STRIPE_M1 / 2
-            if side == "top":
-                rect(cell, METAL1, x0, row.stripe_span[1] - 0.3, x1, ring[3])
-            else:
-                rect(cell, METAL1, x0, ring[1], x1, row.stripe_span[0] + 0.3)
+    # vdd tracks out onto both sides of the ring
+    for low, high in (diode_tracks["vdd"], cross_tracks["vdd"]):
+        rect(cell, METAL2, ring[0], low, ring[2], high)
+        for side in (ring[0], ring[2] - RING):
+            vias(cell, side, low + VIA_ENCLOSURE, side + RING, high - VIA_ENCLOSURE)
 
-    # lp gate buses onto the lp tracks
-    for box in buses_of(diode, "top", "lp"):
-        rect(cell, METAL2, box[0], diode_tracks["lp"][0], box[2], box[3])
-        bus_vias(cell, box)
-    for box in buses_of(cross, "bottom", "lp"):
-        rect(cell, METAL2, box[0], box[1], box[2], cross_tracks["lp"][1])
-        bus_vias(cell, box)
-
-    # ln buses joined in the middle on Metal1 and Metal2
-    upper = buses_of(diode, "bottom", "ln")[0]
-    lower = buses_of(cross, "top", "ln")[0]
-    join_x0, join_x1 = max(upper[0], lower[0]), min(upper[2], lower[2])
-    rect(cell, METAL1, join_x0, lower[1], join_x1, upper[3])
-    rect(cell, METAL2, join_x0, cross_tracks["ln"][0], join_x1, diode_tracks["ln"][1])
-    bus_vias(cell, (join_x0, upper[1], join_x1, upper[3]))
-    bus_vias(cell, (join_x0, lower[1], join_x1, lower[3]))
+    # gate buses onto their tracks
+    for row, table in ((diode, diode_tracks), (cross, cross_tracks)):
+        for box in buses_of(row, "top", "lp"):
+            rect(cell, METAL2, box[0], table["lp"][0], box[2], box[3])
+            bus_vias(cell, box)
+        for box in buses_of(row, "bottom", "ln"):
+            rect(cell, METAL2, box[0], box[1], box[2], table["ln"][1])
+            bus_vias(cell, box)
 
     # one implant across the gap between the rows (pSD.b)
     rect(cell, PSD, min(diode.active[0], cross.active[0]) - PSD_OVER_PACTIV, cross.active[3],
@@ -432,15 +442,17 @@ def draw_load():
                    extent[2] + ring_gap + RING, sub_top)
     label(cell, METAL1, "vss", (sub[0] + sub[2]) / 2, sub[1] + RING / 2)
 
-    # lp down the left side and ln down the right, each onto its end of the shunt
+    # lp down the left side and ln down the right, mirror images of each other; the ln spine runs up
+    # as far as the lp one so that both are alike
     width = 0.60
-    lp_x = min(ring[0], ends["lp"][0]) - 0.8
+    lp_x = min(ring[0], ends["lp"][0]) - 0.8 - width
     ln_x = max(ring[2], ends["ln"][2]) + 0.8
+    top = diode_tracks["lp"][1]
     for low, high in (diode_tracks["lp"], cross_tracks["lp"]):
-        rect(cell, METAL2, lp_x - width, low, diode.stripes[0][0], high)
-    middle = ((upper[1] + lower[3]) / 2 - width / 2, (upper[1] + lower[3]) / 2 + width / 2)
-    rect(cell, METAL2, join_x0, middle[0], ln_x + width, middle[1])
-    for net, x, top in (("lp", lp_x - width, diode_tracks["lp"][1]), ("ln", ln_x, middle[1])):
+        rect(cell, METAL2, lp_x, low, diode.stripes[0][0], high)
+    for low, high in (diode_tracks["ln"], cross_tracks["ln"]):
+        rect(cell, METAL2, diode.stripes[-1][0], low, ln_x + width, high)
+    for net, x in (("lp", lp_x), ("ln", ln_x)):
         end = ends[net]
         rect(cell, METAL2, x, end[1], x + width, top)
         rect(cell, METAL2, min(x, end[0]), end[1], max(x + width, end[2]), end[3])
@@ -470,171 +482,213 @@ def row_width(width, length, stripes, fingers):
 def draw_vi():
     size = {
         "mi_width": 220.0,   # total, per device
-        "mi_fingers": 10,    # half of MI1 in each sn well, so an even count
+        "mi_fingers": 10,    # half of each MI in each of its two wells, so an even count
         "ms_width": 31.4,
-        "ms_fingers": 2,
+        "ms_fingers": 2,     # one finger in each well
         "length": 1.0,
-        "row_gap": 2.0,      # MS active top to MI active bottom; every gate bus faces it
+        "row_gap": 0.60,     # MI active to MS active, side by side in one well
         "clearance": 0.60,   # row to its n-well tap ring
-        "well_gap": 2.0,     # sn well to sp well (NW.b1, 1.8 for different nets)
+        "well_gap": 2.0,     # well to well (NW.b1, 1.8 for different nets)
         "ptap_gap": 0.70,    # n-well to the substrate ring (NW.f1, 0.62)
-        "gate_track": 0.60,  # inp on Metal2 across the gap
+        "gate_track": 0.60,  # inp above the rows and inn below, on Metal2
+        "gate_gap": 0.40,
+        "drain_track": 2.4,  # dn and dp on Metal2
     }
     cell = gdstk.Cell("litvane_vi")
     length = size["length"]
     mi_finger = size["mi_width"] / size["mi_fingers"]
     ms_finger = size["ms_width"] / size["ms_fingers"]
+    mi_half = size["mi_fingers"] // 2
+    ms_half = size["ms_fingers"] // 2
 
-    # three wells left to right: sn, sp, and sn again as the mirror of the first
-    mi_left = alternating("MI1", size["mi_fingers"] // 2, "sn", "dn", "sn")
-    ms_left = alternating("MS1", size["ms_fingers"] // 2, "sn", "sp", "sn")
-    wells = [
-        ("sn", "inp", mi_left, ms_left),
-        ("sp", "inn", alternating("MI2", size["mi_fingers"], "sp", "dp", "sp"),
-         alternating("MS2", size["ms_fingers"], "sp", "sn", "sp")),
-        ("sn", "inp", (mirrored(mi_left[0]), mi_left[1]), (mirrored(ms_left[0]), ms_left[1])),
-    ]
+    # Four wells of one drawing in ABBA order (sn, sp, sp, sn), so the wells, the drains and the sources
+    # of the two sides are alike. The right two are mirrored left to right, and the sn wells top to
+    # bottom: inp runs above the rows and inn below, each next to its own source track. Each well holds
+    # half of its MI and half of its MS side by side; MS sits at mid-height of MI so that it reaches
+    # the sn and sp tracks.
+    wells = [("sn", "inp", "dn", "sp", False), ("sp", "inn", "dp", "sn", False),
+             ("sp", "inn", "dp", "sn", True), ("sn", "inp", "dn", "sp", True)]
+    ms_y = (mi_finger - ms_finger) / 2
+    bus_reach = GATE_CONT_GAP - (GATE_BUS - CONT_SIZE) / 2 + GATE_BUS
+    gate_tracks = {"inn": (-bus_reach - size["gate_gap"] - size["gate_track"], -bus_reach - size["gate_gap"]),
+                   "inp": (mi_finger + bus_reach + size["gate_gap"],
+                           mi_finger + bus_reach + size["gate_gap"] + size["gate_track"])}
+    dummy_reach = bus_reach + size["clearance"] + RING
+    ring_span = {"inn": (gate_tracks["inn"][0] - 0.30 - RING, mi_finger + dummy_reach),
+                 "inp": (-dummy_reach, gate_tracks["inp"][1] + 0.30 + RING)}
 
-    # MS row below, MI row above, gate heads towards the gap and dummy heads outwards
-    ms_y = 0.0
-    mi_y = ms_finger + size["row_gap"]
     x = NWELL_OVER_NTAP
     segments = []
-    for well, gate, (mi_stripes, mi_fingers), (ms_stripes, ms_fingers) in wells:
-        span = max(row_width(mi_finger, length, mi_stripes, mi_fingers),
-                   row_width(ms_finger, length, ms_stripes, ms_fingers))
-        centre = x + RING + size["clearance"] + span / 2
-        rows = []
-        for finger, y, stripes, fingers, sides in (
-                (mi_finger, mi_y, mi_stripes, mi_fingers, {None: "top", mi_fingers[1]: "bottom"}),
-                (ms_finger, ms_y, ms_stripes, ms_fingers, {None: "bottom", ms_fingers[1]: "top"})):
-            left = centre - row_width(finger, length, stripes, fingers) / 2
-            rows.append(mos_row(cell, "pmos", left, y, finger, length, stripes, fingers,
-                                gate_nets={None: well, fingers[1]: gate}, gate_sides=sides))
-        mi_row, ms_row = rows
+    for well, gate, drain, other, flip in wells:
+        heads = "top" if gate == "inp" else "bottom"
+        tails = "bottom" if heads == "top" else "top"
+        mi_stripes, mi_fingers = alternating("MI", mi_half, well, drain, well)
+        ms_stripes, ms_fingers = alternating("MS", ms_half, well, other, well)
+        parts = [("MI", mi_finger, 0.0, mi_stripes, mi_fingers), ("MS", ms_finger, ms_y, ms_stripes, ms_fingers)]
+        if flip:
+            parts = [(name, finger, y, mirrored(stripes), fingers) for name, finger, y, stripes, fingers
+                     in reversed(parts)]
+        left = x + RING + size["clearance"]
+        rows = {}
+        for name, finger, y, stripes, fingers in parts:
+            rows[name] = mos_row(cell, "pmos", left, y, finger, length, stripes, fingers,
+                                 gate_nets={None: well, name: gate}, gate_sides={None: tails, name: heads})
+            left = rows[name].active[2] + size["row_gap"]
+        inner = (min(row.bbox[0] for row in rows.values()), max(row.bbox[2] for row in rows.values()))
+
+        # one implant across the gap between the rows (pSD.b)
+        first, second = sorted(rows.values(), key=lambda row: row.active[0])
+        rect(cell, PSD, first.active[2], min(row.bbox[1] for row in rows.values()), second.active[0],
+             max(row.bbox[3] for row in rows.values()))
 
         # n-well ring on the well's own source node
         margin = size["clearance"] + RING
-        ring = tap_ring(cell, "ntap", centre - span / 2 - margin, ms_row.bbox[1] - margin,
-                        centre + span / 2 + margin, mi_row.bbox[3] + margin)
+        low, high = ring_span[gate]
+        ring = tap_ring(cell, "ntap", inner[0] - margin, low, inner[1] + margin, high)
         well_box = grow(cell, NWELL, ring, NWELL_OVER_NTAP)
 
         # dummy gates to the ring
-        for row in rows:
-            for side, net, box in row.buses:
+        edge = ring[3] - RING / 2 if tails == "top" else ring[1] + RING / 2
+        for row in rows.values():
+            for _side, net, box in row.buses:
                 if net == well:
-                    edge = ring[3] - RING / 2 if side == "top" else ring[1] + RING / 2
                     rect(cell, METAL1, box[0], box[1], box[0] + GATE_BUS, edge)
                     rect(cell, METAL1, box[2] - GATE_BUS, box[1], box[2], edge)
 
-        # MI and MS gate buses bridged across the gap
-        (mi_bus,) = [box for _side, net, box in mi_row.buses if net == gate]
-        (ms_bus,) = [box for _side, net, box in ms_row.buses if net == gate]
-        bridge = rect(cell, METAL1, min(mi_bus[0], ms_bus[0]), ms_bus[1], max(mi_bus[2], ms_bus[2]), mi_bus[3])
-        segments.append({"well": well, "rows": rows, "ring": ring, "nwell": well_box, "bridge": bridge})
+        # MS gate bus on to the MI bus, and a stub from there on to the gate track
+        (mi_bus,) = [box for _side, net, box in rows["MI"].buses if net == gate]
+        (ms_bus,) = [box for _side, net, box in rows["MS"].buses if net == gate]
+        rect(cell, METAL1, min(mi_bus[0], ms_bus[0]), mi_bus[1], max(mi_bus[2], ms_bus[2]), mi_bus[3])
+        rect(cell, METAL1, ms_bus[0], min(mi_bus[1], ms_bus[1]), ms_bus[2], max(mi_bus[3], ms_bus[3]))
+        middle = (mi_bus[0] + mi_bus[2]) / 2
+        low, high = gate_tracks[gate]
+        stub = rect(cell, METAL1, middle - 0.6, min(low, mi_bus[1]), middle + 0.6, max(high, mi_bus[3]))
+        enclosed_vias(cell, (stub[0], low, stub[2], high))
+        segments.append({"well": well, "rows": rows, "ring": ring, "nwell": well_box})
         x = well_box[2] + size["well_gap"] + NWELL_OVER_NTAP
 
-    # Metal2 tracks over all three wells, drains in the middle so dn and dp see alike neighbours
+    # Metal2 over the rows, drains in the middle so dn and dp see alike neighbours. The drain tracks
+    # are narrower than the source tracks, which keeps their long run across the four wells light.
     left_edge = segments[0]["ring"][0]
     right_edge = segments[-1]["ring"][2]
-    for index, nets in ((0, ("sn", "dn", "dp", "sp")), (1, ("sn", "sp"))):
-        active = segments[0]["rows"][index].active
-        for net, (low, high) in zip(nets, tracks(active[1] + 0.1, active[3] - 0.1, len(nets))):
-            rect(cell, METAL2, left_edge, low, right_edge, high)
-            for segment in segments:
-                strap(cell, segment["rows"][index], net, low, high)
-                if segment["well"] == net:
-                    ring = segment["ring"]
-                    for side in (ring[0], ring[2] - RING):
-                        vias(cell, side, low + VIA_ENCLOSURE, side + RING, high - VIA_ENCLOSURE)
-            if index == 0:
-                label(cell, METAL2, net, (left_edge + right_edge) / 2, (low + high) / 2)
+    source_spans = tracks(0.1, mi_finger - 0.1, 4)
+    drain_spans = tracks(mi_finger / 2 - size["drain_track"] - 0.2, mi_finger / 2 + size["drain_track"] + 0.2, 2)
+    spans = [source_spans[0], drain_spans[0], drain_spans[1], source_spans[3]]
+    for net, (low, high) in zip(("sn", "dn", "dp", "sp"), spans):
+        rect(cell, METAL2, left_edge, low, right_edge, high)
+        for segment in segments:
+            for row in segment["rows"].values():
+                strap(cell, row, net, low, high)
+            if segment["well"] == net:
+                ring = segment["ring"]
+                for side in (ring[0], ring[2] - RING):
+                    vias(cell, side, low + VIA_ENCLOSURE, side + RING, high - VIA_ENCLOSURE)
+        label(cell, METAL2, net, (left_edge + right_edge) / 2, (low + high) / 2)
 
-    # inp joins the two sn halves over the gap, inn stays on its Metal1 bridge
-    middle = (ms_y + ms_finger + mi_y) / 2
-    low, high = middle - size["gate_track"] / 2, middle + size["gate_track"] / 2
-    first, last = segments[0]["bridge"], segments[-1]["bridge"]
-    rect(cell, METAL2, first[0], low, last[2], high)
-    for bridge in (first, last):
-        enclosed_vias(cell, (bridge[0], low, bridge[2], high))
-    label(cell, METAL2, "inp", (first[0] + first[2]) / 2, middle)
-    centre_bridge = segments[1]["bridge"]
-    label(cell, METAL1, "inn", (centre_bridge[0] + centre_bridge[2]) / 2, middle)
+    # inp and inn across every well, alike
+    for net, (low, high) in gate_tracks.items():
+        rect(cell, METAL2, left_edge, low, right_edge, high)
+        label(cell, METAL2, net, (left_edge + right_edge) / 2, (low + high) / 2)
 
     reach = size["ptap_gap"] + RING
-    wells_box = segments[0]["nwell"][:2] + segments[-1]["nwell"][2:]
+    wells_box = (segments[0]["nwell"][0], min(segment["nwell"][1] for segment in segments),
+                 segments[-1]["nwell"][2], max(segment["nwell"][3] for segment in segments))
     vss_ring(cell, wells_box[0] - reach, wells_box[1] - reach, wells_box[2] + reach, wells_box[3] + reach)
     return cell
 
 
 # litvane_atten
 
-def atten_row(cell, y, well, inner, size):
-    """One side's units between two well-tied dummies, gate heads on the inner side.
+METAL4 = (50, 0)
+VIA3 = (49, 0)
 
-    A unit is own-dump x2, pass x4, other-dump x4, pass x4, own-dump x2, so both dump halves share the
-    pass device's centroid. Every device is named by its gate net.
+
+def atten_piece(cell, x, y, well, inner, units, mirror, size):
+    """Half of each listed unit of one side, between two dummies tied to the well.
+
+    A half-unit is pass x2, own-dump x2, other-dump x2, pass x2, each pair on its own drain stripe. Its
+    partner half in the other row is drawn in mirror order (mirror), so the unit's pass device and both
+    dump halves share one centroid at the array's centre. Every device is named by its gate net.
     """
     own, other = ("fp", "fn") if well == "dp" else ("fn", "fp")
-    half_pass = size["pass_fingers"] // 2
-    half_dump = size["dump_fingers"] // 2
     nets = [well]
     devices = []
-    for group in size["order"]:
-        gate_pass, gate_dump = size["gates"][group]
-        for gate, drain, count in ((gate_dump, own, half_dump), (gate_pass, own, half_pass),
-                                   (gate_dump, other, 2 * half_dump), (gate_pass, own, half_pass),
-                                   (gate_dump, own, half_dump)):
-            for index in range(count):
-                devices.append(gate)
-                nets.append(drain if index % 2 == 0 else well)
+    for unit in units:
+        gate_pass, gate_dump = size["gates"][unit]
+        drains = (own, own, other, own)
+        devices += [gate_pass, gate_pass, gate_dump, gate_dump, gate_dump, gate_dump, gate_pass, gate_pass]
+        for drain in drains[::-1] if mirror else drains:
+            nets += [drain, well]
     stripes, fingers = with_dummies(nets, devices, well)
 
+    # the two dummies' heads are told apart, or mos_row would join them into one bus along the row
+    fingers = ["first dummy"] + fingers[1:-1] + ["last dummy"]
     outer = "top" if inner == "bottom" else "bottom"
     gate_nets = {net: net for net in size["lines"]}
-    gate_nets[None] = well
+    gate_nets.update({"first dummy": (well, "first"), "last dummy": (well, "last")})
     sides = {net: inner for net in size["lines"]}
-    sides[None] = outer
-    return mos_row(cell, "pmos", 0, y, size["finger"], size["length"], stripes, fingers, gate_nets, sides)
+    sides.update({"first dummy": outer, "last dummy": outer})
+    return mos_row(cell, "pmos", x, y, size["finger"], size["length"], stripes, fingers, gate_nets, sides)
+
+
+def via_stack(cell, box, levels):
+    """Centred cuts of the given via levels (1 to 3) in one box."""
+    inner = (box[0] + VIA_ENCLOSURE, box[1] + VIA_ENCLOSURE, box[2] - VIA_ENCLOSURE, box[3] - VIA_ENCLOSURE)
+    for level in levels:
+        layer = {1: VIA1, 2: VIA2, 3: VIA3}[level]
+        cuts(cell, layer, *inner, VIA_SIZE, VIA_SPACE)
 
 
 def draw_atten():
     size = {
         "finger": 5.85,       # every pass and dump finger
         "length": 0.8,
-        "pass_fingers": 8,
-        "dump_fingers": 4,    # per half
-        "order": ("g2", "g1", "g2", "f", "g0", "g2", "g1", "g2"),
-        "gates": {"f": ("vss", "vdd"), "g0": ("pass0", "dump0"), "g1": ("pass1", "dump1"),
-                  "g2": ("pass2", "dump2")},
-        "lines": ("vss", "pass2", "pass1", "pass0", "dump0", "dump1", "dump2", "vdd"),
-        "row_gap": 8.4,       # dn active top to dp active bottom; gate lines run here
-        "line_gap": 0.40,
+        # left half of a row, outer end first; the right half holds the same units in mirror order
+        "order": ("g2a", "g1a", "g2b", "f", "g0", "g2c", "g1b", "g2d"),
+        "gates": {"f": ("vss", "vdd"), "g0": ("pass0", "dump0"), "g1a": ("pass1a", "dump1a"),
+                  "g1b": ("pass1b", "dump1b"), "g2a": ("pass2a", "dump2a"), "g2b": ("pass2b", "dump2b"),
+                  "g2c": ("pass2c", "dump2c"), "g2d": ("pass2d", "dump2d")},
+        "lines": ("vss", "pass2a", "pass2b", "pass2c", "pass2d", "pass1a", "pass1b", "pass0",
+                  "dump0", "dump1a", "dump1b", "dump2a", "dump2b", "dump2c", "dump2d", "vdd"),
+        "row_gap": 13.5,      # lower active top to upper active bottom; the gate lines run here
+        "line_gap": 0.30,
         "line_margin": 1.0,   # fold tracks to the nearest gate line
         "track_gap": 0.80,    # fold tracks to the well-net track between them
         "clearance": 0.60,    # row to its n-tap row
+        "well_gap": 2.0,      # between the two wells of a row (NW.b1, 1.8)
         "ptap_gap": 0.70,     # n-well to the substrate ring (NW.f1, 0.62)
         "link": 0.80,         # fp and fn joins between the rows, on Metal3
+        "join": 0.60,         # dp and dn joins between the rows, at the centre
+        "join_offset": 1.00,  # each join's distance from the centre line
     }
     cell = gdstk.Cell("litvane_atten")
+    order = size["order"]
 
-    # dn row below, dp row above, gate heads facing each other
-    dn_row = atten_row(cell, 0, "dn", "top", size)
-    dp_row = atten_row(cell, size["finger"] + size["row_gap"], "dp", "bottom", size)
-    rows = {"dp": dp_row, "dn": dn_row}
+    # Each row holds half of every unit: dp on the upper left and lower right, dn on the others. The
+    # halves of one unit sit point-symmetric about the centre, and one column holds a dp and a dn half of
+    # the same unit pair, whose facing gate buses are bridged.
+    gap = 2 * NWELL_OVER_NTAP + size["well_gap"]
+    upper_y = size["finger"] + size["row_gap"]
+    pieces = []
+    for y, inner, outer, left_well, right_well in ((0.0, "top", "bottom", "dn", "dp"),
+                                                   (upper_y, "bottom", "top", "dp", "dn")):
+        left = atten_piece(cell, 0.0, y, left_well, inner, order, False, size)
+        right = atten_piece(cell, left.active[2] + gap, y, right_well, inner, order[::-1], True, size)
+        pieces += [{"well": left_well, "row": left, "outer": outer},
+                   {"well": right_well, "row": right, "outer": outer}]
 
-    # n-tap row outside each well, sources and dummies straight onto it
-    wells = {}
-    for well, row, outer in (("dp", dp_row, "top"), ("dn", dn_row, "bottom")):
+    # n-tap row outside each piece, sources and dummies straight onto it
+    for piece in pieces:
+        row, outer, well = piece["row"], piece["outer"], piece["well"]
         x0, x1 = row.active[0], row.active[2]
         if outer == "top":
             tap = (x0, row.bbox[3] + size["clearance"], x1, row.bbox[3] + size["clearance"] + RING)
-            wells[well] = rect(cell, NWELL, x0 - NWELL_OVER_NTAP, row.active[1] - NWELL_OVER_NTAP,
-                               x1 + NWELL_OVER_NTAP, tap[3] + NWELL_OVER_NTAP)
+            piece["nwell"] = rect(cell, NWELL, x0 - NWELL_OVER_NTAP, row.active[1] - NWELL_OVER_NTAP,
+                                  x1 + NWELL_OVER_NTAP, tap[3] + NWELL_OVER_NTAP)
         else:
             tap = (x0, row.bbox[1] - size["clearance"] - RING, x1, row.bbox[1] - size["clearance"])
-            wells[well] = rect(cell, NWELL, x0 - NWELL_OVER_NTAP, tap[1] - NWELL_OVER_NTAP,
-                               x1 + NWELL_OVER_NTAP, row.active[3] + NWELL_OVER_NTAP)
+            piece["nwell"] = rect(cell, NWELL, x0 - NWELL_OVER_NTAP, tap[1] - NWELL_OVER_NTAP,
+                                  x1 + NWELL_OVER_NTAP, row.active[3] + NWELL_OVER_NTAP)
         rect(cell, ACTIV, *tap)
         rect(cell, METAL1, *tap)
         margin = (RING - CONT_SIZE) / 2
@@ -649,53 +703,104 @@ def draw_atten():
         for left, right in ((row.stripes[0][0], row.stripes[1][0]), (row.stripes[-2][0], row.stripes[-1][0])):
             rect(cell, METAL1, left - STRIPE_M1 / 2, edge, right + STRIPE_M1 / 2, far)
 
-    # Metal2 over each row, own fold node nearest the middle and the well net between fp and fn
-    row_tracks = {}
-    for well, row in rows.items():
-        spans = tracks(row.active[1] + 0.1, row.active[3] - 0.1, 3, size["track_gap"])
-        row_tracks[well] = dict(zip(("fn", well, "fp"), spans))
-        for net, (low, high) in row_tracks[well].items():
-            track = strap(cell, row, net, low, high)
-            if net == well or well == "dp":
-                label(cell, METAL2, net, (track[0] + track[2]) / 2, (low + high) / 2)
+    # Metal2 over each row: fn on top, the pieces' well nets in the middle, fp below
+    rows = {"lower": pieces[:2], "upper": pieces[2:]}
+    bands = {}
+    for name, (left, right) in rows.items():
+        active = left["row"].active
+        spans = dict(zip(("fn", "well", "fp"), tracks(active[1] + 0.1, active[3] - 0.1, 3, size["track_gap"])))
+        bands[name] = spans
+        for net in ("fn", "fp"):
+            low, high = spans[net]
+            for piece in (left, right):
+                strap(cell, piece["row"], net, low, high)
+            rect(cell, METAL2, left["row"].stripes[0][0] - 0.15, low, right["row"].stripes[-1][0] + 0.15, high)
+            if name == "upper":
+                label(cell, METAL2, net, (left["row"].active[0] + right["row"].active[2]) / 2, (low + high) / 2)
+        low, high = spans["well"]
+        for piece in (left, right):
+            piece["track"] = strap(cell, piece["row"], piece["well"], low, high)
 
+    wells = [piece["nwell"] for piece in pieces]
     reach = size["ptap_gap"] + RING
-    ring = vss_ring(cell, wells["dn"][0] - reach, wells["dn"][1] - reach, wells["dp"][2] + reach,
-                    wells["dp"][3] + reach)
+    ring = vss_ring(cell, min(box[0] for box in wells) - reach, min(box[1] for box in wells) - reach,
+                    max(box[2] for box in wells) + reach, max(box[3] for box in wells) + reach)
 
     # gate lines between the rows, vss on to both sides of the ring
+    lower_active = pieces[0]["row"].active
+    upper_active = pieces[2]["row"].active
     margin = size["line_margin"] - 0.1
-    lines = dict(zip(size["lines"], tracks(dn_row.active[3] + margin, dp_row.active[1] - margin,
+    lines = dict(zip(size["lines"], tracks(lower_active[3] + margin, upper_active[1] - margin,
                                            len(size["lines"]), size["line_gap"])))
-    start = dp_row.stripes[0][0] - 0.15
-    end = dp_row.stripes[-1][0] + 0.15
+
+    # facing gate buses bridged on Metal1, one via row onto their line
+    upper = sorted((box, net) for piece in rows["upper"] for side, net, box in piece["row"].buses
+                   if side == "bottom")
+    lower = sorted((box, net) for piece in rows["lower"] for side, net, box in piece["row"].buses
+                   if side == "top")
+    assert len(upper) == len(lower), "rows out of step"
+    reached = {net: [] for net in size["lines"]}
+    for (top_box, top_net), (bottom_box, net) in zip(upper, lower):
+        assert top_box[0] == bottom_box[0] and top_box[2] == bottom_box[2] and top_net == net, "rows out of step"
+        rect(cell, METAL1, top_box[0], bottom_box[1], top_box[2], top_box[3])
+        low, high = lines[net]
+        enclosed_vias(cell, (top_box[0], low, top_box[2], high))
+        reached[net] += [top_box[0], top_box[2]]
+
+    # each line runs between its outermost bridges; one that reaches none spans the rows
+    start = pieces[0]["row"].stripes[0][0] - 0.15
+    end = pieces[1]["row"].stripes[-1][0] + 0.15
     for net, (low, high) in lines.items():
         if net == "vss":
             rect(cell, METAL2, ring[0], low, ring[2], high)
             for side in (ring[0], ring[2] - RING):
                 enclosed_vias(cell, (side, low, side + RING, high))
+            x0, x1 = start, end
         else:
-            rect(cell, METAL2, start, low, end, high)
-        label(cell, METAL2, net, (start + end) / 2, (low + high) / 2)
-
-    # facing gate buses bridged on Metal1, one via row onto their line
-    upper = sorted(box for side, _net, box in dp_row.buses if side == "bottom")
-    lower = sorted((box, net) for side, net, box in dn_row.buses if side == "top")
-    for top_box, (bottom_box, net) in zip(upper, lower):
-        assert top_box[0] == bottom_box[0] and top_box[2] == bottom_box[2], "rows out of step"
-        rect(cell, METAL1, top_box[0], bottom_box[1], top_box[2], top_box[3])
-        low, high = lines[net]
-        enclosed_vias(cell, (top_box[0], low, top_box[2], high))
+            x0, x1 = (min(reached[net]), max(reached[net])) if reached[net] else (start, end)
+            rect(cell, METAL2, x0, low, x1, high)
+        label(cell, METAL2, net, (x0 + x1) / 2, (low + high) / 2)
 
     # fp joined on the left and fn on the right, on Metal3 over the substrate ring
     for net, side in (("fp", ring[0]), ("fn", ring[2] - RING)):
         middle = side + RING / 2
         x0, x1 = middle - size["link"] / 2, middle + size["link"] / 2
-        spans = [row_tracks[well][net] for well in rows]
+        spans = [bands[name][net] for name in rows]
         rect(cell, METAL3, x0, min(low for low, _high in spans), x1, max(high for _low, high in spans))
         for low, high in spans:
             rect(cell, METAL2, min(x0, start), low, max(x1, end), high)
             enclosed_vias(cell, (x0, low, x1, high), level=2)
+
+    # Well pieces joined across the gap between the halves: dp on Metal3 at the left join, dn on Metal3 at
+    # the right join and, in the lower row where the two cross, over the dp join on a Metal4 jumper.
+    centre = (pieces[0]["row"].active[2] + pieces[1]["row"].active[0]) / 2
+    width = size["join"]
+    left_join = centre - size["join_offset"]
+    right_join = centre + size["join_offset"]
+    upper_band = bands["upper"]["well"]
+    lower_band = bands["lower"]["well"]
+    lower_dn, lower_dp, upper_dp, upper_dn = (piece["track"] for piece in pieces)
+
+    # upper row: dp reaches the left join, dn the right one
+    rect(cell, METAL2, upper_dp[2], upper_band[0], left_join + width / 2, upper_band[1])
+    rect(cell, METAL2, right_join - width / 2, upper_band[0], upper_dn[0], upper_band[1])
+    # lower row: dp reaches back under the right join to the left one
+    rect(cell, METAL2, left_join - width / 2, lower_band[0], lower_dp[0], lower_band[1])
+    for x in (left_join, right_join):
+        rect(cell, METAL3, x - width / 2, lower_band[0], x + width / 2, upper_band[1])
+        via_stack(cell, (x - width / 2, upper_band[0], x + width / 2, upper_band[1]), (2,))
+    via_stack(cell, (left_join - width / 2, lower_band[0], left_join + width / 2, lower_band[1]), (2,))
+
+    # dn's jumper: right join down to Metal4, over the dp join, down onto the dn track's end
+    pad = left_join - width - 0.40
+    assert pad + width / 2 <= lower_dn[2], "the dn jumper must land on the dn track"
+    rect(cell, METAL4, pad - width / 2, lower_band[0], right_join + width / 2, lower_band[1])
+    rect(cell, METAL3, pad - width / 2, lower_band[0], pad + width / 2, lower_band[1])
+    via_stack(cell, (pad - width / 2, lower_band[0], pad + width / 2, lower_band[1]), (2, 3))
+    via_stack(cell, (right_join - width / 2, lower_band[0], right_join + width / 2, lower_band[1]), (3,))
+
+    label(cell, METAL2, "dp", (upper_dp[0] + upper_dp[2]) / 2, sum(upper_band) / 2)
+    label(cell, METAL2, "dn", (upper_dn[0] + upper_dn[2]) / 2, sum(upper_band) / 2)
     return cell
 
 

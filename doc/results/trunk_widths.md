@@ -1,0 +1,42 @@
+# Trunk widths against the current-density rule
+
+The kit's limits are in the SG13G2 Process Specification (Rev. 1.2), Section 2.15 "Maximum Current
+Densities", rated for 11 years at 105 C: Metal1 1 mA/um above 0.36 um and 0.36 mA in all for 0.16 to
+0.36 um, Metal2 to Metal4 2 mA/um above 0.3 um, 0.3 mA a contact and 0.4 mA a Via1, Via2 or Via3. The rule
+is for DC (average) current, and 105 C covers our 85 C.
+
+The currents come from the operating point of the whole amplifier at the 0 dB code with no input, on the
+schematic (op bench of sweeps/crossings.toml with each device's current printed), at ss, 85 C, 3.0 V, wcs
+(ss_hot), at ff, 85 C, 3.6 V, bcs, and at ff_cold (0 C, 3.6 V, bcs) for reference. The array hands all of the
+V/I current to the fold nodes at every code, so the attenuator's figures hold for every code. Signal
+moves a drain or fold trunk up to about 1.8 mA at the 0 dB code's full-scale peak, but averages to the DC
+figure. Where a trunk's current depends on where the top cell joins it, the table takes the worst joint,
+which puts the whole node through one track.
+
+| Cell | Trunk | Metal, width | DC current, mA (ss_hot / ff 85 C / ff_cold) | Limit, mA |
+|---|---|---|---|---|
+| litvane_atten | fp, fn fold track over each row | Metal2, 1.35 um | 0.99 / 1.05 / 1.05 (whole node) | 2.70 |
+| litvane_atten | fp, fn link between the rows | Metal3, 0.80 um, 6 Via2 each end | 0.49 / 0.52 / 0.52 (one row) | 1.60 (vias 2.4) |
+| litvane_atten | dp, dn well track over each half row | Metal2, 1.35 um | 0.99 / 1.05 / 1.05 (whole side) | 2.70 |
+| litvane_atten | dp, dn join between the rows | Metal3, 0.60 um, 3 Via2 each end | 0.49 / 0.52 / 0.52 (one half) | 1.20 (vias 1.2) |
+| litvane_atten | dn jumper under the dp join | Metal4, 1.35 um, 3 Via3 each end | 0.49 / 0.52 / 0.52 | 2.70 (vias 1.2) |
+| litvane_atten | n-tap row of each half row, beside the well track | Metal1, 0.36 um | up to 0.2 (its share beside the well track) | 0.36 |
+| litvane_atten | source and drain stripe, two fingers | Metal1, 0.26 um, 17 contacts | 0.03 | 0.36 |
+| litvane_vi | sn, sp source track | Metal2, 5.15 um | 0.99 / 1.05 / 1.05 | 10.3 |
+| litvane_vi | dn, dp drain track | Metal2, 2.40 um | 0.99 / 1.05 / 1.05 | 4.80 |
+| litvane_sum | lp, fp, fn, ln track | Metal2, 2.15 um | 0.38 / 0.34 / 0.31 | 4.30 |
+| litvane_load | lp, ln track over the diodes | Metal2, 1.835 um | 0.24 / 0.21 / 0.19 | 3.67 |
+| litvane_load | vdd track over the diodes | Metal2, 1.83 um | 0.48 / 0.42 / 0.39 | 3.66 |
+| litvane_load | lp, ln track over the cross pair | Metal2, 0.965 um | 0.14 / 0.13 / 0.12 | 1.93 |
+| litvane_load | vdd track over the cross pair | Metal2, 0.97 um | 0.29 / 0.26 / 0.24 | 1.94 |
+| litvane_load | lp, ln spine to the shunt | Metal2, 0.60 um | none (the shunt carries signal only) | 1.20 |
+| litvane_load | vdd n-tap ring, if fed only at its label | Metal1, 0.36 um | 0.38 / 0.34 / 0.31 (each side of the ring) | 0.36 |
+
+Every trunk is within the rule but one. The load's vdd ring is 0.36 um of Metal1 and carries the vdd
+label, so if the top cell feeds the load there, each side of the ring takes half of the load's 0.77 mA at
+ss_hot, 6% over the 0.36 mA limit. Fed on its two vdd Metal2 tracks, which run out to the ring's edges,
+the ring carries nothing. The attenuator's tap rows run beside the well tracks and take about a fifth of
+what runs along them, by the ratio of the two metals' sheet resistances (110 and 88 mOhm/sq) and widths.
+
+The widths of litvane_vi, litvane_sum and litvane_load are those that layout/core.py draws at the time
+of writing; the currents do not depend on the drawing.
