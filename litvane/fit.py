@@ -455,6 +455,9 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--skip-transistor-thd", action="store_true",
                         help="fit only; the model bench never uses this")
+    parser.add_argument("--record-corners", default="tt",
+                        help="corners at which the transistors also run the short PAM-5 record (comma list, or "
+                             "all); about 4 minutes a corner on the extracted core")
     options = parser.parse_args(argv)
     for name in ("out", "header", "netlist"):
         if not getattr(options, name):
@@ -504,10 +507,15 @@ def main(argv=None):
         transistor = measure.thd_dbc(record["time"], record["vout"], TONE_HZ)
         print(f"thd_transistor_dbc = {transistor:.3f}")
         print(f"thd_error_db = {abs(thd - transistor):.3f}")
-        model_sndr, transistor_sndr = pam5_comparison(folder, header, netlist, model)
-        print(f"pam5_short_model_db = {model_sndr:.3f}")
-        print(f"pam5_short_transistor_db = {transistor_sndr:.3f}")
-        print(f"pam5_short_error_db = {abs(model_sndr - transistor_sndr):.3f}")
+        corners = options.record_corners.split(",")
+        if "all" in corners or options.corner in corners:
+            model_sndr, transistor_sndr = pam5_comparison(folder, header, netlist, model)
+            print(f"pam5_short_model_db = {model_sndr:.3f}")
+            print(f"pam5_short_transistor_db = {transistor_sndr:.3f}")
+            print(f"pam5_short_error_db = {abs(model_sndr - transistor_sndr):.3f}")
+        else:
+            print(f"short PAM-5 record on the transistors: not run at {options.corner} "
+                  f"(run at {options.record_corners})")
     return 0
 
 

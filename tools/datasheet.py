@@ -95,7 +95,7 @@ RUNS = {run.name: run for run in (
     Run("ds_code", "ds_code", ("tt",)),
     Run("thd_mismatch", "thd", ("ss_hot",), ("--samples", str(SAMPLES)), cores=5),
     Run("ds_thd", "ds_thd", ("ss_hot",), ("--at", "vpp=" + ",".join(AMPLITUDES)), cores=3),
-    Run("model", "model", CORNERS, config=SIGNOFF_CONFIG, cores=2),
+    Run("model", "model", CORNERS, cores=4),
     Run("function", "function", ("tt",), config=SIGNOFF_CONFIG),
     Run("startup", "startup", ("tt", "ss_hot"), cores=2),
     Run("power", "power", ("tt", "ff_cold"), cores=2),
