@@ -1,4 +1,4 @@
-* Gain code changes under a 15.625 MHz tone, against runs held at each new code
+* Gain code changes under a 15.625 MHz tone, against runs held at the new code
 .include stimulus.spi
 xdut vdd 0 inp inn repp repn outp outn ibias en g0 g1 g2 litvane
 
@@ -7,83 +7,85 @@ vinp srcp 0 dc 0 sin(0 0.125 15.625meg)
 vinn srcn 0 dc 0 sin(0 -0.125 15.625meg)
 ven en 0 dc {vdd}
 
-* Code sequence 111 000 111 001 011 001. The changes are 24 tone periods
-* apart and start on a rising zero crossing of the input, so every change sees
-* the same phase.
-vseq0 seq0 0 pwl(0 {vdd} 1.536u {vdd} 1.537u 0 3.072u 0 3.073u {vdd})
-vseq1 seq1 0 pwl(0 {vdd} 1.536u {vdd} 1.537u 0 3.072u 0 3.073u {vdd} 4.608u {vdd} 4.609u 0
-+ 6.144u 0 6.145u {vdd} 7.68u {vdd} 7.681u 0)
-vseq2 seq2 0 pwl(0 {vdd} 1.536u {vdd} 1.537u 0 3.072u 0 3.073u {vdd} 4.608u {vdd} 4.609u 0)
+* Code pins through 50 ohm with 1 ns edges. The code is {first} until 128 ns, {second}
+* until 320 ns, then {third}. Both changes fall on a rising zero crossing of the input.
+.func bit(code, n) {floor(code / 2**n) - 2 * floor(code / 2**(n + 1))}
+.param first=7 second=0 third=7
+vcode0 code0 0 pwl(0 {vdd*bit(first, 0)} 128n {vdd*bit(first, 0)} 129n {vdd*bit(second, 0)}
++ 320n {vdd*bit(second, 0)} 321n {vdd*bit(third, 0)})
+vcode1 code1 0 pwl(0 {vdd*bit(first, 1)} 128n {vdd*bit(first, 1)} 129n {vdd*bit(second, 1)}
++ 320n {vdd*bit(second, 1)} 321n {vdd*bit(third, 1)})
+vcode2 code2 0 pwl(0 {vdd*bit(first, 2)} 128n {vdd*bit(first, 2)} 129n {vdd*bit(second, 2)}
++ 320n {vdd*bit(second, 2)} 321n {vdd*bit(third, 2)})
+rcode0 code0 g0 50
+rcode1 code1 g1 50
+rcode2 code2 g2 50
 
-* the reference runs hold the code pins at hold2 hold1 hold0 instead
-bg0 g0 0 v = {sequence} * v(seq0) + {(1 - sequence) * vdd * hold0}
-bg1 g1 0 v = {sequence} * v(seq1) + {(1 - sequence) * vdd * hold1}
-bg2 g2 0 v = {sequence} * v(seq2) + {(1 - sequence) * vdd * hold2}
-.param sequence=1 hold0=0 hold1=0 hold2=0
-
-.save v(outp) v(outn) v(xdut.dp) v(xdut.dn) v(g0) v(g1) v(g2)
-.save v(xdut.pass0) v(xdut.dump0) v(xdut.pass1) v(xdut.dump1)
-.save v(xdut.pass2) v(xdut.dump2)
+.save v(vdd) v(outp) v(outn) v(g0) v(g1) v(g2)
+.save v(xdut.dp) v(xdut.dn) v(xdut.sp) v(xdut.sn)
+.save v(xdut.pass0) v(xdut.dump0) v(xdut.pass1a) v(xdut.dump1a) v(xdut.pass1b) v(xdut.dump1b)
+.save v(xdut.pass2a) v(xdut.dump2a) v(xdut.pass2b) v(xdut.dump2b) v(xdut.pass2c) v(xdut.dump2c)
+.save v(xdut.pass2d) v(xdut.dump2d)
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
 
-tran 0.1n 9.216u 0 0.1n
-let vout = v(outp) - v(outn)
-let dp = v(xdut.dp)
-let dn = v(xdut.dn)
-let g0 = v(g0)
-let g1 = v(g1)
-let g2 = v(g2)
-let pass0 = v(xdut.pass0)
-let dump0 = v(xdut.dump0)
-let pass1 = v(xdut.pass1)
-let dump1 = v(xdut.dump1)
-let pass2 = v(xdut.pass2)
-let dump2 = v(xdut.dump2)
-wrdata code_change.txt vout dp dn g0 g1 g2 pass0 dump0 pass1 dump1 pass2 dump2
-
-* each reference runs to the end of the interval that follows its change
-alterparam sequence=0
-alterparam hold0=0
-alterparam hold1=0
-alterparam hold2=0
+* 111 to 000 and back
+alterparam first=7
+alterparam second=0
+alterparam third=7
 reset
-tran 0.1n 3.072u 0 0.1n
+tran 0.2n 512n 0 0.2n
 let vout = v(outp) - v(outn)
-let dp = v(xdut.dp)
-let dn = v(xdut.dn)
-wrdata code_change_000.txt vout dp dn
+wrdata code_change_111000.txt vout v(vdd) v(outp) v(outn) v(g0) v(g1) v(g2) v(xdut.dp) v(xdut.dn) v(xdut.sp) v(xdut.sn)
++ v(xdut.pass0) v(xdut.dump0) v(xdut.pass1a) v(xdut.dump1a) v(xdut.pass1b) v(xdut.dump1b)
++ v(xdut.pass2a) v(xdut.dump2a) v(xdut.pass2b) v(xdut.dump2b) v(xdut.pass2c) v(xdut.dump2c)
++ v(xdut.pass2d) v(xdut.dump2d)
 
-alterparam hold0=1
-alterparam hold1=1
-alterparam hold2=1
+* 001 to 011 and back
+alterparam first=1
+alterparam second=3
+alterparam third=1
 reset
-tran 0.1n 4.608u 0 0.1n
+tran 0.2n 512n 0 0.2n
 let vout = v(outp) - v(outn)
-let dp = v(xdut.dp)
-let dn = v(xdut.dn)
-wrdata code_change_111.txt vout dp dn
+wrdata code_change_001011.txt vout v(vdd) v(outp) v(outn) v(g0) v(g1) v(g2) v(xdut.dp) v(xdut.dn) v(xdut.sp) v(xdut.sn)
++ v(xdut.pass0) v(xdut.dump0) v(xdut.pass1a) v(xdut.dump1a) v(xdut.pass1b) v(xdut.dump1b)
++ v(xdut.pass2a) v(xdut.dump2a) v(xdut.pass2b) v(xdut.dump2b) v(xdut.pass2c) v(xdut.dump2c)
++ v(xdut.pass2d) v(xdut.dump2d)
 
-alterparam hold0=1
-alterparam hold1=1
-alterparam hold2=0
+* held at each new code until the end of the interval after its change
+alterparam first=0
+alterparam second=0
+alterparam third=0
 reset
-tran 0.1n 7.68u 0 0.1n
+tran 0.2n 320n 0 0.2n
 let vout = v(outp) - v(outn)
-let dp = v(xdut.dp)
-let dn = v(xdut.dn)
-wrdata code_change_011.txt vout dp dn
+wrdata code_change_held_000.txt vout
 
-alterparam hold0=1
-alterparam hold1=0
-alterparam hold2=0
+alterparam first=7
+alterparam second=7
+alterparam third=7
 reset
-tran 0.1n 9.216u 0 0.1n
+tran 0.2n 512n 0 0.2n
 let vout = v(outp) - v(outn)
-let dp = v(xdut.dp)
-let dn = v(xdut.dn)
-wrdata code_change_001.txt vout dp dn
+wrdata code_change_held_111.txt vout
+
+alterparam first=3
+alterparam second=3
+alterparam third=3
+reset
+tran 0.2n 320n 0 0.2n
+let vout = v(outp) - v(outn)
+wrdata code_change_held_011.txt vout
+
+alterparam first=1
+alterparam second=1
+alterparam third=1
+reset
+tran 0.2n 512n 0 0.2n
+let vout = v(outp) - v(outn)
+wrdata code_change_held_001.txt vout
 .endc
 .end

@@ -1,4 +1,4 @@
-"""Gate overlap, output glitch and V/I drain excursion at each gain code change of the code_change bench."""
+"""V/I drains, n-wells, gate lines, make-before-break and output settling at each code change."""
 import os
 import sys
 from pathlib import Path
@@ -8,52 +8,132 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from litvane import measure
 
-TONE_HZ = 15.625e6
-SPACING = 1.536e-6
 STEP = 0.1e-9
 GATE_ON = 0.3
-RECOVERED = 0.01
-# (old code, new code, time of the change); the change to 001 in between only sets up the next one
-CHANGES = [("111", "000", SPACING), ("000", "111", 2 * SPACING), ("001", "011", 4 * SPACING), ("011", "001", 5 * SPACING)]
+# the band is 1% of the output's full scale, 2 Vpp differential (1 V peak)
+FULL_SCALE = 1.0
+SETTLED = 0.01
+INTERVAL = 192e-9
 
-folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-record = measure.load_wrdata(folder / "code_change.txt")
-time = record["time"]
-half = 0.5 * max(np.max(record[f"g{bit}"]) for bit in range(3))
+# (record, old code, new code, nominal pin edge); codes are written g2 g1 g0
+CHANGES = (
+    ("111000", "111", "000", 128e-9),
+    ("111000", "000", "111", 320e-9),
+    ("001011", "001", "011", 128e-9),
+    ("001011", "011", "001", 320e-9),
+)
+DRAINS = ("dp", "dn")
+# n-wells on signal nodes: attenuator (V/I drains), V/I (tail nodes), followers (outputs)
+WELLS = ("dp", "dn", "sp", "sn", "outp", "outn")
+UNITS = {"0": 0, "1a": 1, "1b": 1, "2a": 2, "2b": 2, "2c": 2, "2d": 2}
+LINES = tuple(f"{kind}{unit}" for unit in UNITS for kind in ("pass", "dump"))
+PROBES = {"vout": "vout", "vdd": "v(vdd)", "outp": "v(outp)", "outn": "v(outn)",
+          **{name: f"v({name})" for name in ("g0", "g1", "g2")},
+          **{name: f"v(xdut.{name})" for name in ("dp", "dn", "sp", "sn") + LINES}}
 
-for old, new, nominal in CHANGES:
-    name = f"{old}_{new}"
-    # codes are written g2 g1 g0
+
+def column(record, name):
+    probe = PROBES[name]
+    if probe not in record:
+        raise measure.MeasurementError(f"the record holds no {probe}")
+    values = np.asarray(record[probe], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise measure.MeasurementError(f"{probe} holds nan or inf")
+    return values
+
+
+def extreme(values, label, highest=False):
+    """The lowest (or highest) of {name: value}, as (name, value)."""
+    if not values:
+        raise measure.MeasurementError(f"no {label} to compare")
+    pick = max if highest else min
+    name = pick(values, key=values.get)
+    return name, values[name]
+
+
+def change_figures(record, held, old, new, nominal, interval=INTERVAL, band=SETTLED * FULL_SCALE):
+    """Figures of one change in record, against held, a run at the new code throughout."""
+    time = np.asarray(record["time"], dtype=float)
     changed = [bit for bit in range(3) if old[2 - bit] != new[2 - bit]]
-    start = min(measure.crossing_time(time, record[f"g{bit}"], half, rising=new[2 - bit] == "1",
+    if not changed:
+        raise measure.MeasurementError(f"{old} to {new} changes no bit")
+    half = 0.5 * np.max(column(record, "vdd"))
+    start = min(measure.crossing_time(time, column(record, f"g{bit}"), half, rising=new[2 - bit] == "1",
                                       start=nominal - 10e-9) for bit in changed)
-    # stop short of the next change's edge
-    stop = start + SPACING - 1e-9
-
-    # each changed bit hands its units over between its pass and dump lines
-    overlap = min(measure.switch_overlap(time, record[f"pass{bit}"], record[f"dump{bit}"], GATE_ON, start, stop)
-                  for bit in changed)
-    print(f"overlap_{name}_ns = {1e9 * overlap:.3f}")
+    stop = nominal + interval - 1e-9
+    if time[-1] < stop:
+        raise measure.MeasurementError(f"the record ends at {time[-1]:.4g} s, before {stop:.4g} s")
     inside = (time >= start) & (time <= stop)
-    lowest = min(np.min(record[f"{line}{bit}"][inside]) for bit in changed for line in ("pass", "dump"))
-    print(f"line_min_{name}_v = {lowest:.3f}")
 
-    # the reference holds the new code from the start
-    reference = measure.load_wrdata(folder / f"code_change_{new}.txt")
-    steady = reference["time"] <= stop
-    amplitude = measure.fundamental_amplitude(reference["time"][steady], reference["vout"][steady], TONE_HZ)
+    figures = {
+        "drain": extreme({name: np.min(column(record, name)[inside]) for name in DRAINS}, "drains"),
+        "well": extreme({name: np.min(column(record, name)[inside]) for name in WELLS}, "wells"),
+        "line": extreme({name: np.min(column(record, name)[inside]) for name in LINES}, "lines"),
+        "line_high": extreme({name: np.max((column(record, name) - column(record, "vdd"))[inside])
+                              for name in LINES}, "lines", highest=True),
+    }
+
+    # every unit pair of a changed bit hands over between its pass and dump lines
+    figures["overlap"] = extreme({unit: measure.switch_overlap(time, column(record, f"pass{unit}"),
+                                                               column(record, f"dump{unit}"), GATE_ON, start, stop)
+                                  for unit, bit in UNITS.items() if bit in changed}, "unit pairs")
+
     points = int(round((stop - start) / STEP))
     grid = start + (stop - start) * np.arange(points) / points
-    difference = {}
-    for signal in ("vout", "dp", "dn"):
-        difference[signal] = (measure.resample(time, record[signal], start, stop, points)
-                              - measure.resample(reference["time"], reference[signal], start, stop, points))
+    difference = (measure.resample(time, column(record, "vout"), start, stop, points)
+                  - measure.resample(held["time"], column(held, "vout"), start, stop, points))
+    figures["glitch"] = float(np.max(np.abs(difference)))
+    figures["settle"] = measure.settle_time(grid, difference, start, band, final=0.0)
+    return figures
 
-    recovery = measure.settle_time(grid, difference["vout"], start, RECOVERED * amplitude, final=0.0)
-    print(f"glitch_{name}_mv = {1e3 * np.max(np.abs(difference['vout'])):.3f}")
-    print(f"recovery_{name}_ns = {1e9 * recovery:.2f}")
-    print(f"amplitude_{name}_mv = {1e3 * amplitude:.2f}")
 
-    for side in ("dp", "dn"):
-        print(f"drain_{side}_min_{name}_v = {np.min(record[side][inside]):.4f}")
-        print(f"drain_{side}_excursion_{name}_mv = {1e3 * np.max(np.abs(difference[side])):.2f}")
+# summary figure: (key, name, scale, highest)
+SUMMARY = (
+    ("drain", "drain_min_v", 1.0, False),
+    ("well", "well_min_v", 1.0, False),
+    ("line", "line_min_v", 1.0, False),
+    ("line_high", "line_over_vdd_v", 1.0, True),
+    ("overlap", "overlap_min_ns", 1e9, False),
+    ("settle", "settle_ns", 1e9, True),
+)
+
+
+def value(figure):
+    return figure[1] if isinstance(figure, tuple) else figure
+
+
+def summary(per_change):
+    """The worst of each summary figure over the changes, as {name: (value, change, where)}."""
+    result = {}
+    for key, name, scale, highest in SUMMARY:
+        change, worst = extreme({change: value(figures[key]) for change, figures in per_change.items()},
+                                "changes", highest)
+        figure = per_change[change][key]
+        result[name] = (scale * worst, change, figure[0] if isinstance(figure, tuple) else "")
+    return result
+
+
+def main(folder):
+    folder = Path(folder)
+    per_change = {}
+    for record_name, old, new, nominal in CHANGES:
+        record = measure.load_wrdata(folder / f"code_change_{record_name}.txt")
+        held = measure.load_wrdata(folder / f"code_change_held_{new}.txt")
+        per_change[f"{old}_{new}"] = change_figures(record, held, old, new, nominal)
+
+    for change, figures in per_change.items():
+        print(f"drain_min_{change}_v = {value(figures['drain']):.4f}")
+        print(f"line_min_{change}_v = {value(figures['line']):.4f}")
+        print(f"overlap_{change}_ns = {1e9 * value(figures['overlap']):.2f}")
+        print(f"glitch_{change}_mv = {1e3 * figures['glitch']:.1f}")
+        print(f"settle_{change}_ns = {1e9 * figures['settle']:.2f}")
+    for name, (worst, change, where) in summary(per_change).items():
+        print(f"{name} = {worst:.4f}")
+        print(f"# {name}: {change} {where}".rstrip())
+
+
+if __name__ == "__main__":
+    try:
+        main(os.environ.get("SIGNOFF_DIR", "."))
+    except measure.MeasurementError as error:
+        sys.exit(f"code_change_post: {error}")

@@ -8,9 +8,13 @@ ven en 0 dc {vdd}
 
 * The code is {first} until 512 ns, {second} until 1024 ns, then {third}. Both changes fall
 * on a rising zero crossing of the input, eight tone periods apart.
-vg0 g0 0 pwl(0 {vdd*first} 512n {vdd*first} 513n {vdd*second} 1024n {vdd*second} 1025n {vdd*third})
-vg1 g1 0 pwl(0 {vdd*first} 512n {vdd*first} 513n {vdd*second} 1024n {vdd*second} 1025n {vdd*third})
-vg2 g2 0 pwl(0 {vdd*first} 512n {vdd*first} 513n {vdd*second} 1024n {vdd*second} 1025n {vdd*third})
+* code pins through 50 ohm with 1 ns edges
+vcode0 code0 0 pwl(0 {vdd*first} 512n {vdd*first} 513n {vdd*second} 1024n {vdd*second} 1025n {vdd*third})
+vcode1 code1 0 pwl(0 {vdd*first} 512n {vdd*first} 513n {vdd*second} 1024n {vdd*second} 1025n {vdd*third})
+vcode2 code2 0 pwl(0 {vdd*first} 512n {vdd*first} 513n {vdd*second} 1024n {vdd*second} 1025n {vdd*third})
+rcode0 code0 g0 50
+rcode1 code1 g1 50
+rcode2 code2 g2 50
 .param first=1 second=0 third=1
 
 .save v(outp) v(outn) v(g0)

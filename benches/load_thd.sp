@@ -4,8 +4,10 @@
 * the amplifier's leaf cells, with the load swapped for a sized copy
 xbias vdd 0 ibias en sp sn repn repp vcg vbf inp inn litvane_bias
 xvi 0 inp inn sp sn dp dn litvane_vi
-xdrive vdd 0 g0 g1 g2 pass0 dump0 pass1 dump1 pass2 dump2 litvane_atten_drive
-xatten vdd 0 dp dn repn repp pass0 dump0 pass1 dump1 pass2 dump2 litvane_atten
+xdrive vdd 0 g0 g1 g2 pass0 dump0 pass1a dump1a pass1b dump1b pass2a dump2a pass2b dump2b
++ pass2c dump2c pass2d dump2d litvane_atten_drive
+xatten vdd 0 dp dn repn repp pass0 dump0 pass1a dump1a pass1b dump1b pass2a dump2a pass2b dump2b
++ pass2c dump2c pass2d dump2d litvane_atten
 xsum 0 vcg repn repp lp ln litvane_sum
 xload vdd 0 lp ln load_variant
 xsf vdd 0 vbf lp ln outp outn litvane_sf

@@ -35,9 +35,15 @@ ROLES = (
     ("xvi.xmi*", "V/I input", True),
     ("xvi.xms*", "linearizing, triode", False),
     ("xdrive.xpre*", "predriver inverter", False),
-    ("xdrive.xdown_*", "line pull-down", False),
-    ("xdrive.xswitch_*", "line pull-up switch", False),
-    ("xdrive.xstarve_*", "line pull-up, always on", False),
+    ("xdrive.x*.xload", "slot or hold load", False),
+    ("xdrive.x*.x?_slow", "slot or hold starved inverter", False),
+    ("xdrive.xhold*", "hold output inverter", False),
+    ("xdrive.xpair*.xdown_*", "line pull-down", False),
+    ("xdrive.xpair*.xswitch", "line pull-up switch", False),
+    ("xdrive.xpair*.xstarve", "line pull-up, always on", False),
+    ("xdrive.xpair*.xboost", "line booster", False),
+    ("xdrive.xpair*.xsense_*", "line sense inverter", False),
+    ("xdrive.*", "slot or pair inverter", False),
     ("xatten.x*.xpass", "steering pass", None),
     ("xatten.x*.xdump*", "steering dump", None),
     ("xsum.xmcg*", "common gate", True),
@@ -46,7 +52,8 @@ ROLES = (
     ("xsf.xmf*", "follower", True),
     ("xsf.xmb*", "follower source", True),
 )
-STEERING_LINE = re.compile(r"(pass|dump)(\d+)")
+# a line per unit pair: pass0, pass1a, pass1b, pass2a .. pass2d and their dump lines
+STEERING_LINE = re.compile(r"(pass|dump)(\d)[a-d]?")
 
 
 def role(device):

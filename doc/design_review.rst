@@ -5,8 +5,9 @@ The plan was read against the specification before any design work, by readers w
 documents, and each fault was worked through a concrete case. A second reading of the revised plan added
 R1 and R2. A run of the first cut at the corner crossings, and a reading of the drawn-core plan with the
 netlists, added C1 to C8. Building the behavioural model, its PAM-5 record and the planted fault on it
-added M1 to M5. The table keeps each case, what was done about it, and the bench or run that
-covers it.
+added M1 to M5. A reading of the landed amplifier's netlists, benches, model and layout, with the drawn cells
+extracted and one run on the extracted core, added T1 to T4 and L1 to L5. The table keeps each case, what
+was done about it, and the bench or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -198,14 +199,86 @@ covers it.
    * - M4
      - The trained replica asks up to 207 uA at ff_cold for the record's echoes, against the port's 200 uA
        (100 uA of signal a pin). The DAC clips on 3 of 2048 symbols there, and on 160 at 1.5 times the echo,
-       where SNDR falls to 22 dB.
-     - moderate, open
-     - None in the circuit. The port's range is the plan's, and the datasheet states the echo it can cancel.
-     - make pam5 (SNDR against echo level at each corner)
+       where SNDR falls to 22 dB. At tt the largest echo that holds 34 dB was 1.19 times the record's.
+     - moderate
+     - The port's DC current, and so its signal range, is raised to 150 uA a pin (300 uA differential); the
+       fold sinks take the extra 50 uA each at the same density, and the supply power does not change, since
+       the DAC supplies the current. At tt the 0 dB code now holds 34 dB up to 1.75 times the record's echo.
+     - datasheet (largest echo at each code and corner, model), make pam5
    * - M5
      - Sixteen mismatch copies of the amplifier in one operating point took 170 s per code in gmin stepping,
        more than the rest of the model bench.
      - minor
-     - One operating point with KLU, eight copies at each of the 0 dB and +12 dB codes (23 s). The sigma from
-       eight samples is known to about 25%, which the datasheet says.
+     - One operating point with KLU, sixteen copies at each of the 0 dB and +12 dB codes (about 90 s). The
+       sigma from sixteen samples is known to about 18%, which the datasheet says.
      - model bench
+   * - T1
+     - The function bench set the replica DAC's delay at each corner from the circuit's own phase at 20 MHz
+       (0.50 to 0.58 ns), and the model's PAM-5 record trained the DAC's phase at each corner. A PHY's DAC
+       cannot retune its phase per corner; without any delay the suppression is about 16 dB.
+     - serious
+     - One replica timing for every corner: the DAC's edges 0.54 ns after the hybrid's, in the function bench
+       and the model's record alike. A delay inside the port is no option (about 2 pF on the fold nodes).
+       The datasheet gives the suppression against a timing error of 0.5 ns either way.
+     - function and function_typical rows with the fixed delay; pam5_sndr row; a test that the bench's delay
+       is the model's; datasheet (suppression against timing error, model, with the tt transistor point)
+   * - T2
+     - The drawn cells' own benches held the fold nodes at ideal voltages, fed ideal currents under the load
+       or drove the gate lines from ideal sources, so no row saw the real next stage.
+     - moderate
+     - Each cell's bench is the whole amplifier with only that cell extracted and the others from their
+       schematics, ammeters between the cells, gain pins through 50 ohm with 1 ns edges.
+     - the four drawn cells' configurations; atten_dc
+   * - T3
+     - Doubling the model's noise power, dropping the noise from the PAM-5 record, leaving the .noise density
+       output-referred or using the +12 dB density at every code each passed every test, and the fitted
+       offset was printed but never used.
+     - moderate
+     - Tests that fail on each of the four. The record carries one drawn offset, entered as a fold-node
+       current so that the load and followers make its HD2.
+     - pytest (test_model), model bench (pam5_offset_mv, pam5_sndr_no_offset_db)
+   * - T4
+     - The model met the transistors only at the THD row's tone, where its frequency-dependent terms were
+       also fitted; the broadband record was never compared.
+     - moderate
+     - The model bench runs the transistors and the model on the same 170-symbol PAM-5 record with echo and
+       replica, noise left out of both, and computes each SNDR the same way.
+     - model_pam5_agreement row (within 2 dB at tt); the datasheet gives it at every corner
+   * - L1
+     - Every dp unit sat in the upper attenuator row and every dn unit in the lower one, so a gradient across
+       the rows became a side-to-side error; f and g0 were centred 9.4 um off the array's centre.
+     - serious
+     - Each unit split into two halves, one in each row, the sides crossed (dp upper left and lower right).
+       Every group's, side's and unit's centroid is at the array's centre, to the drawing grid.
+     - litvane_atten configuration (DRC, LVS, its step row), design note "Attenuator rows crossed between
+       the sides"; mismatch runs do not model gradients, so the centroids are computed from the drawing
+   * - L2
+     - The load's dummies sat on islands of their own and MD1 and MX1 took both row ends: lp carried 7.07 um2
+       of drain against 3.95 um2 on ln, and 18.7 against 12.4 fF of wiring. The shunt's body extracted as a
+       floating net.
+     - moderate
+     - ABBA with the dummies on the row's diffusion and each drain two end stripes, lp and ln mirrored: equal
+       diffusion, 18.58 against 18.49 fF. The floating body net stays: Magic puts every resistor body's
+       capacitance on a net of its own, and the kit's rppd model already holds it.
+     - litvane_load configuration, load_no_latch row
+   * - L3
+     - The summing pair's fp source island was 24.2 um2 against 21.2 um2 on fn.
+     - moderate
+     - ABBA BAAB with end dummies on the source stripes: 28.0 um2 on each, 23.42 fF of wiring on each.
+     - litvane_sum configuration
+   * - L4
+     - The V/I's sn well was 1197 um2 against 879 um2 on sp (113 against 70 fF), dn carried 48.4 um2 of drain
+       against 41.8, and the wells were linear capacitors.
+     - moderate
+     - Four equal wells (sn, sp, sp, sn), equal drains, and every signal well modelled by the kit's n-well
+       to substrate diode (ddnwpsub) at its drawn area and perimeter.
+     - litvane_vi configuration (V/I HD2 -113 dBc extracted, against about -82 dBc before), thd row
+   * - L5
+     - The attenuator's fold tracks carry about 1 mA on 1.35 um of Metal2, and no current-density rule had
+       been checked.
+     - moderate
+     - A table of every core trunk's width and DC current at 85 C against the kit's rule (SG13G2 Process
+       Specification, section "Maximum Current Densities"). No trunk is over it; the load's Metal1 vdd ring
+       must be fed on its Metal2 tracks, not at the label alone.
+     - doc/results/trunk_widths.md
+

@@ -1,44 +1,130 @@
 # Code change kicks the V/I drains
 
-The code_change bench (tt, quarter-scale tone) shows make-before-break working: the turning-off gate stays
-below 0.3 V for 21 ns (111 to 000) to 35 ns (001 to 011) after the complementary gate has turned on. Even so,
-each V/I drain falls by about 1 V, to -0.05 V, when seven units change state at once (111 to 000 and back), and
-the output glitches by 0.39 to 0.49 V for 32 to 40 ns. Between 001 and 011 the dip is 0.27 V and the glitch
-0.14 to 0.2 V.
+A gain-code change now turns the attenuator's units on one after another, about a nanosecond apart, so
+that each V/I drain only ever has to give the gate charge of one unit at a time. The units that turn off
+wait until the last one has turned on, then leave through a current-starved edge that a booster finishes
+quickly. At every locked corner the V/I drains stay above 0.68 V, no n-well comes near forward bias, and
+the output is within 1% of full scale of a run held at the new code 44 to 64 ns after the code pins move
+(code_change bench, schematic and extracted core).
 
-Over corners (code_change bench, schematic):
+## Cause
 
-| Change | Corner | Overlap | Glitch | Recovery | Lowest V/I drain | Lowest gate line |
-|---|---|---|---|---|---|---|
-| 111 to 000 | tt | 21.7 ns | 389 mV | 39.7 ns | -0.06 V | -0.87 V |
-| 111 to 000 | ss_hot | 38.8 ns | 517 mV | 61.9 ns | 0.12 V | -0.78 V |
-| 111 to 000 | ff_cold | 12.9 ns | 249 mV | 23.8 ns | -0.25 V | -0.91 V |
-| 001 to 011 | tt | 35.5 ns | 137 mV | 40.1 ns | 0.67 V | -0.41 V |
+Each unit pair (one unit a side) has its own pass and dump lines. A unit's switches are PMOS with their
+sources and n-well on the V/I drain, so pulling a gate line from vdd to vss takes the gate's channel
+charge out of that drain. With all lines of a bit switching together, a change from 111 to 000 turned
+seven units on within a nanosecond. That charge is more than the 1 mA V/I current replaces in time, so
+each drain fell by about 1.15 V, to -0.15 V (tt, extracted core), the n-wells on dp and dn were
+forward-biased against the substrate, and the gate lines that were turning off, held only by their
+starved pull-ups, were coupled down to -0.9 V. Slower turn-on edges did not help enough: longer
+pull-downs (1.5 and 3 um) raised the lowest drain only to 0.19 and 0.29 V at tt, since the charge per
+edge stays the same.
 
-At ff_cold the switches' n-wells, which are tied to the V/I drains, are forward-biased against the
-substrate by 0.25 V for about a nanosecond, and the gate lines' pull-down drains by about 0.9 V.
+## Design
 
-The cause is the fast turn-on edge. Seven units' gates fall from vdd to vss in under 1 ns, and their overlap
-and channel capacitance to the V/I drain take more charge than the 1 mA V/I current can replace, so the drain
-drops below the point where any switch conducts until the current has recharged it. The gate lines themselves
-are pulled to about -0.87 V by the same coupling.
+litvane_atten_drive gives every unit pair a slot and every bit a hold.
 
-We tried weaker pull-downs with longer starve devices in a scratch copy of the attenuator (tt, 111 to 000):
-
-| Pull-down L, starve L | Lowest V/I drain | Overlap |
+| Block | What it does | Timing at tt (over the four corners) |
 |---|---|---|
-| 0.45 um, 20 um (as built) | 0.00 V | 26 ns |
-| 1.5 um, 40 um | 0.19 V | 76 ns |
-| 3 um, 60 um | 0.29 V | 118 ns |
+| predriver | two inverters from the code pin | |
+| slot | current-starved inverter into a 10 fF MOS load, then an inverter | 0.9 to 1.0 ns (0.7 to 1.3 ns) |
+| slot order | g0's unit at slot 0, g1's at 1 and 2, g2's at 3 to 6 | last unit on 6.0 to 6.6 ns after the pin (4.7 to 9.0 ns) |
+| hold | the same starved inverter into a 0.5 pF MOS load, outputs with a slow fall | releases 10.4 to 13.3 ns after the pin, at least 1.45 times the last unit's turn-on |
+| line | early (4 um) and late (8 um) pull-downs, starved pull-up (4.1 to 9.2 uA), sense inverter and booster | turn-on to 0.3 V in 0.47 to 0.53 ns (0.41 to 0.69 ns) |
 
-Slower edges only halve the dip, and the drain still falls below the switches' threshold, so the cell was
-left as built. No specification row covers a code change. The open item stands in signoff/pending; a fix
-would bound the charge per edge (for example by switching the units one at a time) rather than the slope.
+A line is pulled down by its slot's output (early) and held down by its bit's hold (late). When its bit
+turns the unit off, early falls at the unit's own slot, but late keeps the line at vss until the hold
+ends, which is after the last slot of every bit. Only then the starved pull-up lifts the line through
+the switches' conducting range, so every unit turns on well before its complement turns off and no
+turning-off line floats while later units kick the drains. Once the line passes the sense inverter's
+threshold (0.7 to 0.8 V, just above the NMOS threshold and well above the switches' 0.3 V), the booster
+takes it to vdd in about 5 ns.
 
-## With 0.8 um switches
+The booster is there because of the starved current itself. While a line rises, its pull-up current
+flows through the switch gates into the V/I drains and fold nodes and so out of the common-gate stage.
+Seven lines at 2 uA each shifted the load's current enough for a 1.3% gain error, which lasted as long as
+the lines took to reach vdd, several hundred nanoseconds. The delays are all starved devices into MOS
+loads, so the hold tracks the slots over the corners. The starve device and the booster sit on the vdd
+side of the line's switch, so no node floats at the operating point.
 
-The switches were later made 0.8 um long and 30% wider to hold the +6 to +12 dB step (design note "Step error
-from the switches' output conductance"), which adds gate charge to every edge. On the extracted core at tt
-(code_change bench) a change from 111 to 000 now drops each V/I drain by 1.15 V, to -0.15 V, the output
-glitches by 370 to 447 mV, and it recovers within 105 ns. Between 001 and 011 the drains dip by 0.33 V and the
-glitch is 133 to 196 mV. The overlap is 32 ns (111 to 000) and 59 ns (001 to 011). The finding stays open.
+## Results
+
+The figures come from `signoff sim signoff/litvane.toml code_change --corner CORNER`, once with
+`--schematic` (every cell from its schematic) and once on the extracted core, where the attenuator is the
+drawing with one line pair for each unit pair. The bench changes 111 to 000 and back, then 001 to 011 and
+back, under a quarter-scale 15.625 MHz tone, with the code pins driven through 50 ohm with 1 ns edges.
+The settling time runs from the code pin crossing vdd/2 until the differential output stays within
+10 mV, 1% of the output's full-scale peak of 1 V, of a run held at the new code. Lines are held to 0.1 V
+beyond the rails. At 0.1 V of forward bias a line's pull-down drains (n+ in the substrate) pass 0.08 pA
+and its pull-up drain (p+ in its n-well on vdd) 0.11 pA at ss_hot in the kit's models, against 5 and
+0.4 fA at tt.
+
+| Corner | Netlist | Lowest V/I drain | Lowest line | Line above vdd | Shortest overlap | Slowest settling |
+|---|---|---|---|---|---|---|
+| tt | schematic | 0.767 V | -0.027 V | 0.027 V | 17.5 ns | 55.3 ns |
+| ss_cold | schematic | 0.867 V | -0.022 V | 0.018 V | 19.3 ns | 60.0 ns |
+| ss_hot | schematic | 0.805 V | -0.025 V | 0.016 V | 25.1 ns | 64.0 ns |
+| ff_cold | schematic | 0.688 V | -0.029 V | 0.036 V | 13.6 ns | 44.8 ns |
+| tt | extracted core | 0.777 V | -0.056 V | 0.037 V | 17.1 ns | 53.9 ns |
+| ss_cold | extracted core | 0.875 V | -0.047 V | 0.032 V | 18.8 ns | 59.2 ns |
+| ss_hot | extracted core | 0.811 V | -0.054 V | 0.032 V | 24.6 ns | 63.5 ns |
+| ff_cold | extracted core | 0.706 V | -0.058 V | 0.044 V | 13.4 ns | 43.6 ns |
+
+The lowest n-well is always the attenuator's on dn, so it equals the lowest V/I drain. The V/I's wells
+(sp, sn) stay above 2.1 V and the followers' (on the outputs) above 1.3 V. The slowest settling is
+always 000 to 111. On the extracted core the lowest line is the dump line that has just turned on, held
+by its early pull-down alone, when the neighbouring line of the next slot falls. Every turned-off line
+is within 20 mV of vdd 35 to 72 ns after the change.
+
+| Change, tt, schematic | Lowest V/I drain | Lowest line | Largest difference from the held run | Settling |
+|---|---|---|---|---|
+| 111 to 000 | 0.767 V | -0.027 V | 381 mV | 44.2 ns |
+| 000 to 111 | 0.771 V | -0.027 V | 458 mV | 55.3 ns |
+| 001 to 011 | 0.855 V | -0.021 V | 94 mV | 45.5 ns |
+| 011 to 001 | 0.850 V | -0.027 V | 140 mV | 42.8 ns |
+
+The drivers that switched all lines of a bit together give, on the same bench at tt on the schematic:
+lowest drain -0.150 V, lowest line -0.92 V and settling 137 ns (000 to 111). At ff_cold that run stops
+with a time step too small at the first change, where the drains forward-bias the attenuator's wells.
+
+The largest difference from the held run is larger than before for the big changes, since the output
+now passes through the intermediate codes on its way. It is over within the settling times above.
+
+The atten_edges bench (the attenuator and its drivers alone, schematic, one bit at a time) times every
+line pair at each corner:
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| turn-off to 0.3 V over turn-on to 0.3 V, each from its own input, least | 22.5 | 25.6 | 26.3 | 19.5 |
+| make-before-break overlap, least | 18.6 ns | 20.7 ns | 27.0 ns | 14.4 ns |
+| earliest hold release after the last unit's turn-on | 3.8 ns | 3.7 ns | 5.4 ns | 2.4 ns |
+
+The static gate levels are the same as before, so the gain bench gives identical gains at tt (all eight
+codes to the printed digits, against the drivers that switched a bit's lines together).
+
+## What did not work
+
+- Slots with each unit's turn-off starting at its own slot, with ideal drive signals: the drains stayed
+  above 0.69 V, but a turning-off line, released as its complement turned on, followed the drain's dip
+  down to -0.27 V, and the starved tail held the settling at 138 ns.
+- Two pull-up switches in series (one for each of early and late) left the node between them floating
+  whenever both were off. The operating point at code 001 then failed at tt even with source stepping.
+- Late pull-downs of 4 um let a held line follow the drain's dip to -0.044 V at ff_cold on the
+  schematic. At 8 um the dip is -0.029 V. On the extracted core the line of the unit that has just
+  turned on is the lowest, and 8 um late pull-downs only moved it from -0.063 to -0.058 V.
+- Slow falling edges on every slot output, meant to release the pull-downs gently, made the falling
+  slots almost twice as slow as the rising ones, and the holds then ended before the last slot. The
+  slots are now symmetric, and only the holds' outputs fall slowly.
+
+## The datasheet's code-change glitch
+
+The datasheet's ds_code bench gave 481 mV for 000 to 111 on the extracted core at tt, where the
+code_change bench of the time gave 447 mV. The difference was the time spent at 000 before the change:
+512 ns in ds_code against 1536 ns in code_change. With the old drivers the pass lines were still rising
+under their 2 uA pull-ups after 512 ns (3.11 V of 3.3 V just before the change), so the next change
+started from a different state. On the schematic at tt the same drivers give 342 mV after 512 ns and
+311 mV after 1536 ns, a similar ratio. With the new drivers every turned-off line is within 20 mV of
+vdd 35 to 72 ns after the change, and both spacings give the same glitch, 458 mV for 000 to 111 and
+381 mV for 111 to 000 (schematic, tt), equal to code_change's. ds_code now drives the code pins through
+50 ohm like code_change. Its recovery against 1% of the tone's amplitude at the new code, the
+datasheet's definition, is 53 ns (111 to 000) and 55 ns (000 to 111) at tt on the schematic, so the
+datasheet's table will change when it is next generated.
