@@ -19,7 +19,7 @@ from litvane.model import CODES, F_REF, STAGES, Model, ModelError, Stage, filter
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "cells" / "litvane.spice"
 STIMULUS = ROOT / "benches" / "stimulus.spi"
-OPTIONS = ".option reltol=1e-4 method=gear"
+OPTIONS = ".option reltol=1e-4 method=gear rshunt=1e12"
 OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 
 # gain pins g2 g1 g0 of each code

@@ -128,3 +128,11 @@ vdd 35 to 72 ns after the change, and both spacings give the same glitch, 458 mV
 50 ohm like code_change. Its recovery against 1% of the tone's amplitude at the new code, the
 datasheet's definition, is 53 ns (111 to 000) and 55 ns (000 to 111) at tt on the schematic, so the
 datasheet's table will change when it is next generated.
+
+## Operating point at ff_cold
+
+With these drivers the operating point of the whole amplifier did not converge at ff, 0 C, 3.6 V in the
+function bench (en rising from a powered-up start) and in the model's DC sweeps: gmin and source stepping
+both failed, while the same decks with the earlier per-pair drivers converged. More gmin and source steps
+did not help. A shunt of 1 Tohm from every node to ground (ngspice's rshunt option, in every configuration's
+spice options and the model's decks) lets it converge; it draws a few pA a node and moves no figure.

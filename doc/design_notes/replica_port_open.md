@@ -14,3 +14,10 @@ thd and gain once with the port open (`--at replica_dc=0`, which removes the DAC
 
 The gain falls by 0.39 dB, THD improves because the load runs at a higher current, and the load stays free
 of hysteresis.
+
+## With 150 uA a pin
+
+The port's DC current was later raised to 150 uA a pin (design note "Replica port range"), so an open port
+now moves 150 uA a side through the common-gate stage. The gain bench at tt on the extracted core gives the
+0 dB code -0.04 dB with the port driven and -0.58 dB open (`--at replica_dc=0`), 0.54 dB lower. Every step
+stays within 0.06 dB of its driven value.
