@@ -62,8 +62,11 @@ was done about it, and the bench or run that covers it.
    * - D9
      - A code change from 111 to 000 turned every unit off at once and dropped the V/I out of saturation.
      - moderate
-     - Drivers turn a gate on well before the complementary gate turns off.
-     - code_change bench (overlap, glitch, recovery)
+     - Drivers turn a gate on well before the complementary gate turns off. Since the switches grew, seven
+       units turning on at once also took the V/I drains to -0.15 V; the units now turn on one after another,
+       a slot apart, each turning-off line held until the last has turned on.
+     - code_change rows at the four locked corners (drains and wells above vss, gate lines within 0.1 V of
+       the rails, overlap, settling within 100 ns)
    * - D10
      - A 50 kOhm DAC model drew 50 to 60 uA beyond its 100 uA.
      - moderate

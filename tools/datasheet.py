@@ -551,7 +551,7 @@ source followers drive the ADC's 1 pF.
 Every figure here comes from simulation. "Extracted core" means that the V/I, attenuator, summing stage and
 load are simulated from their extracted layout (capacitance only) and the bias, line drivers and followers
 from their schematics. "Schematic" means schematics throughout, and "model" the Python model. The benches
-drive the amplifier from 50 ohm sources through 10 nF, load it with 1 pF differential, source 100 uA into
+drive the amplifier from 50 ohm sources through 10 nF, load it with 1 pF differential, source 150 uA into
 each replica pin and sink 50 uA from ibias, unless a section says otherwise. The corners are those of the
 specification:
 
@@ -565,7 +565,7 @@ def section_pins(run):
         ("vdd, vss", "supply", "3.0 to 3.6 V", ""),
         ("inp, inn", "input", "2 Vpp differential full scale at the 0 dB code, AC-coupled, biased inside to vdd/3",
          f"{v['v_inp']:.3f} V"),
-        ("repp, repn", "current input", "replica DAC, 100 uA DC sourced into each pin plus the echo replica",
+        ("repp, repn", "current input", "replica DAC, 150 uA DC sourced into each pin plus the echo replica",
          f"{v['v_repp']:.3f} V"),
         ("outp, outn", "output", "2 Vpp differential full scale into 1 pF", f"{v['v_outp']:.3f} V"),
         ("ibias", "current input", "50 uA sunk into the pin", f"{v['v_ibias']:.3f} V"),
@@ -592,13 +592,13 @@ def section_pins(run):
          f"outp, outn {v['v_outp']:.3f} V"),
         ("whole amplifier", "vdd", f"{v['i_supply_ua'] / 1e3:.3f} mA", f"{3.3 * v['i_supply_ua'] / 1e3:.2f} mW"),
     ])
-    balance = v["i_tailp_ua"] + 100.0 + v["i_cgp_ua"]
+    balance = v["i_tailp_ua"] + 150.0 + v["i_cgp_ua"]
     return f"""## Pins and bias
 
 {ports}
 
 The bias cell mirrors the 50 uA reference into every current of the amplifier. Each fold sink carries its
-V/I tail, the replica DAC's 100 uA and the common-gate current ({v['i_tailp_ua']:.0f} + 100 + {v['i_cgp_ua']:.0f}
+V/I tail, the replica DAC's 150 uA and the common-gate current ({v['i_tailp_ua']:.0f} + 150 + {v['i_cgp_ua']:.0f}
 = {balance:.0f} uA against {v['i_sinkp_ua']:.0f} uA). The common-gate bias vcg is set by a replica of the
 common-gate device carrying one reference current over rppd, which places the fold nodes. At the 0 dB code
 with a quiet input:
@@ -831,8 +831,8 @@ def section_offset(run, left_out):
     return f"""## Output offset
 
 Litvane has no offset trim. The table gives one standard deviation of the differential output offset over
-mismatch, as the model holds it from eight mismatch copies of the amplifier at each code and corner, so each
-figure is known to about 25%.
+mismatch, as the model holds it from sixteen mismatch copies of the amplifier at each code and corner, so each
+figure is known to about 18%.
 
 {table(("Corner", "0 dB code, mV", "+12 dB code, mV"), rows)}
 
@@ -931,10 +931,13 @@ def section_code_change(run):
         rows.append((f"{old} to {new}", f"{1e3 * amplitude:.0f}", f"{1e3 * glitch:.0f}", f"{1e9 * recovery:.0f}"))
     return f"""## Gain code change
 
-A code change under signal disturbs the output while the V/I drains recover from the switches' gate charge.
-The bench changes all three pins at once, between the lowest and the highest code, under a quarter-scale
-15.625 MHz tone, and compares the output with runs held at the new code. The glitch is the largest difference
-and the recovery the time until the difference stays within 1% of the tone's amplitude at the new code.
+The gain pins may change under signal. The line drivers turn the units on one after another, about 1 ns
+apart, so the V/I drains lose one unit's gate charge at a time, and the output passes through the codes in
+between. The bench changes all three pins together, through 50 ohm with 1 ns edges, between the lowest and the
+highest code, under a quarter-scale 15.625 MHz tone, and compares the output with runs held at the new code.
+The glitch is the largest difference and the recovery the time until the difference stays within 1% of the
+tone's amplitude at the new code. The code_change rows hold the V/I drains, the wells and the gate lines at
+every corner.
 
 {table(("Change", "Tone amplitude at the new code, mV", "Glitch, mV", "Recovery, ns"), rows)}
 
