@@ -13,9 +13,8 @@ xsum vss vcg repn repp lp ln litvane_sum
 xload vdd vss lp ln litvane_load
 xsf vdd vss vbf lp ln outp outn litvane_sf
 
-* N-well junctions on signal nodes, which the extraction does not hold. Each is the
-* drawn well's area and perimeter at the kit's well junction figures (70 aF/um2 and
-* 471 aF/um at zero bias), taken at the node's reverse bias.
+* N-well junctions on signal nodes, which the extraction does not hold: the kit's n-well
+* to substrate diode at each drawn well's area and perimeter, reverse-biased by its node.
 * attenuator wells on the V/I drains, two pieces of 79.42 x 8.58 um a side, as the kit's
 * n-well to substrate junction so that they follow the drain voltage (191 fF at 1.0 V)
 xwell_dp dp vss ddnwpsub w=79.42u l=8.58u mf=2
