@@ -7,9 +7,12 @@ vinn srcn 0 0
 ven en 0 dc {vdd}
 
 * code k = g2 g1 g0 from k us to k+1 us
-vg0 g0 0 pulse(0 {vdd} 1u 1n 1n 0.999u 2u)
-vg1 g1 0 pulse(0 {vdd} 2u 1n 1n 1.999u 4u)
-vg2 g2 0 pulse(0 {vdd} 4u 1n 1n 3.999u 8u)
+vg0 code0 0 pulse(0 {vdd} 1u 1n 1n 0.999u 2u)
+vg1 code1 0 pulse(0 {vdd} 2u 1n 1n 1.999u 4u)
+vg2 code2 0 pulse(0 {vdd} 4u 1n 1n 3.999u 8u)
+rcode0 code0 g0 50
+rcode1 code1 g1 50
+rcode2 code2 g2 50
 
 .save i(vsup) v(g0) v(g1) v(g2)
 .tran 1n 8u 0 5n
