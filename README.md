@@ -60,7 +60,7 @@ netlist. The worst corner is named, and the range covers all four.
 | Input noise at 10 MHz, +12 dB | at most 25 nV/rtHz | 16.2 (ss_hot) | 12.7 to 16.2 | noise bench (.noise), extracted core |
 | Mismatch yield, ss_hot, 20 samples | at least 19 of 20 | 20 of 20 | | mc bench, extracted core |
 | Supply power, tt, worst code | at most 15 mW | 13.76 mW | | power bench (transient), extracted core |
-| Echo suppression, whole amplifier, one replica timing | at least 20 dB | 28.8 dB at tt | the other three corners are judged in CI and were not read for this page | function bench, extracted core |
+| Echo suppression, whole amplifier, one replica timing | at least 20 dB | 27.5 dB (ss_cold) | 27.5 to 28.8 dB | function bench, extracted core |
 | Load DC sweep gap, 20 samples each corner | at most 1 mV | 0.12 mV (ss_cold) | 0.01 to 0.12 mV | load_dc bench (two DC sweeps), extracted core |
 | Enable to settled (1%) | at most 2000 ns | 156 ns (ss_hot) | 133 to 156 ns | startup bench, extracted core |
 | PAM-5 SNDR, 0 dB code | at least 34 dB | 37.4 dB (ss_cold) | 37.4 to 40.0 dB | model bench, model fitted on the extracted core |
