@@ -321,7 +321,8 @@ corners, about 12 minutes on 8 cores).
 CI runs `.ci/run` on a fresh clone: it installs make and the Python packages, then `make check`, which draws
 the core and runs every configuration. Corners and samples run side by side, one ngspice thread each, and the
 THD window is eight periods after three of settling. In a clean-clone run with an empty HOME on 8 cores, the
-locked configuration's spec check took 1594 s (about 27 minutes), partly beside other jobs at low priority.
+locked configuration's spec check took 1562 s (about 26 minutes) and its two planted faults 567 s, and the
+run had reached 36 minutes by the end of the locked configuration.
 Most of it is the function bench (its three 3 us transients take 12 to 17 minutes a corner on the extracted
 core with the diode well models) beside the model bench (about 10 minutes at tt with the transistors' short
 PAM-5 record, 5 minutes elsewhere) and the code_change bench (about 4 minutes a corner). The whole of CI
