@@ -1,5 +1,8 @@
 # Litvane: receive VGA on IHP SG13G2
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 SIGNOFF ?= signoff
+JOBS ?= $(shell nproc)
 CONFIG := signoff/litvane.toml
 CORNERS := tt ss_cold ss_hot ff_cold
 CROSSED := ss_0c_3v6_wcs sf_0c_3v6_wcs fs_0c_3v6_wcs ff_0c_3v6_wcs ff_0c_3v0_wcs ff_85c_3v6_wcs ss_85c_3v0_bcs
@@ -23,10 +26,9 @@ AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 deps:
 	@python3 -m pip install --quiet --disable-pip-version-check numpy pytest gdstk matplotlib
 
+# the main benches side by side, one ngspice thread each
 sim: deps layout
-	@for bench in $(MAIN_BENCHES); do \
-	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 | grep -v '^Not a sign-off' || exit 1; \
-	done
+	$(SIGNOFF) sim $(CONFIG) $(MAIN_BENCHES) --corner tt --samples 0 -j $(JOBS) | grep -v '^Not a sign-off'
 
 corners:
 	@for corner in $(CORNERS); do for bench in $(MAIN_BENCHES); do \

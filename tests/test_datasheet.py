@@ -247,3 +247,39 @@ def test_noise_group_of_an_unknown_instance():
 def test_garbled_raw_files_fail(case, message):
     with pytest.raises(DatasheetError, match=message):
         read_raw(CASES / case)
+
+
+# Largest echo over several records
+
+def fake_echoes(monkeypatch, levels):
+    """largest_echo answering from a table by record folder, and a model that needs no file."""
+    monkeypatch.setattr(datasheet.Model, "load", staticmethod(lambda path: "model"))
+    monkeypatch.setattr(datasheet.pam5, "largest_echo",
+                        lambda model, code, records: (levels[records], None if levels[records] == 0 else
+                                                      f"result at {levels[records]}"))
+
+
+@pytest.mark.parametrize("order", [("a", "b", "c"), ("c", "b", "a")])
+def test_echo_span_takes_the_lowest_record(monkeypatch, order):
+    fake_echoes(monkeypatch, {"a": 1.41, "b": 1.72, "c": 1.55})
+    low, high, result = datasheet.echo_span(("model.json", 0, list(order)))
+    assert (low, high, result) == (1.41, 1.72, "result at 1.41")
+
+
+def test_echo_span_reports_a_record_that_holds_no_echo(monkeypatch):
+    fake_echoes(monkeypatch, {"a": 1.5, "b": 0.0})
+    assert datasheet.echo_span(("model.json", 12, ["a", "b"])) == (0.0, 1.5, None)
+
+
+def test_echo_records_are_seeded_and_as_long_as_the_stored_ones(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "ROOT", tmp_path)
+    folders = datasheet.echo_records()
+    assert folders[0] == datasheet.pam5.RECORDS and len(folders) == 1 + len(datasheet.ECHO_RECORD_SEEDS)
+    for folder in folders[1:]:
+        for kind in ("train", "measure"):
+            far, near = datasheet.pam5.read_records(folder, kind)
+            stored, _ = datasheet.pam5.read_records(datasheet.pam5.RECORDS, kind)
+            assert far.size == stored.size and not np.array_equal(far, stored)
+    again = datasheet.echo_records()
+    assert all((a / "pam5_model_far.txt").read_text() == (b / "pam5_model_far.txt").read_text()
+               for a, b in zip(folders[1:], again[1:]))
