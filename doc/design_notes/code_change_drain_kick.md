@@ -132,7 +132,17 @@ datasheet's table will change when it is next generated.
 ## Operating point at ff_cold
 
 With these drivers the operating point of the whole amplifier did not converge at ff, 0 C, 3.6 V in the
-function bench (en rising from a powered-up start) and in the model's DC sweeps: gmin and source stepping
-both failed, while the same decks with the earlier per-pair drivers converged. More gmin and source steps
-did not help. A shunt of 1 Tohm from every node to ground (ngspice's rshunt option, in every configuration's
-spice options and the model's decks) lets it converge; it draws a few pA a node and moves no figure.
+function bench and in the model's DC sweeps: gmin and source stepping both failed, while the same decks
+with the earlier per-pair drivers converged. A shunt of 1 Tohm from every node to ground (ngspice's rshunt
+option) let it converge, and it went into every configuration's spice options for one build.
+
+The shunt hid the cause. The failing point has en low, and with the V/I tails off nothing sets the V/I
+drains dp and dn but the junction leakage of the attenuator's n-wells and switches, so the solver is asked
+for a level that the circuit itself hardly defines. The outputs are the same case with the followers off.
+In a transient from en low at ff_cold on the extracted core, without the shunt, dp sits at 92 mV and outp at
+0.97 V, both set by leakage alone. The fix is in the circuit: four NMOS holds in the bias cell (0.5/2 um,
+gate on the inverted enable) pull dp, dn, outp and outn to vss while en is low and are off while it is high,
+where each adds about 1 fF. With them the same run holds dp at 0.35 uV and the outputs at 0.1 to 0.3 mV, and
+the shunt is gone from every configuration and from the model's decks. Start-up from that state settles in
+133 to 157 ns and the power-down current is 16.8 to 25.0 uA over the four corners (startup and powerdown
+benches, extracted core), as before.
