@@ -73,8 +73,10 @@ check test: deps layout
 	python3 -m pytest -q tests
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  $(SIGNOFF) run $$config || exit 1; \
+	  TIMEFORMAT="CPU of $$config: %U s user, %S s system, %R s wall"; \
+	  time $(SIGNOFF) run $$config || exit 1; \
 	done
+	@python3 tools/run_times.py build/signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
