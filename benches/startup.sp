@@ -4,7 +4,9 @@ xdut vdd 0 inp inn repp repn outp outn ibias en g0 g1 g2 litvane
 
 vinp srcp 0 0
 vinn srcn 0 0
-ven en 0 dc {vdd} pwl(0 {vdd} 0.5u {vdd} 0.501u 0 1.5u 0 1.501u {vdd})
+* en through the pin's driver impedance
+ven en_drive 0 dc {vdd} pwl(0 {vdd} 50n {vdd} 51n 0 1.05u 0 1.051u {vdd})
+ren en_drive en 50
 vg0 g0 0 {vdd}
 vg1 g1 0 0
 vg2 g2 0 0
@@ -12,10 +14,10 @@ vg2 g2 0 0
 .save v(en) v(outp) v(outn) v(repp) v(repn) i(vsup)
 .save @n.xdut.xbias.xmtailp.nsg13_hv_pmos[ids] @n.xdut.xbias.xmtailn.nsg13_hv_pmos[ids]
 .control
-tran 0.5n 5u 0 1n
+tran 0.5n 2.55u 0 1n
 
 * supply while disabled, after the fold clamps have settled
-meas tran disabled_supply avg i(vsup) from=1.3u to=1.5u
+meas tran disabled_supply avg i(vsup) from=0.85u to=1.05u
 let disabled_supply_ua = -1e6 * disabled_supply
 echo "disabled_supply_ua = $&disabled_supply_ua"
 
