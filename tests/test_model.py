@@ -56,6 +56,18 @@ def test_noise_power_of_flat_density_through_one_pole():
     assert power == pytest.approx((2 * 10e-9) ** 2 * math.pi / 2 * 200e6, rel=0.01)
 
 
+@pytest.mark.parametrize("densities", [(10e-9, 40e-9), (40e-9, 10e-9)])
+def test_each_code_takes_its_own_noise_density(densities):
+    # flat density e_n at code n through gain A_n and one pole f_p: v^2 = (A_n e_n)^2 pi/2 f_p
+    gains = {0: 1.0, 12: 4.0}
+    model = Model.linear(gains, 2400.0, 200e6, 1e-9)
+    model.noise_density = {0: [densities[0]] * 2, 12: [densities[1]] * 2}
+    for code, density in zip(gains, densities):
+        assert model.input_noise(10e6, code) == pytest.approx(density)
+        expected = (gains[code] * density) ** 2 * math.pi / 2 * 200e6
+        assert model.noise_power(code, 1e3, 1e12) == pytest.approx(expected, rel=0.01)
+
+
 def test_output_noise_is_seeded():
     model = Model.linear({0: 1.0}, 2400.0, 200e6, 10e-9)
     first = model.output_noise(4096, RATE, 0, seed=5)
@@ -263,3 +275,16 @@ def test_pam5_record_carries_the_drawn_offset():
     assert drawn == pam5.drawn_offset(model, 0) != 0.0
     assert abs(drawn) < 4 * 9e-3
     assert pam5.model_sndr(model, echo_level=0.0, delay=0.0).offset == drawn
+
+
+@pytest.mark.parametrize("offset, change_db", [(0.125, 20 * math.log10(1.5)), (-0.125, 20 * math.log10(0.5))])
+def test_pam5_waveform_carries_the_drawn_offset(offset, change_db):
+    # A follower y = v + c v^2 turns an offset u at its input into a gain of 1 + 2 c u on the signal and
+    # leaves the error c v^2 as it is, so the SNDR moves by 20 log10(1 + 2 c u) with the offset.
+    from litvane import pam5
+    model = Model.linear({0: 1.0}, 2440.0, 1e12, 1e-18)
+    model.codes[0]["follower"] = Stage([1.0, 2.0])
+    quiet = pam5.model_sndr(model, echo_level=0.0, replica=False, offset=0.0)
+    shifted = pam5.model_sndr(model, echo_level=0.0, replica=False, offset=offset)
+    assert shifted.offset == offset
+    assert shifted.sndr_db - quiet.sndr_db == pytest.approx(change_db, abs=0.1)
