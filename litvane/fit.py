@@ -1,6 +1,7 @@
 """Fit the behavioural model from block runs at one corner, and compare it with the transistors.
 
-    python3 -m litvane.fit --out DIR      (signoff's model bench: reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST)
+    python3 -m litvane.fit --out DIR              (model bench: reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST)
+    python3 -m litvane.fit --compare --out DIR    (model_pam5 bench: the model against the transistors on PAM-5)
 """
 
 import argparse
@@ -36,6 +37,13 @@ MODEL_RATE = 256 * TONE_HZ
 FIT_TONE_HZ = 25e6
 FIT_PERIODS = (3, 3)
 OFFSET_COPIES = 16
+
+# transistor THD at the thd row's conditions, only where the model_thd_agreement row holds
+THD_STEP = 0.1e-9
+THD_STOP = 704e-9
+THD_CORNERS = ("tt",)
+# transistors on the PAM-5 record: the output is read at RATE, so a coarser step leaves the SNDR as it is
+PAM5_STEP = 0.25e-9
 
 # each block's input and output in the split's records
 PAIRS = {"vi": ("v_g", "i_vi"), "atten": ("i_vi", "i_at"), "sum": ("i_at", "i_cg"),
@@ -149,7 +157,8 @@ def thd_deck(header, netlist):
              "xdut vdd 0 inp inn repp repn outp outn ibias en g0 g1 g2 litvane",
              "vinp srcp 0 dc 0 sin(0 0.5 15.625meg)", "vinn srcn 0 dc 0 sin(0 -0.5 15.625meg)", GAIN_PINS,
              ".save v(outp) v(outn)", ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
-             "tran 0.1n 704n 0 0.1n", "let vout = v(outp) - v(outn)", "wrdata thd.txt vout", ".endc", ".end"]
+             f"tran {THD_STEP * 1e9:g}n {THD_STOP * 1e9:g}n 0 {THD_STEP * 1e9:g}n", "let vout = v(outp) - v(outn)",
+             "wrdata thd.txt vout", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -172,8 +181,9 @@ def tone_deck(header, netlist):
 
 
 def pam5_deck(header, netlist, hybrid_path, replica_path, stop):
-    """The whole amplifier on the model's short PAM-5 record, echo and replica, 0 dB code."""
-    lines = ["* Model check: the transistors on the model's short PAM-5 record, 0 dB code",
+    """The whole amplifier on the model's PAM-5 record, echo and replica, 0 dB code."""
+    step = f"{PAM5_STEP * 1e9:g}n"
+    lines = ["* Model check: the transistors on the model's PAM-5 record, 0 dB code",
              f".include {header}", OPTIONS, f".include {netlist}", f".include {TOP}", surroundings(),
              "xdut vdd 0 inp inn repp repn outp outn ibias en g0 g1 g2 litvane",
              "ahyb %vd([hyb 0]) hybfile",
@@ -186,23 +196,42 @@ def pam5_deck(header, netlist, hybrid_path, replica_path, stop):
              "+ timescale=1 timerelative=false amplstep=false)",
              "bdacp 0 repp i = 0.5 * v(dac)", "bdacn 0 repn i = -0.5 * v(dac)", GAIN_PINS,
              ".save v(outp) v(outn)", ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
-             f"tran 0.1n {stop * 1e9:.3f}n 0 0.1n", "let vout = v(outp) - v(outn)", "wrdata pam5_short.txt vout",
+             f"tran {step} {stop * 1e9:.3f}n 0 {step}", "let vout = v(outp) - v(outn)", "wrdata pam5.txt vout",
              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
+def transistor_record(folder, times):
+    """The transistors' output at the model's sample times, their own output at rest taken off."""
+    record = measure.load_wrdata(folder / "pam5.txt")
+    if record["time"][-1] < times[-1] * (1 - 1e-9):
+        raise FitError(f"the PAM-5 run ends at {record['time'][-1]:.4g} s, the record at {times[-1]:.4g} s")
+    return np.interp(times, record["time"], record["vout"] - record["vout"][0])
+
+
 def pam5_comparison(folder, header, netlist, model):
-    """SNDR of the model and of the transistors on the same short record, noise left out of both."""
-    v_in, current, far, window = pam5.short_stimulus(model)
+    """The model and the transistors on the same PAM-5 windows, noise left out of both."""
+    v_in, current, far, windows = pam5.compare_stimulus(model)
     times = np.arange(v_in.size) / pam5.RATE
     pam5.write_pwl(folder / "pam5_hybrid.pwl", times, v_in)
     pam5.write_pwl(folder / "pam5_replica.pwl", times, current)
-    run(folder, "pam5_short", pam5_deck(header, netlist, folder / "pam5_hybrid.pwl",
-                                         folder / "pam5_replica.pwl", times[-1]))
-    record = measure.load_wrdata(folder / "pam5_short.txt")
-    transistor = np.interp(times, record["time"], record["vout"])
+    run(folder, "pam5", pam5_deck(header, netlist, folder / "pam5_hybrid.pwl", folder / "pam5_replica.pwl",
+                                  times[-1]))
+    transistor = transistor_record(folder, times)
     model_output = model.respond(v_in, current, 0, pam5.RATE)
-    return pam5.short_sndr(model_output, far, window), pam5.short_sndr(transistor, far, window)
+    np.save(folder / "pam5_records.npy", np.stack((v_in, current, model_output, transistor)))
+    return pam5.compare(model_output, transistor, far, windows)
+
+
+def print_comparison(result):
+    for index, (model_db, transistor_db) in enumerate(zip(result.model_db, result.transistor_db), start=1):
+        print(f"window{index}_model_db = {model_db:.3f}")
+        print(f"window{index}_transistor_db = {transistor_db:.3f}")
+    print(f"adc_phase_ns = {result.adc_phase / pam5.RATE * 1e9:.3f}")
+    print(f"pam5_model_db = {result.model_db[result.worst_window]:.3f}")
+    print(f"pam5_transistor_db = {result.transistor_db[result.worst_window]:.3f}")
+    print(f"pam5_error_db = {result.error_db:.3f}")
+    print(f"difference_db = {result.difference_db:.2f}")
 
 
 def mismatch_header(header):
@@ -453,11 +482,12 @@ def main(argv=None):
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--skip-transistor-thd", action="store_true",
-                        help="fit only; the model bench never uses this")
-    parser.add_argument("--record-corners", default="tt",
-                        help="corners at which the transistors also run the short PAM-5 record (comma list, or "
-                             "all); about 4 minutes a corner on the extracted core")
+    parser.add_argument("--compare", action="store_true",
+                        help="fit without the offset copies, then run the model and the transistors on the "
+                             "PAM-5 windows (the model_pam5 bench)")
+    parser.add_argument("--record-corners", default="",
+                        help="corners at which the model bench also runs the PAM-5 comparison (comma list, or "
+                             "all); signoff runs it in the model_pam5 bench instead")
     options = parser.parse_args(argv)
     for name in ("out", "header", "netlist"):
         if not getattr(options, name):
@@ -473,9 +503,14 @@ def main(argv=None):
     run(folder, "dc", dc_deck(header, netlist))
     run(folder, "ac", ac_deck(header, netlist))
     run(folder, "tone", tone_deck(header, netlist))
+    if options.compare:
+        model = fit_model(folder, options.corner)
+        model.save(folder / "model.json")
+        print_comparison(pam5_comparison(folder, header, netlist, model))
+        return 0
+
     (folder / "header_mismatch.spice").write_text(mismatch_header(header))
     sigma = offsets(run(folder, "offset", offset_deck(folder / "header_mismatch.spice", netlist)))
-
     model = fit_model(folder, options.corner)
     model.offset_sigma = sigma[0]
     model.notes["offset_sigma_12"] = sigma[12]
@@ -501,21 +536,19 @@ def main(argv=None):
     print(f"pam5_sndr_no_offset_db = {pam5.model_sndr(model, code=0, offset=0.0).sndr_db:.3f}")
     print(f"pam5_replica_peak_ua = {1e6 * record.replica_peak:.1f}")
     print("pam5 replica coefficients: " + " ".join(str(c) for c in record.coefficients))
-    if not options.skip_transistor_thd:
+
+    if options.corner in THD_CORNERS:
         run(folder, "thd", thd_deck(header, netlist))
         record = measure.load_wrdata(folder / "thd.txt")
         transistor = measure.thd_dbc(record["time"], record["vout"], TONE_HZ)
         print(f"thd_transistor_dbc = {transistor:.3f}")
         print(f"thd_error_db = {abs(thd - transistor):.3f}")
-        corners = options.record_corners.split(",")
-        if "all" in corners or options.corner in corners:
-            model_sndr, transistor_sndr = pam5_comparison(folder, header, netlist, model)
-            print(f"pam5_short_model_db = {model_sndr:.3f}")
-            print(f"pam5_short_transistor_db = {transistor_sndr:.3f}")
-            print(f"pam5_short_error_db = {abs(model_sndr - transistor_sndr):.3f}")
-        else:
-            print(f"short PAM-5 record on the transistors: not run at {options.corner} "
-                  f"(run at {options.record_corners})")
+    else:
+        print(f"transistor THD: not run at {options.corner}, only at {', '.join(THD_CORNERS)}, "
+              "where the model_thd_agreement row holds")
+    corners = options.record_corners.split(",")
+    if "all" in corners or options.corner in corners:
+        print_comparison(pam5_comparison(folder, header, netlist, model))
     return 0
 
 

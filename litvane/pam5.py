@@ -456,37 +456,86 @@ def echo_suppression(model, code=0, delay=REPLICA_DELAY, bits=10, records=RECORD
     return measure.echo_suppression_db(echoed - alone, cancelled - alone)
 
 
-# Short record for the transistors
+# Record for the transistors
 
-SHORT_SYMBOLS = 170
+COMPARE_WINDOWS = 3
+COMPARE_WINDOW_SYMBOLS = 170
+COMPARE_SYMBOLS = FIRST_SYMBOL + COMPARE_WINDOWS * COMPARE_WINDOW_SYMBOLS + TAIL_SYMBOLS
 
 
-def short_stimulus(model, code=0, delay=REPLICA_DELAY, bits=10, records=RECORDS):
-    """The first SHORT_SYMBOLS of the measured record with echo and the model's trained replica.
+@dataclass
+class Comparison:
+    adc_phase: int                  # samples after the symbol boundary, the transistors' best
+    model_db: list                  # SNDR in each window
+    transistor_db: list
+    error_db: float                 # largest |model - transistors| over the windows
+    worst_window: int
+    difference_db: float            # rms of model minus transistors over the output's rms, all windows
+
+
+def compare_stimulus(model, code=0, delay=REPLICA_DELAY, bits=10, records=RECORDS):
+    """The measured record's first COMPARE_SYMBOLS with echo and the model's trained replica.
 
     Returns the source volts and the replica current at RATE, the far-end symbols and the sampled
-    window. The replica is trained on the model's long training record, as for model_sndr.
+    windows, which follow one another. The replica is trained on the long training record, as for
+    model_sndr.
     """
     scale = input_scale(code)
     training = train(model, code, *read_records(records, "train"), 1.0, scale, True, delay)
-    far, near = (values[:SHORT_SYMBOLS] for values in read_records(records, "measure"))
+    far, near = (values[:COMPARE_SYMBOLS] for values in read_records(records, "measure"))
     coefficients, lsb = quantize(training.weights, bits)
     current, _ = dac_output(coefficients * lsb, transmit_steps(near), delay)
-    window = np.arange(FIRST_SYMBOL, SHORT_SYMBOLS - TAIL_SYMBOLS)
-    return hybrid(far, near, 1.0, scale), current, np.asarray(far), window
+    windows = [FIRST_SYMBOL + index * COMPARE_WINDOW_SYMBOLS + np.arange(COMPARE_WINDOW_SYMBOLS)
+               for index in range(COMPARE_WINDOWS)]
+    return hybrid(far, near, 1.0, scale), current, np.asarray(far), windows
 
 
-def short_sndr(output, far, window):
-    """SNDR of an output at RATE over the window, at its best ADC phase, as model_sndr measures it."""
-    output = np.asarray(output, dtype=float)
-    if output.ndim != 1 or output.size < (window[-1] + 1) * SAMPLES_PER_SYMBOL:
-        raise ValueError(f"the output holds {output.size} samples, the window needs "
-                         f"{(window[-1] + 1) * SAMPLES_PER_SYMBOL}")
-    if not np.all(np.isfinite(output)):
-        raise ValueError("the output holds nan or inf")
-    return max(measure.symbol_sndr_db(output[window * SAMPLES_PER_SYMBOL + adc], far[window],
-                                      TAPS_BEFORE, TAPS_AFTER)
-               for adc in range(SAMPLES_PER_SYMBOL))
+def _output(values, label, windows):
+    values = np.asarray(values, dtype=float)
+    needed = (max(window[-1] for window in windows) + 1) * SAMPLES_PER_SYMBOL
+    if values.ndim != 1 or values.size < needed:
+        raise ValueError(f"the {label} output holds {values.size} samples, the windows need {needed}")
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"the {label} output holds nan or inf")
+    return values
+
+
+def window_sndr(output, far, window, adc):
+    """SNDR of an output at RATE over one window of symbols, sampled adc samples into each symbol."""
+    return measure.symbol_sndr_db(output[window * SAMPLES_PER_SYMBOL + adc], far[window], TAPS_BEFORE, TAPS_AFTER)
+
+
+def best_phase(output, far, windows):
+    """The ADC phase with the highest SNDR over all the windows together."""
+    span = np.arange(min(window[0] for window in windows), max(window[-1] for window in windows) + 1)
+    scores = [window_sndr(output, far, span, adc) for adc in range(SAMPLES_PER_SYMBOL)]
+    return int(np.argmax(scores))
+
+
+def compare(model_output, transistor_output, far, windows):
+    """Both outputs at the transistors' best ADC phase in every window, the worst window held.
+
+    Both outputs must start from rest at zero, as the model's does: the transistors' own output at rest
+    is taken off before they are passed in.
+    """
+    if not windows:
+        raise ValueError("no windows to compare")
+    model_output = _output(model_output, "model", windows)
+    transistor_output = _output(transistor_output, "transistor", windows)
+    far = np.asarray(far)
+    adc = best_phase(transistor_output, far, windows)
+    model_db = [window_sndr(model_output, far, window, adc) for window in windows]
+    transistor_db = [window_sndr(transistor_output, far, window, adc) for window in windows]
+    errors = [abs(m - t) for m, t in zip(model_db, transistor_db)]
+    worst = int(np.argmax(errors))
+
+    span = slice(min(window[0] for window in windows) * SAMPLES_PER_SYMBOL,
+                 (max(window[-1] for window in windows) + 1) * SAMPLES_PER_SYMBOL)
+    reference = transistor_output[span] - np.mean(transistor_output[span])
+    difference = model_output[span] - transistor_output[span]
+    difference -= np.mean(difference)
+    ratio = np.mean(difference ** 2) / np.mean(reference ** 2)
+    return Comparison(adc, model_db, transistor_db, errors[worst], worst, float(10 * np.log10(ratio)))
 
 
 def largest_echo(model, code, limit=SNDR_LIMIT, high=4.0, steps=7, records=RECORDS):

@@ -288,3 +288,15 @@ def test_pam5_waveform_carries_the_drawn_offset(offset, change_db):
     shifted = pam5.model_sndr(model, echo_level=0.0, replica=False, offset=offset)
     assert shifted.offset == offset
     assert shifted.sndr_db - quiet.sndr_db == pytest.approx(change_db, abs=0.1)
+
+
+def test_transistor_record_starts_from_rest(tmp_path):
+    times = np.arange(0, 101) * 0.25e-9
+    write_record(tmp_path / "pam5.txt", ("time", "vout"), (times, 0.02 + 0.5 * np.sin(1e8 * times)))
+    grid = np.arange(0, 81) * 0.3e-9
+    assert fit.transistor_record(tmp_path, grid) == pytest.approx(0.5 * np.sin(1e8 * grid), abs=1e-3)
+    with pytest.raises(fit.FitError, match="ends at"):
+        fit.transistor_record(tmp_path, np.arange(0, 101) * 0.3e-9)
+    (tmp_path / "pam5.txt").write_text("time vout\n0 banana\n")
+    with pytest.raises(measure.MeasurementError):
+        fit.transistor_record(tmp_path, grid)

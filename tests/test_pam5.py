@@ -341,37 +341,87 @@ def test_largest_echo_of_a_model_that_never_holds():
     assert (level, result) == (0.0, None)
 
 
-def short_output(far, disturbance):
-    from litvane.pam5 import RATE, sampled
+def compare_records(count=None):
+    from litvane.pam5 import COMPARE_SYMBOLS, COMPARE_WINDOW_SYMBOLS, COMPARE_WINDOWS, RATE, sampled
+    far = np.asarray(read_records(RECORDS, "measure")[0][:count or COMPARE_SYMBOLS], dtype=float)
+    windows = [FIRST_SYMBOL + index * COMPARE_WINDOW_SYMBOLS + np.arange(COMPARE_WINDOW_SYMBOLS)
+               for index in range(COMPARE_WINDOWS)]
     signal = sampled(MODEL_FAR_VOLTS * partial_response(far), 1e-9)
-    return signal + disturbance * np.sin(2 * np.pi * 37.1e6 * np.arange(signal.size) / RATE)
+    time = np.arange(signal.size) / RATE
+    return far, windows, signal, np.sin(2 * np.pi * 37.1e6 * time), time
 
 
-def test_short_sndr_of_a_known_disturbance():
-    from litvane.pam5 import SHORT_SYMBOLS, short_sndr
-    far = np.asarray(read_records(RECORDS, "measure")[0][:SHORT_SYMBOLS], dtype=float)
-    window = np.arange(FIRST_SYMBOL, SHORT_SYMBOLS - TAIL_SYMBOLS)
-    signal_power = MODEL_FAR_VOLTS ** 2 * np.var(partial_response(far)[window])
-    for amplitude in (0.01, 0.02):
-        expected = 10 * np.log10(signal_power / (amplitude ** 2 / 2))
-        assert short_sndr(short_output(far, amplitude), far, window) == pytest.approx(expected, abs=1.0)
-    # the inverted output is refused, and so are a short and a garbled one
+def in_windows(time, windows, amplitudes):
+    """Amplitude of each window over its own symbols, 0 outside."""
+    symbol = (time / SYMBOL_PERIOD).astype(int)
+    result = np.zeros(time.size)
+    for window, amplitude in zip(windows, amplitudes):
+        result[(symbol >= window[0]) & (symbol <= window[-1])] = amplitude
+    return result
+
+
+@pytest.mark.parametrize("amplitudes, worst, error", [
+    ((0.02, 0.01, 0.01), 0, 6.02),
+    ((0.01, 0.01, 0.04), 2, 12.04),
+])
+@pytest.mark.parametrize("model_side", [True, False])
+def test_comparison_holds_the_worst_window(amplitudes, worst, error, model_side):
+    from litvane.pam5 import compare
+    far, windows, signal, sine, time = compare_records()
+    varied = signal + in_windows(time, windows, amplitudes) * sine
+    steady = signal + 0.01 * sine
+    model, transistor = (varied, steady) if model_side else (steady, varied)
+    result = compare(model, transistor, far, windows)
+    assert result.worst_window == worst
+    assert result.error_db == pytest.approx(error, abs=0.1)
+    assert len(result.model_db) == len(result.transistor_db) == 3
+
+
+def test_comparison_samples_both_at_the_transistors_phase():
+    # each side is clean at one phase only, the model at 3 and the transistors at 9
+    from litvane.pam5 import RATE, SAMPLES_PER_SYMBOL, compare
+    far, windows, signal, sine, time = compare_records()
+    phase = np.arange(signal.size) % SAMPLES_PER_SYMBOL
+    transistor = signal + 0.005 * sine + 0.05 * sine * (phase != 9)
+    model = signal + 0.01 * sine + 0.05 * sine * (phase != 3)
+    result = compare(model, transistor, far, windows)
+    assert result.adc_phase == 9
+    assert result.error_db == pytest.approx(20 * np.log10(0.06 / 0.005), abs=0.1)
+    assert all(m < t for m, t in zip(result.model_db, result.transistor_db))
+
+
+@pytest.mark.parametrize("gain", [1.1, 0.9])
+def test_comparison_difference_of_a_gain_error(gain):
+    from litvane.pam5 import compare
+    far, windows, signal, sine, _ = compare_records()
+    transistor = signal + 0.01 * sine
+    assert compare(gain * transistor, transistor, far, windows).difference_db == pytest.approx(-20.0, abs=1e-6)
+
+
+def test_comparison_refuses_bad_outputs():
+    from litvane.pam5 import compare
+    far, windows, signal, sine, _ = compare_records()
+    transistor = signal + 0.01 * sine
+    with pytest.raises(ValueError, match="windows need"):
+        compare(transistor, transistor[:5000], far, windows)
+    garbled = transistor.copy()
+    garbled[4000] = np.nan
+    with pytest.raises(ValueError, match="nan"):
+        compare(garbled, transistor, far, windows)
+    with pytest.raises(ValueError, match="no windows"):
+        compare(transistor, transistor, far, [])
     with pytest.raises(Exception, match="inverted"):
-        short_sndr(-short_output(far, 0.01), far, window)
-    with pytest.raises(ValueError):
-        short_sndr(short_output(far, 0.01)[:1000], far, window)
-    garbled = short_output(far, 0.01)
-    garbled[500] = np.nan
-    with pytest.raises(ValueError):
-        short_sndr(garbled, far, window)
+        compare(-transistor, -transistor, far, windows)
 
 
-def test_short_stimulus_cancels_on_a_linear_model():
-    from litvane.pam5 import RATE, short_sndr, short_stimulus
+def test_comparison_stimulus_cancels_on_a_linear_model():
+    from litvane.pam5 import COMPARE_SYMBOLS, RATE, compare_stimulus, window_sndr
     model = linear_model()
-    v_in, current, far, window = short_stimulus(model, delay=0.0)
-    assert v_in.size == current.size == far.size * 32
-    cancelled = short_sndr(model.respond(v_in, current, 0, RATE), far, window)
-    echoed = short_sndr(model.respond(v_in, np.zeros_like(current), 0, RATE), far, window)
-    assert cancelled > 40.0
-    assert echoed < 15.0
+    v_in, current, far, windows = compare_stimulus(model, delay=0.0)
+    assert v_in.size == current.size == far.size * 32 == COMPARE_SYMBOLS * 32
+    assert [window[0] for window in windows] == [FIRST_SYMBOL, FIRST_SYMBOL + 170, FIRST_SYMBOL + 340]
+    cancelled = model.respond(v_in, current, 0, RATE)
+    echoed = model.respond(v_in, np.zeros_like(current), 0, RATE)
+    for window in windows:
+        assert window_sndr(cancelled, far, window, 24) > 40.0
+        assert window_sndr(echoed, far, window, 24) < 15.0
