@@ -8,6 +8,7 @@ import argparse
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -15,7 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from litvane import measure, pam5
-from litvane.model import CODES, F_REF, STAGES, Model, ModelError, Stage, filtered
+from litvane.model import CODES, F_REF, REPLICA, STAGES, Model, ModelError, Stage, filtered
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "cells" / "litvane.spice"
@@ -125,12 +126,14 @@ def dc_deck(header, netlist):
 
 
 def ac_deck(header, netlist):
-    """Small-signal split and .noise at each code, from the bench's 50 ohm source."""
+    """Small-signal split and .noise at each code, from the bench's 50 ohm source, then from the replica port."""
     lines = ["* Model fit: small-signal split and input noise at the four gain codes",
              f".include {header}", OPTIONS, f".include {netlist}", split_cell(), surroundings(),
              "xdut vdd 0 inp inn repp repn outp outn ibias en g0 g1 g2 litvane_split",
              "* one differential source: the n side follows the p side inverted",
-             "vinp srcp 0 dc 0 ac 0.5", "einn srcn 0 srcp 0 -1", GAIN_PINS,
+             "vinp srcp 0 dc 0 ac 0.5", "einn srcn 0 srcp 0 -1",
+             "* replica port, off until its own run: i_repp - i_repn of 1 A",
+             "irepacp 0 repp dc 0 ac 0", "irepacn 0 repn dc 0 ac 0 180", GAIN_PINS,
              ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
     names = ("v_s = v(srcp) - v(srcn)", "v_g = v(inp) - v(inn)") + CURRENTS
     for index, code in enumerate(CODES):
@@ -146,6 +149,11 @@ def ac_deck(header, netlist):
         # each noise run adds a spectrum plot and an integrated plot
         lines += ["noise v(outp,outn) vinp dec 10 1meg 1g", f"setplot noise{2 * index + 1}",
                   f"wrdata noise_{_tag(code)}.txt onoise_spectrum"]
+        # the attenuator's share of the replica current at the fold nodes, main source off
+        lines += ["alter @vinp[acmag] = 0", "alter @irepacp[acmag] = 0.5", "alter @irepacn[acmag] = 0.5",
+                  "ac dec 20 1meg 3g", f"let {CURRENTS[1]}", "let i_at_re = real(i_at)", "let i_at_im = imag(i_at)",
+                  f"wrdata replica_{_tag(code)}.txt i_at_re i_at_im",
+                  "alter @vinp[acmag] = 0.5", "alter @irepacp[acmag] = 0", "alter @irepacn[acmag] = 0"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -291,9 +299,12 @@ def spiceinit(folder):
 def run(folder, name, deck):
     path = folder / f"{name}.sp"
     path.write_text(deck)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
+    (folder / f"{name}.log").write_text(log + f"\nngspice cpu seconds: {cpu:.1f}\n")
     bad = [line for line in log.splitlines()
            if re.search(r"\berror\b|too small|aborted|stepping failed|no such vector", line, re.I)]
     if result.returncode != 0 or bad:
@@ -409,6 +420,17 @@ def fit_model(folder, corner):
             notes[f"{tag}.{name}"] = {"poly_fit_error": poly_error, "filter_fit_error": error,
                                       "poles_mhz": [[round(p.real / 1e6, 1), round(p.imag / 1e6, 1)]
                                                     for p in stages[name].poles()]}
+
+        # replica current reaching the summing stage: what the attenuator's output does not take
+        replica = measure.load_wrdata(folder / f"replica_{tag}.txt")
+        if not np.allclose(replica["frequency"], freq):
+            raise FitError(f"the replica run at code {code} has other frequencies than the main ac run")
+        share = 1 - (replica["i_at_re"] + 1j * replica["i_at_im"])
+        numerator, denominator, error = fit_dynamics(freq, share, f"{tag} replica")
+        stages[REPLICA] = Stage([float(abs(share[0]) * np.sign(share[0].real))], numerator, denominator)
+        notes[f"{tag}.replica"] = {"gain": stages[REPLICA].slope, "filter_fit_error": error,
+                                   "poles_mhz": [[round(p.real / 1e6, 1), round(p.imag / 1e6, 1)]
+                                                 for p in stages[REPLICA].poles()]}
         codes[code] = stages
 
     # terms that grow with frequency, from the tone at the 0 dB code

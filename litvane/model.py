@@ -9,6 +9,8 @@ import numpy as np
 
 CODES = (-6, 0, 6, 12)
 STAGES = ("input", "vi", "atten", "sum", "load", "follower")
+# the replica current's way into the fold nodes, which the attenuator's output capacitance shares
+REPLICA = "replica"
 PAD_SECONDS = 200e-9
 F_REF = 1e9
 
@@ -108,13 +110,13 @@ class Model:
         stages = self.chain(code)
         if not math.isfinite(offset):
             raise ModelError(f"offset must be finite, got {offset!r}")
-        fold_offset = -offset / self.transimpedance(code)
+        fold_offset = -offset / float(np.prod([stages[name].slope for name in ("sum", "load", "follower")]))
 
         signal = v_in
         for name in STAGES:
             stage = stages[name]
             if name == "sum":
-                signal = signal - i_rep - fold_offset
+                signal = signal - filtered(stages[REPLICA].static(i_rep), rate, stages[REPLICA]) - fold_offset
             signal = filtered(stage.static(signal) + stage.dynamic(signal, rate), rate, stage)
         return signal
 
@@ -125,7 +127,7 @@ class Model:
     def transimpedance(self, code):
         """Z_T in ohms: output volts per ampere of i_repp - i_repn, sign taken out."""
         stages = self.chain(code)
-        return float(np.prod([stages[name].slope for name in ("sum", "load", "follower")]))
+        return float(np.prod([stages[name].slope for name in (REPLICA, "sum", "load", "follower")]))
 
     def main_response(self, freq, code):
         stages = self.chain(code)
@@ -137,7 +139,7 @@ class Model:
     def replica_response(self, freq, code):
         stages = self.chain(code)
         h = np.ones(np.shape(freq), dtype=complex) * -self.transimpedance(code)
-        for name in ("sum", "load", "follower"):
+        for name in (REPLICA, "sum", "load", "follower"):
             h = h * stages[name].response(freq)
         return h
 
@@ -209,7 +211,7 @@ class Model:
             raise ModelError(f"{path}: no such model file")
         try:
             data = json.loads(path.read_text())
-            codes = {int(code): {name: Stage(**stages[name]) for name in STAGES}
+            codes = {int(code): {name: Stage(**stages[name]) for name in STAGES + (REPLICA,)}
                      for code, stages in data["codes"].items()}
             noise = {int(code): [float(v) for v in values] for code, values in data["noise_density"].items()}
             model = cls(data["corner"], codes, [float(f) for f in data["noise_freq"]], noise,
@@ -221,7 +223,7 @@ class Model:
 
     def check(self):
         for code, stages in self.codes.items():
-            for name in STAGES:
+            for name in STAGES + (REPLICA,):
                 stage = stages.get(name)
                 if stage is None or not stage.poly:
                     raise ModelError(f"code {code}: stage {name} is missing")
@@ -252,6 +254,7 @@ class Model:
                 "sum": Stage([1.0]),
                 "load": Stage([transimpedance]),
                 "follower": Stage([1.0], denominator=[1.0, F_REF / pole_hz]),
+                REPLICA: Stage([1.0]),
             }
         freq = [1e5, 1e10]
         return cls(corner, codes, freq, {code: [noise_density] * 2 for code in gains})

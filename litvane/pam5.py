@@ -458,9 +458,12 @@ def echo_suppression(model, code=0, delay=REPLICA_DELAY, bits=10, records=RECORD
 
 # Record for the transistors
 
+# Both sides start from rest on the same stimulus, so the windows wait only for the echoes' and the far-end
+# taps' history. The transistors take about 1.3 s of CPU a symbol on the extracted core.
+COMPARE_FIRST_SYMBOL = max(ECHO_DELAYS) + TAPS_AFTER + 2
 COMPARE_WINDOWS = 3
-COMPARE_WINDOW_SYMBOLS = 170
-COMPARE_SYMBOLS = FIRST_SYMBOL + COMPARE_WINDOWS * COMPARE_WINDOW_SYMBOLS + TAIL_SYMBOLS
+COMPARE_WINDOW_SYMBOLS = 140
+COMPARE_SYMBOLS = COMPARE_FIRST_SYMBOL + COMPARE_WINDOWS * COMPARE_WINDOW_SYMBOLS + TAIL_SYMBOLS
 
 
 @dataclass
@@ -485,7 +488,7 @@ def compare_stimulus(model, code=0, delay=REPLICA_DELAY, bits=10, records=RECORD
     far, near = (values[:COMPARE_SYMBOLS] for values in read_records(records, "measure"))
     coefficients, lsb = quantize(training.weights, bits)
     current, _ = dac_output(coefficients * lsb, transmit_steps(near), delay)
-    windows = [FIRST_SYMBOL + index * COMPARE_WINDOW_SYMBOLS + np.arange(COMPARE_WINDOW_SYMBOLS)
+    windows = [COMPARE_FIRST_SYMBOL + index * COMPARE_WINDOW_SYMBOLS + np.arange(COMPARE_WINDOW_SYMBOLS)
                for index in range(COMPARE_WINDOWS)]
     return hybrid(far, near, 1.0, scale), current, np.asarray(far), windows
 

@@ -300,3 +300,14 @@ def test_transistor_record_starts_from_rest(tmp_path):
     (tmp_path / "pam5.txt").write_text("time vout\n0 banana\n")
     with pytest.raises(measure.MeasurementError):
         fit.transistor_record(tmp_path, grid)
+
+
+def test_replica_filter_acts_on_the_replica_path_only():
+    model = Model.linear({0: 1.0}, 2400.0, 1e12, 1e-9)
+    model.codes[0]["replica"] = Stage([0.5], denominator=[1.0, F_REF / 100e6])
+    assert model.transimpedance(0) == pytest.approx(1200.0)
+    assert abs(model.replica_response(np.array([100e6]), 0)[0]) == pytest.approx(1200.0 / math.sqrt(2), rel=1e-6)
+    assert abs(model.main_response(np.array([100e6]), 0)[0]) == pytest.approx(1.0, rel=1e-6)
+    output = model.respond(np.zeros(4000), np.full(4000, 100e-6), 0, RATE)
+    assert output[3000] == pytest.approx(-0.12, rel=1e-4)
+    assert model.respond(np.zeros(4000), np.zeros(4000), 0, RATE, offset=0.012)[3000] == pytest.approx(0.012, rel=1e-3)

@@ -341,10 +341,10 @@ def test_largest_echo_of_a_model_that_never_holds():
     assert (level, result) == (0.0, None)
 
 
-def compare_records(count=None):
-    from litvane.pam5 import COMPARE_SYMBOLS, COMPARE_WINDOW_SYMBOLS, COMPARE_WINDOWS, RATE, sampled
-    far = np.asarray(read_records(RECORDS, "measure")[0][:count or COMPARE_SYMBOLS], dtype=float)
-    windows = [FIRST_SYMBOL + index * COMPARE_WINDOW_SYMBOLS + np.arange(COMPARE_WINDOW_SYMBOLS)
+def compare_records():
+    from litvane.pam5 import COMPARE_FIRST_SYMBOL, COMPARE_SYMBOLS, COMPARE_WINDOW_SYMBOLS, COMPARE_WINDOWS, RATE, sampled
+    far = np.asarray(read_records(RECORDS, "measure")[0][:COMPARE_SYMBOLS], dtype=float)
+    windows = [COMPARE_FIRST_SYMBOL + index * COMPARE_WINDOW_SYMBOLS + np.arange(COMPARE_WINDOW_SYMBOLS)
                for index in range(COMPARE_WINDOWS)]
     signal = sampled(MODEL_FAR_VOLTS * partial_response(far), 1e-9)
     time = np.arange(signal.size) / RATE
@@ -419,7 +419,7 @@ def test_comparison_stimulus_cancels_on_a_linear_model():
     model = linear_model()
     v_in, current, far, windows = compare_stimulus(model, delay=0.0)
     assert v_in.size == current.size == far.size * 32 == COMPARE_SYMBOLS * 32
-    assert [window[0] for window in windows] == [FIRST_SYMBOL, FIRST_SYMBOL + 170, FIRST_SYMBOL + 340]
+    assert [window[0] for window in windows] == [16, 156, 296]
     cancelled = model.respond(v_in, current, 0, RATE)
     echoed = model.respond(v_in, np.zeros_like(current), 0, RATE)
     for window in windows:
