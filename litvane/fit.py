@@ -43,7 +43,7 @@ OFFSET_COPIES = 16
 THD_STEP = 0.1e-9
 THD_STOP = 704e-9
 THD_CORNERS = ("tt",)
-# transistors on the PAM-5 record: the output is read at RATE, so a coarser step leaves the SNDR as it is
+# transistors on the PAM-5 record, read at the model's rate; a 0.1 ns step moves their SNDR by 0.1 dB
 PAM5_STEP = 0.25e-9
 
 # each block's input and output in the split's records
