@@ -421,13 +421,7 @@ def fit_model(folder, corner):
                                       "poles_mhz": [[round(p.real / 1e6, 1), round(p.imag / 1e6, 1)]
                                                     for p in stages[name].poles()]}
 
-        # replica current reaching the summing stage: what the attenuator's output does not take
-        replica = measure.load_wrdata(folder / f"replica_{tag}.txt")
-        if not np.allclose(replica["frequency"], freq):
-            raise FitError(f"the replica run at code {code} has other frequencies than the main ac run")
-        share = 1 - (replica["i_at_re"] + 1j * replica["i_at_im"])
-        numerator, denominator, error = fit_dynamics(freq, share, f"{tag} replica")
-        stages[REPLICA] = Stage([float(abs(share[0]) * np.sign(share[0].real))], numerator, denominator)
+        stages[REPLICA], error = fit_replica(freq, measure.load_wrdata(folder / f"replica_{tag}.txt"), tag)
         notes[f"{tag}.replica"] = {"gain": stages[REPLICA].slope, "filter_fit_error": error,
                                    "poles_mhz": [[round(p.real / 1e6, 1), round(p.imag / 1e6, 1)]
                                                  for p in stages[REPLICA].poles()]}
@@ -451,6 +445,15 @@ def fit_model(folder, corner):
 
     noise_freq, density = fit_noise(folder)
     return Model(corner, codes, noise_freq, density, notes=notes)
+
+
+def fit_replica(freq, record, label):
+    """The replica current's share that reaches the summing stage, 1 - i_at / i_rep, from the replica port's run."""
+    if record["frequency"].shape != freq.shape or not np.allclose(record["frequency"], freq):
+        raise FitError(f"{label}: the replica run has other frequencies than the main ac run")
+    share = 1 - (record["i_at_re"] + 1j * record["i_at_im"])
+    numerator, denominator, error = fit_dynamics(freq, share, f"{label} replica")
+    return Stage([float(abs(share[0]) * np.sign(share[0].real))], numerator, denominator), error
 
 
 def input_density(noise, ac):

@@ -311,3 +311,16 @@ def test_replica_filter_acts_on_the_replica_path_only():
     output = model.respond(np.zeros(4000), np.full(4000, 100e-6), 0, RATE)
     assert output[3000] == pytest.approx(-0.12, rel=1e-4)
     assert model.respond(np.zeros(4000), np.zeros(4000), 0, RATE, offset=0.012)[3000] == pytest.approx(0.012, rel=1e-3)
+
+
+def test_replica_share_of_one_pole():
+    # the attenuator takes 1% at DC and more above 175 MHz: share = 0.99 / (1 + jf / 175 MHz)
+    freq = np.geomspace(1e6, 3e9, 140)
+    share = 0.99 / (1 + 1j * freq / 175e6)
+    record = {"frequency": freq, "i_at_re": (1 - share).real, "i_at_im": (1 - share).imag}
+    stage, error = fit.fit_replica(freq, record, "test")
+    assert stage.slope == pytest.approx(0.99, rel=1e-4)
+    assert stage.poles().real == pytest.approx([-175e6], rel=1e-3)
+    assert error < 1e-3
+    with pytest.raises(fit.FitError, match="other frequencies"):
+        fit.fit_replica(freq[:-1], record, "test")

@@ -104,3 +104,23 @@ The "before" figure at ss_hot is the model bench's command of the earlier build,
 header and netlist. The replica now reaches the fold nodes about 50 ps later than the model had it, while
 the DAC's timing stays at 0.54 ns after the hybrid's, so the echo residual grows at ss_hot. The model's THD
 against the transistors at tt is unchanged at 0.23 dB, since the THD record has no replica current.
+
+## Cost
+
+The transistors' THD now runs only at tt, where model_thd_agreement holds it, and the PAM-5 comparison is
+its own bench at tt. CPU seconds of each part (extracted core, one thread):
+
+| Part | Model bench, tt | Model bench, ss_hot | model_pam5, tt |
+|---|---|---|---|
+| DC split | 30.6 | 26.9 | 22.9 |
+| ac split, noise and replica port | 36.1 | 37.7 | 35.7 |
+| 25 MHz tone | 61.6 | 48.4 | 49.3 |
+| offset copies | 114.2 | 140.2 | |
+| transistor THD (0.1 ns, 704 ns) | 159.3 | | |
+| transistors on PAM-5 (438 symbols, 0.25 ns) | | | 621.4 |
+| Python and signoff | 10.0 | 9.1 | 9.8 |
+| Whole bench | 411.8 | 262.3 | 739.1 |
+
+Before, the model bench took 749.2 s at tt (with the THD and the 170-symbol PAM-5 run) and 448.9 s at ss_hot
+(with the THD). The Python parts take about 3 s of a bench: the fit 0.6 s, the two PAM-5 records 0.9 and
+0.8 s, the comparison's stimulus 0.6 s, so nothing there was worth cutting.
