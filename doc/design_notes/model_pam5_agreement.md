@@ -98,10 +98,13 @@ The replica path also moves the model's own PAM-5 figure, which the model bench 
 | Corner | Before | After | Z_T before / after |
 |---|---|---|---|
 | tt | 38.42 dB | 38.57 dB | 2.456 / 2.434 kOhm |
+| ss_cold | 37.36 dB | 37.23 dB | 2.58 / 2.561 kOhm |
 | ss_hot | 38.72 dB | 37.91 dB | 2.667 / 2.641 kOhm |
+| ff_cold | 39.96 dB | 39.87 dB | 2.27 / 2.246 kOhm |
 
-The "before" figure at ss_hot is the model bench's command of the earlier build, run by hand on the same
-header and netlist. The replica now reaches the fold nodes about 50 ps later than the model had it, while
+The "before" figures come from the model bench of the earlier build: at tt its run beside this one, at
+ss_hot its command run by hand on the same header and netlist, at ss_cold and ff_cold the README's table of
+the same drawing. The locked row (at least 34 dB) holds at every corner, with 3.2 dB to spare at ss_cold. The replica now reaches the fold nodes about 50 ps later than the model had it, while
 the DAC's timing stays at 0.54 ns after the hybrid's, so the echo residual grows at ss_hot. The model's THD
 against the transistors at tt is unchanged at 0.23 dB, since the THD record has no replica current.
 
@@ -121,6 +124,8 @@ its own bench at tt. CPU seconds of each part (extracted core, one thread):
 | Python and signoff | 10.0 | 9.1 | 9.8 |
 | Whole bench | 411.8 | 262.3 | 739.1 |
 
-Before, the model bench took 749.2 s at tt (with the THD and the 170-symbol PAM-5 run) and 448.9 s at ss_hot
-(with the THD). The Python parts take about 3 s of a bench: the fit 0.6 s, the two PAM-5 records 0.9 and
+The model bench took 220.3 s at ss_cold and 256.8 s at ff_cold. Before, it took 749.2 s at tt (with the THD
+and the 170-symbol PAM-5 run) and 448.9 s at ss_hot (with the THD). Over the four corners the two benches now
+take about 32 CPU-minutes, against about 35 before (ss_cold and ff_cold taken as ss_hot): the THD no longer
+runs at every corner, while the comparison runs two and a half times as many symbols. The Python parts take about 3 s of a bench: the fit 0.6 s, the two PAM-5 records 0.9 and
 0.8 s, the comparison's stimulus 0.6 s, so nothing there was worth cutting.
