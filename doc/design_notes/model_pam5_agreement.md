@@ -34,7 +34,7 @@ At about 1.3 s of CPU a symbol, three windows of 140 symbols keep the bench near
 
 ## Why the model read high through the edges
 
-On the honest comparison (one phase, same windows) the first model gave 0.70 dB and a difference waveform
+On the new comparison (one phase, three windows) the first model gave 0.70 dB and a difference waveform
 of -34.5 dB, -43 dB on the flat part of each symbol and -28 dB through the output edges. To find the block,
 the split amplifier ran on the first 215 symbols of the training record, with its replica (tt, extracted
 core, 0.25 ns), and the model was fed each block's recorded input:
@@ -102,9 +102,10 @@ The replica path also moves the model's own PAM-5 figure, which the model bench 
 | ss_hot | 38.72 dB | 37.91 dB | 2.667 / 2.641 kOhm |
 | ff_cold | 39.96 dB | 39.87 dB | 2.27 / 2.246 kOhm |
 
-The "before" figures come from the model bench of the earlier build: at tt its run beside this one, at
-ss_hot its command run by hand on the same header and netlist, at ss_cold and ff_cold the README's table of
-the same drawing. The locked row (at least 34 dB) holds at every corner, with 3.2 dB to spare at ss_cold. The replica now reaches the fold nodes about 50 ps later than the model had it, while
+The "before" figures come from the model bench of the earlier build: at tt its run beside this one, at ss_hot
+its command run by hand on the same header and netlist, at ss_cold and ff_cold the model table of the
+overview's Model section, on the same drawing. The locked row (at least 34 dB) holds at every corner, with 3.2
+dB to spare at ss_cold. The replica now reaches the fold nodes about 50 ps later than the model had it, while
 the DAC's timing stays at 0.54 ns after the hybrid's, so the echo residual grows at ss_hot. The model's THD
 against the transistors at tt is unchanged at 0.23 dB, since the THD record has no replica current.
 
@@ -127,5 +128,6 @@ its own bench at tt. CPU seconds of each part (extracted core, one thread):
 The model bench took 220.3 s at ss_cold and 256.8 s at ff_cold. Before, it took 749.2 s at tt (with the THD
 and the 170-symbol PAM-5 run) and 448.9 s at ss_hot (with the THD). Over the four corners the two benches now
 take about 32 CPU-minutes, against about 35 before (ss_cold and ff_cold taken as ss_hot): the THD no longer
-runs at every corner, while the comparison runs two and a half times as many symbols. The Python parts take about 3 s of a bench: the fit 0.6 s, the two PAM-5 records 0.9 and
-0.8 s, the comparison's stimulus 0.6 s, so nothing there was worth cutting.
+runs at every corner, while the comparison runs two and a half times as many symbols. The Python parts take
+about 3 s of a bench: the fit 0.6 s, the two PAM-5 records 0.9 and 0.8 s, the comparison's stimulus 0.6 s, so
+nothing there was worth cutting.
