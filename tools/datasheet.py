@@ -951,8 +951,8 @@ TIMING_ERRORS_NS = (-0.5, -0.25, 0.0, 0.25, 0.5)
 def section_pam5(run, function, left_out):
     if left_out:
         return LEFT_OUT.format(title="PAM-5 SNDR and the replica port")
-    names = ("pam5_sndr_db", "pam5_offset_mv", "pam5_sndr_no_offset_db", "pam5_short_model_db",
-             "pam5_short_transistor_db")
+    names = ("pam5_sndr_db", "pam5_offset_mv", "pam5_sndr_no_offset_db", "pam5_model_db",
+             "pam5_transistor_db", "difference_db")
     figures = {corner: figures_of(run.folder(corner), names, bench="model") for corner in run.corners}
     models = {}
     for corner in run.corners:
@@ -962,7 +962,7 @@ def section_pam5(run, function, left_out):
         except ValueError as error:
             raise DatasheetError(str(error)) from None
     sndr_rows = [(corner, f"{f['pam5_sndr_db']:.1f}", f"{f['pam5_offset_mv']:+.1f}", f"{f['pam5_sndr_no_offset_db']:.1f}",
-                  f"{f['pam5_short_model_db']:.1f}", f"{f['pam5_short_transistor_db']:.1f}")
+                  f"{f['pam5_model_db']:.1f}", f"{f['pam5_transistor_db']:.1f}", f"{f['difference_db']:.1f}")
                  for corner, f in figures.items()]
 
     codes = (-6, 0, 6, 12)
@@ -992,12 +992,15 @@ The model runs a 125 MBd PAM-5 stream with 75/25 partial response and four echoe
 0 dB code, with each corner's parameters, and cancels the echoes through the replica port with a fixed
 four-tap replica of 10-bit coefficients. The specification asks for at least 34 dB. The record carries one
 drawn output offset (a fixed-seed draw from the model's offset spread, entered at the fold nodes so that the
-load and the followers turn it into HD2). The short record is the first {pam5.SHORT_SYMBOLS} symbols with
-echo and replica, run through the model and through the transistors alike, without noise in either, since the
-devices are silent in transient.
+load and the followers turn it into HD2). The comparison runs the first {pam5.COMPARE_SYMBOLS} symbols of the
+record with echo and replica through the model and through the transistors alike, without noise in either,
+since the devices are silent in transient. Both outputs are sampled at the transistors' best ADC phase, the
+SNDR is taken over {pam5.COMPARE_WINDOWS} windows of {pam5.COMPARE_WINDOW_SYMBOLS} symbols, and the table gives the window
+where the two differ most, with the rms of the model-minus-transistor waveform over all windows against the
+output's rms.
 
-{table(("Corner", "SNDR, dB", "Drawn offset, mV", "SNDR without offset, dB", "Short record, model, dB",
-        "Short record, transistors, dB"), sndr_rows)}
+{table(("Corner", "SNDR, dB", "Drawn offset, mV", "SNDR without offset, dB", "Comparison, model, dB",
+        "Comparison, transistors, dB", "Difference waveform, dB"), sndr_rows)}
 
 {source_line(run)}
 
