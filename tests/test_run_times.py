@@ -9,13 +9,13 @@ import run_times
 from run_times import RunTimeError
 
 
-def make_run(top, relative, seconds, start=1_000_000.0):
+def make_run(top, relative, seconds, start=1_000_000.0, log="run.log"):
     folder = top / relative
     folder.mkdir(parents=True)
-    (folder / "run.log.cmd").write_text("ngspice -b run.sp\n")
-    (folder / "run.log").write_text("done\n")
-    os.utime(folder / "run.log.cmd", (start, start))
-    os.utime(folder / "run.log", (start + seconds, start + seconds))
+    (folder / f"{log}.cmd").write_text("ngspice -b run.sp\n")
+    (folder / log).write_text("done\n")
+    os.utime(folder / f"{log}.cmd", (start, start))
+    os.utime(folder / log, (start + seconds, start + seconds))
     return folder
 
 
@@ -24,7 +24,9 @@ def test_sums_each_bench_over_its_runs(tmp_path):
     make_run(tmp_path, "litvane/spec/thd/ss_hot", 60)
     make_run(tmp_path, "litvane/spec/gain/tt", 6)
     make_run(tmp_path, "litvane/faults/load_latch/tt", 30)
+    make_run(tmp_path, "litvane/spec/model/tt", 400, log="command.log")
     table = run_times.run_times(tmp_path)
+    assert table[("litvane", "model")] == [1, pytest.approx(400)]
     assert table[("litvane", "thd")] == [2, pytest.approx(180)]
     assert table[("litvane", "gain")] == [1, pytest.approx(6)]
     assert table[("litvane", "faults/load_latch")] == [1, pytest.approx(30)]
@@ -69,3 +71,10 @@ def test_files_written_before_the_command_line_do_not_count(tmp_path):
 def test_main_exits_non_zero_on_an_empty_folder(tmp_path, capsys):
     assert run_times.main([str(tmp_path)]) == 1
     assert "no run folders" in capsys.readouterr().err
+
+
+def test_a_folder_with_both_command_lines_fails(tmp_path):
+    folder = make_run(tmp_path, "litvane/spec/model/tt", 10, log="command.log")
+    (folder / "run.log.cmd").write_text("ngspice -b run.sp\n")
+    with pytest.raises(RunTimeError):
+        run_times.run_seconds(folder)

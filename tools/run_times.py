@@ -4,8 +4,8 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-# signoff writes the command line first and the logs as the run goes
-START = "run.log.cmd"
+# signoff writes the command line first (a deck's or a command bench's) and the logs as the run goes
+STARTS = ("run.log.cmd", "command.log.cmd")
 
 
 class RunTimeError(RuntimeError):
@@ -15,9 +15,10 @@ class RunTimeError(RuntimeError):
 def run_seconds(folder):
     """Seconds from a run's command line to the last file it wrote."""
     folder = Path(folder)
-    start = folder / START
-    if not start.is_file():
-        raise RunTimeError(f"{folder}: no {START}")
+    found = [folder / name for name in STARTS if (folder / name).is_file()]
+    if len(found) != 1:
+        raise RunTimeError(f"{folder}: {len(found)} of the command lines {' and '.join(STARTS)}, expected one")
+    start = found[0]
     return max(path.stat().st_mtime for path in folder.iterdir() if path.is_file()) - start.stat().st_mtime
 
 
@@ -36,7 +37,7 @@ def group_of(folder, top):
 def run_times(top):
     """{(configuration, part): [runs, seconds]} over every run folder below top."""
     top = Path(top)
-    folders = sorted(path.parent for path in top.rglob(START))
+    folders = sorted({path.parent for name in STARTS for path in top.rglob(name)})
     if not folders:
         raise RunTimeError(f"{top}: no run folders")
     table = defaultdict(lambda: [0, 0.0])
@@ -48,7 +49,7 @@ def run_times(top):
 
 
 def report(table):
-    lines = ["Run time of one-thread runs, from their folders (core-minutes):",
+    lines = ["Wall time of the one-thread runs, summed from their folders (core-minutes; a loaded machine reads high):",
              f"{'configuration':24} {'bench or part':24} {'runs':>5} {'core-min':>9}"]
     totals = defaultdict(float)
     for (config, part), (runs, seconds) in sorted(table.items(), key=lambda item: -item[1][1]):
