@@ -72,13 +72,13 @@ alterparam acrep=0
 
 * far end alone, then with echo, then with echo and replica
 reset
-tran 0.2n 3.04u 0 0.2n
+tran 0.2n 2.34u 0 0.2n
 let vout = v(outp) - v(outn)
 wrdata function_far.txt vout
 
 alterparam kecho=1
 reset
-tran 0.2n 3.04u 0 0.2n
+tran 0.2n 2.34u 0 0.2n
 let vout = v(outp) - v(outn)
 wrdata function_echo.txt vout
 
@@ -86,7 +86,7 @@ wrdata function_echo.txt vout
 if abs($phase_str) < 0.35
   alterparam krep=$krep_str
   reset
-  tran 0.2n 3.04u 0 0.2n
+  tran 0.2n 2.34u 0 0.2n
   let vout = v(outp) - v(outn)
   wrdata function_cancel.txt vout
 else

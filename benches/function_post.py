@@ -9,8 +9,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from litvane import measure, pam5
 
-# the burst starts at 1 us; skip its first echoes' settling, stop before the record ends
-WINDOW = (1.3e-6, 3.035e-6)
+# The burst starts at 0.3 us, clear of start-up at every corner. The window skips its first 300 ns, as
+# the echoes settle, and holds 217 symbols, because the residual is set by rare peaks.
+WINDOW = (0.6e-6, 2.335e-6)
 STEP = 0.25e-9
 
 folder = Path(os.environ.get("SIGNOFF_DIR", "."))

@@ -17,6 +17,7 @@ from litvane.pam5 import (
     TAIL_SYMBOLS,
     WINDOW_SYMBOLS,
     Training,
+    burst,
     DAC_FULL_SCALE,
     dac_lsb,
     dac_output,
@@ -285,8 +286,25 @@ def test_sweep_command_refuses_missing_model(tmp_path, capsys):
 
 def test_function_records_cover_the_bench():
     for name in ("function_far.pwl", "function_echo.pwl"):
-        assert pwl_span(CASES / name) == (0.0, pytest.approx(3.048e-6))
-        require_cover(CASES / name, 3.04e-6, 1.2e-9)
+        assert pwl_span(CASES / name) == (0.0, pytest.approx(2.348e-6))
+        require_cover(CASES / name, 2.34e-6, 1.2e-9)
+
+
+def test_function_records_refuse_a_run_past_their_end():
+    for name in ("function_far.pwl", "function_echo.pwl"):
+        with pytest.raises(ValueError, match="run needs 0 to 2.35e-06"):
+            require_cover(CASES / name, 2.34e-6, 10e-9)
+        with pytest.raises(ValueError, match="run needs 0 to 3.04e-06"):
+            require_cover(CASES / name, 3.04e-6)
+
+
+def test_function_burst_starts_after_start_up():
+    times, volts = burst(np.array([2, -1, 0]), np.array([1, 1, -2]), 0.3e-6)[0]
+    assert times[:2] == pytest.approx([0.0, 0.3e-6])
+    assert volts[:2] == pytest.approx([0.0, 0.0])
+    # first symbol 0.75 of level 2 at 0.2 V a level, reached one edge later
+    assert times[2] == pytest.approx(0.3e-6 + 1e-9)
+    assert volts[2] == pytest.approx(0.3)
 
 
 def test_record_ending_inside_the_run_fails():
@@ -297,7 +315,7 @@ def test_record_ending_inside_the_run_fails():
 def test_shift_counts_in_either_direction():
     for shift in (10e-9, -10e-9):
         with pytest.raises(ValueError, match="shift"):
-            require_cover(CASES / "function_echo.pwl", 3.04e-6, shift)
+            require_cover(CASES / "function_echo.pwl", 2.34e-6, shift)
 
 
 @pytest.mark.parametrize("name, message", [("record_backwards.pwl", "does not follow"),
