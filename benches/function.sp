@@ -20,8 +20,20 @@ vacn srcn hybn dc 0 ac {0.5 * acin} 180
 arep %vd([replica 0]) replicafile
 .model replicafile filesource (file="$ROOT/tests/cases/function_echo.pwl" amploffset=[0] amplscale=[1]
 + timeoffset={replica_delay} timescale=1 timerelative=false amplstep=false)
-bdacp 0 repp i = 0.5 * {krep} * v(replica)
-bdacn 0 repn i = -0.5 * {krep} * v(replica)
+
+* current-steering DAC output, clipped at the port's range
+* Each pin's total current (the stimulus's replica_dc plus this signal) stays within 0 and dac_full, the
+* way a steering DAC's code saturates. The corners are rounded over about dac_knee so that the Newton
+* steps see a continuous slope, and within 5 knees of a limit the error is below 7 nA.
+* Output impedance is the stimulus's rrepp and crepp, 1 MOhm and 0.3 pF on each pin. The cells are
+* cascoded PMOS sources, and a cascode at 150 uA keeps well above 1 MOhm, so 1 MOhm is the low end. The
+* 0.3 pF is the steering switches' drains and the route to the pin.
+.param dac_full=300u dac_knee=1u
+.func softplus(x) {max(x, 0) + ln(1 + exp(-abs(x)))}
+.func dacclip(x) {x - dac_knee * softplus((x - dac_full + replica_dc) / dac_knee)
++ + dac_knee * softplus((-replica_dc - x) / dac_knee)}
+bdacp 0 repp i = dacclip(0.5 * {krep} * v(replica))
+bdacn 0 repn i = dacclip(-0.5 * {krep} * v(replica))
 iacp 0 repp dc 0 ac {0.5 * acrep}
 iacn 0 repn dc 0 ac {0.5 * acrep} 180
 
@@ -32,7 +44,7 @@ vg2 g2 0 0
 
 .param kecho=0 krep=0 acin=0 acrep=0
 .param replica_delay=0.54n
-.save v(outp) v(outn) v(srcp) v(srcn)
+.save v(outp) v(outn) v(srcp) v(srcn) v(replica)
 .control
 set wr_singlescale
 set wr_vecnames
@@ -88,7 +100,9 @@ if abs($phase_str) < 0.35
   reset
   tran 0.2n 2.34u 0 0.2n
   let vout = v(outp) - v(outn)
-  wrdata function_cancel.txt vout
+  * signal current asked of one pin, before the DAC's limit
+  let replica_ua = 0.5e6 * $krep_str * v(replica)
+  wrdata function_cancel.txt vout replica_ua
 else
   echo "replica path phase $phase_str rad: no cancelling run"
 end
