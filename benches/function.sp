@@ -83,14 +83,15 @@ echo "path_lead_ns = $&path_lead_ns"
 alterparam acrep=0
 
 * far end alone, then with echo, then with echo and replica
+* The 0.3 ns step moves the suppression by 0.002 dB from 0.2 ns (design note "Function bench run time").
 reset
-tran 0.2n 2.34u 0 0.2n
+tran 0.3n 2.34u 0 0.3n
 let vout = v(outp) - v(outn)
 wrdata function_far.txt vout
 
 alterparam kecho=1
 reset
-tran 0.2n 2.34u 0 0.2n
+tran 0.3n 2.34u 0 0.3n
 let vout = v(outp) - v(outn)
 wrdata function_echo.txt vout
 
@@ -98,7 +99,7 @@ wrdata function_echo.txt vout
 if abs($phase_str) < 0.35
   alterparam krep=$krep_str
   reset
-  tran 0.2n 2.34u 0 0.2n
+  tran 0.3n 2.34u 0 0.3n
   let vout = v(outp) - v(outn)
   * signal current asked of one pin, before the DAC's limit
   let replica_ua = 0.5e6 * $krep_str * v(replica)
