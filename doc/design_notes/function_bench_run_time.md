@@ -27,10 +27,10 @@ CPU is from /usr/bin/time around `signoff sim` of the one bench at one corner, o
 other runs (load 9 to 12 on 8 cores), so it is known to a few percent. The peak replica current of the
 first run follows from its scale, since that deck did not print it.
 
-Moving the burst left the figure within 0.006 dB and saved only 2% of the CPU at tt, because the idle
-microsecond was cheap: its steps converge in one or two Newton iterations. The 0.3 ns step saved another
-9% (10% at ss_hot), so the bench now takes 1050 s at tt against 1181 s. Both runs are limited by the
-solver's own error control rather than by the step cap. The three runs at tt take 0.145 ns a step on
-average under the 0.2 ns cap and 0.166 ns under the 0.3 ns cap. ngspice also lowers trtol from 7 to 1 as
-soon as the circuit holds an XSPICE device (the filesource records), which tightens that control sevenfold.
-Feeding the records through plain PWL sources would lift it, and is the next lever on this bench's time.
+Moving the burst left the figure within 0.006 dB and saved only 2% of the CPU at tt. The runs hold 18% fewer
+time points (16.1k to 16.6k against 19.6k to 20.1k), so the idle microsecond was cheap and the burst's own
+steps carry the cost. The 0.3 ns step saved another 9% (10% at ss_hot), so the bench now takes 1050 s at tt
+against 1181 s. The steps are set by the solver's error control rather than by the cap: at tt they average
+0.145 ns under the 0.2 ns cap and 0.166 ns under the 0.3 ns cap. ngspice also lowers trtol from 7 to 1 as
+soon as the circuit holds an XSPICE device (the filesource records), which tightens that control. Feeding
+the records through plain PWL sources would lift it, and is the next lever on this bench's time.
