@@ -37,15 +37,21 @@ bdacn 0 repn i = dacclip(-0.5 * {krep} * v(replica))
 iacp 0 repp dc 0 ac {0.5 * acrep}
 iacn 0 repn dc 0 ac {0.5 * acrep} 180
 
-ven en 0 dc {vdd} pwl(0 0 20n 0 21n {vdd})
+* en through the pin's driver: high for the ac runs, low at the transients' operating point, so
+* that each transient starts powered down
+ven en_drive 0 dc {en_dc} pwl(0 0 20n 0 21n {vdd})
+ren en_drive en 50
 vg0 g0 0 {vdd}
 vg1 g1 0 0
 vg2 g2 0 0
 
-.param kecho=0 krep=0 acin=0 acrep=0
+.param kecho=0 krep=0 acin=0 acrep=0 en_dc={vdd}
 .param replica_delay=0.54n
 .save v(outp) v(outn) v(srcp) v(srcn) v(replica)
 .control
+* The filesource records would take the truncation-error tolerance from ngspice's 7 down to 1
+* (its default with XSPICE devices). Every other bench integrates at 7, and so does this one.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
@@ -81,17 +87,18 @@ echo "replica_kohm = $&replica_kohm"
 echo "replica_scale_ms = $&replica_scale_ms"
 echo "path_lead_ns = $&path_lead_ns"
 alterparam acrep=0
+alterparam en_dc=0
 
 * far end alone, then with echo, then with echo and replica
-* The 0.3 ns step moves the suppression by 0.002 dB from 0.2 ns (design note "Function bench run time").
+* A 0.5 ns cap moves the suppression by 0.03 dB from 0.3 ns (design note "Function bench run time").
 reset
-tran 0.3n 2.34u 0 0.3n
+tran 0.5n 2.34u 0 0.5n
 let vout = v(outp) - v(outn)
 wrdata function_far.txt vout
 
 alterparam kecho=1
 reset
-tran 0.3n 2.34u 0 0.3n
+tran 0.5n 2.34u 0 0.5n
 let vout = v(outp) - v(outn)
 wrdata function_echo.txt vout
 
@@ -99,7 +106,7 @@ wrdata function_echo.txt vout
 if abs($phase_str) < 0.35
   alterparam krep=$krep_str
   reset
-  tran 0.3n 2.34u 0 0.3n
+  tran 0.5n 2.34u 0 0.5n
   let vout = v(outp) - v(outn)
   * signal current asked of one pin, before the DAC's limit
   let replica_ua = 0.5e6 * $krep_str * v(replica)

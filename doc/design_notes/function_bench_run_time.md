@@ -34,3 +34,30 @@ against 1181 s. The steps are set by the solver's error control rather than by t
 0.145 ns under the 0.2 ns cap and 0.166 ns under the 0.3 ns cap. ngspice also lowers trtol from 7 to 1 as
 soon as the circuit holds an XSPICE device (the filesource records), which tightens that control. Feeding
 the records through plain PWL sources would lift it, and is the next lever on this bench's time.
+
+## Integration tolerance and a powered-down start
+
+ngspice lowers the truncation-error tolerance (trtol) from its default of 7 to 1 whenever a deck holds an
+XSPICE device, here the filesource records, and it overrides that with the variable xtrtol. The bench sets
+xtrtol=7, which is what every bench without such a device runs with. With it the cap on the step could also
+rise to 0.5 ns, since the error control now sets most steps. The same deck at tt, run by hand on the same
+netlist:
+
+| Run (function bench, tt, extracted core) | Suppression | Time points, far-end run | CPU |
+|---|---|---|---|
+| trtol 1, 0.3 ns cap | 28.807 dB | 14.1k | 1050 s |
+| trtol 7, 0.3 ns cap | 29.068 dB | 9.2k | 525 s |
+| trtol 7, 0.5 ns cap | 29.100 dB | 7.3k | 434 s |
+
+The looser tolerance moves the figure by 0.26 dB, under its own noise of about 0.48 dB and far from the
+20 dB row. We keep trtol 1 in the model's PAM-5 comparison, because there the figure is a difference of two
+waveforms near -44 dB, and trtol 7 moves the transistors' waveform by -48 dB (model_pam5 deck at tt, 289 s
+against 621 s of CPU).
+
+The enable pin is now driven through 50 ohm and is low at the operating point, so every transient starts
+from the powered-down state that the V/I drain and output holds define, and enable rises at 21 ns. Before,
+the operating point was taken with enable high and the 20 ns low pulse did not power the amplifier down.
+The ac runs that set the replica's scale keep enable high. With both changes (signoff sim, extracted core):
+29.057 dB at tt, 28.672 dB at ss_hot and 29.024 dB at ff_cold (ff_cold at the 0.3 ns cap), 466 s of CPU a
+corner at tt and ss_hot on a loaded machine. The operating point with enable low converges at ff_cold
+without the convergence shunt.
