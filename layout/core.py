@@ -604,7 +604,7 @@ VIA3 = (49, 0)
 
 
 def atten_piece(cell, x, y, well, inner, units, mirror, size):
-    """Half of each listed unit of one side, between two dummies tied to the well.
+    """Half of each listed unit of one side, with dummies tied to the well at both ends.
 
     A half-unit is pass x2, own-dump x2, other-dump x2, pass x2, each pair on its own drain stripe. Its
     partner half in the other row is drawn in mirror order (mirror), so the unit's pass device and both
@@ -619,10 +619,12 @@ def atten_piece(cell, x, y, well, inner, units, mirror, size):
         devices += [gate_pass, gate_pass, gate_dump, gate_dump, gate_dump, gate_dump, gate_pass, gate_pass]
         for drain in drains[::-1] if mirror else drains:
             nets += [drain, well]
-    stripes, fingers = with_dummies(nets, devices, well)
-
-    # the two dummies' heads are told apart, or mos_row would join them into one bus along the row
-    fingers = ["first dummy"] + fingers[1:-1] + ["last dummy"]
+    # The end units' pass and dump fingers keep their distance from the diffusion end and the well edge
+    # only with more than one dummy there. The ends' heads are told apart, or mos_row would join them
+    # into one bus along the row.
+    count = size["dummies"]
+    stripes = [well] * count + nets + [well] * count
+    fingers = ["first dummy"] * count + devices + ["last dummy"] * count
     outer = "top" if inner == "bottom" else "bottom"
     gate_nets = {net: net for net in size["lines"]}
     gate_nets.update({"first dummy": (well, "first"), "last dummy": (well, "last")})
@@ -660,6 +662,7 @@ def draw_atten():
         "link": 0.80,         # fp and fn joins between the rows, on Metal3
         "join": 0.60,         # dp and dn joins between the rows, at the centre
         "join_offset": 1.00,  # each join's distance from the centre line
+        "dummies": 2,         # at each end of every piece
     }
     cell = gdstk.Cell("litvane_atten")
     order = size["order"]
@@ -700,7 +703,9 @@ def draw_atten():
         for centre, net in row.stripes:
             if net == well:
                 rect(cell, METAL1, centre - STRIPE_M1 / 2, edge, centre + STRIPE_M1 / 2, far)
-        for left, right in ((row.stripes[0][0], row.stripes[1][0]), (row.stripes[-2][0], row.stripes[-1][0])):
+        dummies = size["dummies"]
+        for left, right in ((row.stripes[0][0], row.stripes[dummies][0]),
+                            (row.stripes[-1 - dummies][0], row.stripes[-1][0])):
             rect(cell, METAL1, left - STRIPE_M1 / 2, edge, right + STRIPE_M1 / 2, far)
 
     # Metal2 over each row: fn on top, the pieces' well nets in the middle, fp below
@@ -747,19 +752,16 @@ def draw_atten():
         enclosed_vias(cell, (top_box[0], low, top_box[2], high))
         reached[net] += [top_box[0], top_box[2]]
 
-    # each line runs between its outermost bridges; one that reaches none spans the rows
+    # Every line runs from the cell's left edge, where the drivers sit, to the end of the rows, so every
+    # line has the same length and crosses the same bridges; vss also lands on both sides of the ring.
     start = pieces[0]["row"].stripes[0][0] - 0.15
     end = pieces[1]["row"].stripes[-1][0] + 0.15
     for net, (low, high) in lines.items():
+        rect(cell, METAL2, ring[0], low, ring[2] if net == "vss" else end, high)
         if net == "vss":
-            rect(cell, METAL2, ring[0], low, ring[2], high)
             for side in (ring[0], ring[2] - RING):
                 enclosed_vias(cell, (side, low, side + RING, high))
-            x0, x1 = start, end
-        else:
-            x0, x1 = (min(reached[net]), max(reached[net])) if reached[net] else (start, end)
-            rect(cell, METAL2, x0, low, x1, high)
-        label(cell, METAL2, net, (x0 + x1) / 2, (low + high) / 2)
+        label(cell, METAL2, net, ring[0] + RING / 2, (low + high) / 2)
 
     # fp joined on the left and fn on the right, on Metal3 over the substrate ring
     for net, side in (("fp", ring[0]), ("fn", ring[2] - RING)):
