@@ -89,6 +89,26 @@ The steps and the THD do not move. The AC bench has no noise of its own, so the 
 0.4 MHz is the drawing's: the fold nodes carry 2.6 and 3.2 fF more wiring and the drains' wells are 3%
 larger. The fold pole alone is now at 188.3 MHz (ss_hot), and the row keeps 18.1 MHz of margin.
 
+## Line edges
+
+The atten_edges bench (tt) takes the attenuator's netlist from the configuration, so it runs on the
+extraction unless given --schematic. The schematic has no line wiring beyond the drivers' own 10 fF
+estimate; the extraction has the lines above, and that estimate on top of them. Turn-on is timed from each
+line's slot output to the line crossing 0.3 V.
+
+| atten_edges, tt | Schematic attenuator | Extracted attenuator |
+|---|---|---|
+| Slowest turn-on edge | 0.534 ns | 0.597 ns |
+| Turn-on edges of the pass lines | 0.492 to 0.534 ns | 0.549 to 0.597 ns |
+| Turn-on edges of the dump lines | 0.473 to 0.484 ns | 0.520 to 0.546 ns |
+| Shortest make-before-break overlap | 18.6 ns | 19.4 ns |
+| Smallest turn-off to turn-on ratio | 22.5 | 20.7 |
+| Hold margin | 3.82 ns | 3.78 ns |
+
+The lines' wiring slows every turn-on edge by 36 to 72 ps. The pass lines' edges spread over 48 ps against 42 ps on
+the schematic, so nearly all of the spread is the drivers' own and the equal lines add little to it. Every
+overlap and margin keeps its sign with room to spare.
+
 ## Problems met on the way
 
 - The first version of the line drawing asserted that every line had at least one bridge. The layout_slip
