@@ -16,8 +16,11 @@ dump have the same mean distance from the end, and a length-of-diffusion or well
 falls off linearly along the row cancels between them. What is left is the curvature of that fall-off,
 and the own-dump pair sitting one pair (2.36 um) nearer the end than the other-dump pair. Both are the same
 in the dp and dn halves of a unit pair, because every half has its mirror image about the array's centre,
-so they can move a unit's weight but not offset one side against the other. The inner units (f, g0, g1a,
-g1b, g2b, g2c) see continuous diffusion on both sides and are not affected.
+so they can move a unit's weight but not offset one side against the other. Both ends of a piece now
+look alike (two dummies, then the well's edge 0.62 um on), and the unit order puts g2a and g2d, g1a and g1b,
+g2b and g2c, and f and g0 at the same distance from their nearest end. The inner units see the ends only
+through the tail of the effect, where their pass and dump fingers differ by a tenth as much (0.0025 per um
+for g1a in the scale below).
 
 The kit's sg13_hv_pmos card sets its stress and well-proximity parameters to zero, so no simulation here
 shows either effect. As a scale, with the usual 1/(SA + L/2) dependence of the stress terms the difference
@@ -105,9 +108,9 @@ line's slot output to the line crossing 0.3 V.
 | Smallest turn-off to turn-on ratio | 22.5 | 20.7 |
 | Hold margin | 3.82 ns | 3.78 ns |
 
-The lines' wiring slows every turn-on edge by 36 to 72 ps. The pass lines' edges spread over 48 ps against 42 ps on
-the schematic, so nearly all of the spread is the drivers' own and the equal lines add little to it. Every
-overlap and margin keeps its sign with room to spare.
+The lines' wiring slows every turn-on edge by 36 to 72 ps. The pass lines' edges spread over 48 ps
+against 42 ps on the schematic, so nearly all of the spread is the drivers' own and the equal lines add
+little to it. Every overlap and margin keeps its sign with room to spare.
 
 ## Problems met on the way
 
