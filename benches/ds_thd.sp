@@ -12,8 +12,10 @@ vg2 g2 0 0
 
 .save v(outp) v(outn) v(inp) v(inn)
 .control
-* three periods to settle, eight to measure, as the thd bench
-tran 0.1n 704n 0 0.1n
+* three periods to settle and one that thd_post measures, as the thd bench, but at 0.1 ns: the amplitude
+* sweep reaches clipping, where a 0.2 ns step was not checked (design note "Cost of the THD transients and
+* the planted faults")
+tran 0.1n 256n 0 0.1n
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 set wr_singlescale

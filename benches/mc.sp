@@ -63,7 +63,8 @@ alterparam bit1=0
 alterparam bit2=0
 alterparam tone=1
 reset
-tran 0.1n 704n 0 0.1n
+* three periods to settle, one to measure, at a 0.2 ns step (design note "Cost of the THD transients and the planted faults")
+tran 0.2n 256n 0 0.2n
 let vout = v(outp) - v(outn)
 wrdata mc_thd.txt vout
 .endc

@@ -8,6 +8,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from litvane import measure
 
 TONE_HZ = 15.625e6
+# the deck settles three periods and records one more (design note "Cost of the THD transients and the planted faults")
+PERIODS = 1
 STEP_LIMITS_DB = (5.7, 6.3)
 THD_LIMIT_DBC = -38.0
 CODES = {"m6": -6, "0": 0, "6": 6, "12": 12}
@@ -24,7 +26,7 @@ for name, code in CODES.items():
 steps = measure.gain_steps_db(gains)
 worst_name, worst_error = measure.worst_step_error_db(steps)
 record = measure.load_wrdata(folder / "mc_thd.txt")
-thd = measure.thd_dbc(record["time"], record["vout"], TONE_HZ)
+thd = measure.thd_dbc(record["time"], record["vout"], TONE_HZ, periods=PERIODS)
 
 steps_meet = all(STEP_LIMITS_DB[0] <= step <= STEP_LIMITS_DB[1] for step in steps.values())
 for name, step in steps.items():

@@ -11,8 +11,8 @@ vg2 g2 0 0
 
 .save v(outp) v(outn) v(inp) v(inn)
 .control
-* three periods to settle, eight to measure
-tran 0.1n 704n 0 0.1n
+* three periods to settle, one to measure, at a 0.2 ns step (design note "Cost of the THD transients and the planted faults")
+tran 0.2n 256n 0 0.2n
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 set wr_singlescale

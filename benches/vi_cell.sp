@@ -41,8 +41,9 @@ echo "drain_ma = $&drain_ma"
 echo "source_v = $&source_v"
 echo "drain_v = $&drain_v"
 
-* three periods to settle, eight to measure
-tran 0.1n 704n 0 0.1n
+* three periods to settle, one to measure, at 0.1 ns: a 0.2 ns step moves this figure by several times
+* its numerical noise (design note "Cost of the THD transients and the planted faults")
+tran 0.1n 256n 0 0.1n
 let idiff = i(vmeter_p) - i(vmeter_n)
 let vin = v(inp) - v(inn)
 wrdata vi_cell_tone.txt vin idiff

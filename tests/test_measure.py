@@ -73,6 +73,18 @@ def test_fewer_periods_and_harmonics():
     assert levels[2] == pytest.approx(-60.0, abs=0.05)
 
 
+def test_one_period_after_settling():
+    # The THD benches settle three periods and measure the fourth at a 0.2 ns step (320 points a period).
+    t, v = jittered_tone({1: 1.0, 3: dbc(-42.0), 5: dbc(-52.0)}, periods=4, steps=320)
+    levels = harmonics_dbc(t, v, TONE, periods=1)
+    assert levels[3] == pytest.approx(-42.0, abs=0.05)
+    assert levels[5] == pytest.approx(-52.0, abs=0.05)
+    expected = 10 * np.log10(10 ** -4.2 + 10 ** -5.2)
+    assert thd_dbc(t, v, TONE, periods=1) == pytest.approx(expected, abs=0.05)
+    assert thd_dbc(t, -v, TONE, periods=1) == pytest.approx(expected, abs=0.05)
+    assert fundamental_amplitude(t, 2 * v, TONE, periods=1) == pytest.approx(2.0, rel=1e-3)
+
+
 # Swapped polarity
 
 def test_inverted_tone_keeps_thd():

@@ -81,10 +81,13 @@ bandwidth is 168.5 MHz at ss_hot (stretch 250 MHz). Three attempts at each are r
 and bandwidth stretch rows". The best reach -43.4 dBc worst case, and 251.9 MHz at the cost of the crossed THD
 and step rows, both on the schematic. None was kept. Both rows are limited at the V/I drains.
 
-Two planted faults are in circuits. load_latch (cross pair widened to alpha 2.4 in schematic and layout) is
-caught by the load DC sweep row. short_attenuator_unit (one +12 dB unit's pass drain on the wrong fold node,
-in schematic and layout alike, so LVS still matches) is caught by the model's +6 to +12 dB step (4.90 dB at
-tt on the first drawing; the gain bench gives 5.13 dB on this one).
+Two planted faults are in circuits, each aimed at a project row of its own at tt without samples, on the same
+figure as the row it stands for, so that a fault reruns one corner and not every corner and sample (design
+note "Cost of the THD transients and the planted faults"). load_latch (cross pair widened to alpha 2.4 in
+schematic and layout) is caught by the load DC sweep's gap at tt (load_no_latch_fault: 1808.5 mV against
+1 mV). short_attenuator_unit (one +12 dB unit's pass drain on the wrong fold node, in schematic and layout
+alike, so LVS still matches) is caught by the model's +6 to +12 dB step at tt (model_step_6_12_fault: 4.90 dB
+against 5.7 dB; the gain bench gives 5.13 dB).
 
 ### Corner crossings
 
@@ -320,7 +323,9 @@ corners, about 12 minutes on 8 cores).
 
 CI runs `.ci/run` on a fresh clone: it installs make and the Python packages, then `make check`, which draws
 the core and runs every configuration. Corners and samples run side by side, one ngspice thread each, and the
-THD window is eight periods after three of settling. In a clean-clone run with an empty HOME on 8 cores, the
+THD benches measure one period after three of settling, at a 0.2 ns step (vi_cell and ds_thd at 0.1 ns),
+which moves no THD figure by more than 0.003 dB from the former eight periods at 0.1 ns in under a third of
+the CPU (design note "Cost of the THD transients and the planted faults"). In a clean-clone run with an empty HOME on 8 cores, the
 locked configuration's spec check took 1562 s (about 26 minutes) and its two planted faults 567 s, and the
 run had reached 36 minutes by the end of the locked configuration.
 Most of it is the function bench (its three 3 us transients take 12 to 17 minutes a corner on the extracted
