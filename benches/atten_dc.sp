@@ -11,6 +11,11 @@ xdut vdd 0 dp dn fold_p fold_n pass0 dump0 pass1a dump1a pass1b dump1b pass2a du
 xsum 0 vcg repn repp lp ln litvane_sum
 xload vdd 0 lp ln litvane_load
 xsf vdd 0 vbf lp ln outp outn litvane_sf
+* the top cell's n-well junctions on signal nodes
+xwell_dp dp 0 ddnwpsub w=81.78u l=8.58u mf=2
+xwell_dn dn 0 ddnwpsub w=81.78u l=8.58u mf=2
+xwell_sn sn 0 ddnwpsub w=19.18u l=26.92u mf=2
+xwell_sp sp 0 ddnwpsub w=19.18u l=26.92u mf=2
 vmeter_p drain_p dp 0
 vmeter_n drain_n dn 0
 vfold_p fold_p repn 0

@@ -40,8 +40,10 @@ FIT_PERIODS = (3, 3)
 OFFSET_COPIES = 16
 
 # transistor THD at the thd row's conditions, only where the model_thd_agreement row holds
-THD_STEP = 0.1e-9
-THD_STOP = 704e-9
+THD_STEP = 0.2e-9
+THD_STOP = 256e-9
+# the thd bench's window: three periods to settle, one measured
+THD_PERIODS = 1
 THD_CORNERS = ("tt",)
 # transistors on the PAM-5 record, read at the model's rate; a 0.1 ns step moves their SNDR by 0.1 dB
 PAM5_STEP = 0.25e-9
@@ -565,7 +567,7 @@ def main(argv=None):
     if options.corner in THD_CORNERS:
         run(folder, "thd", thd_deck(header, netlist))
         record = measure.load_wrdata(folder / "thd.txt")
-        transistor = measure.thd_dbc(record["time"], record["vout"], TONE_HZ)
+        transistor = measure.thd_dbc(record["time"], record["vout"], TONE_HZ, periods=THD_PERIODS)
         print(f"thd_transistor_dbc = {transistor:.3f}")
         print(f"thd_error_db = {abs(thd - transistor):.3f}")
     else:

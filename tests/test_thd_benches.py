@@ -29,3 +29,13 @@ def test_deck_records_settling_and_the_measured_periods(deck, post):
     step, stop, largest = (seconds(value) for value in runs[0])
     assert stop == pytest.approx((SETTLE_PERIODS + periods) / TONE_HZ, rel=1e-9)
     assert step == largest <= LARGEST_STEP * (1 + 1e-9)
+
+
+def test_model_bench_runs_the_transistors_as_the_thd_bench():
+    from litvane import fit
+
+    script = (BENCHES / "thd_post.py").read_text()
+    assert fit.THD_PERIODS == int(re.search(r"(?m)^PERIODS = (\d+)$", script).group(1))
+    bench = re.findall(r"(?m)^tran\s+.*$", (BENCHES / "thd.sp").read_text())
+    deck = re.findall(r"(?m)^tran\s+.*$", fit.thd_deck("header.spice", "netlist.spice"))
+    assert len(bench) == 1 and [line.split() for line in deck] == [line.split() for line in bench]
