@@ -371,6 +371,7 @@ def draw_load():
         "diode": {"width": 13.0, "length": 1.0, "fingers": 2},   # xmd1, xmd2, totals per device
         "cross": {"width": 7.8, "length": 1.0, "fingers": 2},    # xmx1, xmx2
         "shunt": {"width": 1.0, "length": 34.0},                 # xrsh, one straight rppd body
+        "vdd_strap": 0.80,                                       # Metal3, cross row's vdd track to the diodes'
     }
     cell = gdstk.Cell("litvane_load")
 
@@ -395,13 +396,23 @@ def draw_load():
     ring = tap_ring(cell, "ntap", left, cross.bbox[1] - clearance - RING, right, diode.bbox[3] + clearance + RING)
     grow(cell, THICKOX, ring, TGO_OVER_ACTIV)
     well = grow(cell, NWELL, ring, NWELL_OVER_NTAP)
-    label(cell, METAL1, "vdd", (ring[0] + ring[2]) / 2, ring[3] - RING / 2)
 
     # vdd tracks out onto both sides of the ring
     for low, high in (diode_tracks["vdd"], cross_tracks["vdd"]):
         rect(cell, METAL2, ring[0], low, ring[2], high)
         for side in (ring[0], ring[2] - RING):
             vias(cell, side, low + VIA_ENCLOSURE, side + RING, high - VIA_ENCLOSURE)
+        label(cell, METAL2, "vdd", (ring[0] + ring[2]) / 2, (low + high) / 2)
+
+    # The pin is on the vdd tracks, never the ring: its 0.36 um of Metal1 takes only 0.36 mA, and the load
+    # draws 0.77 mA at ss_hot. A Metal3 strap joins the two tracks, so the cross row is fed past the ring
+    # whichever track the top cell joins.
+    middle = (ring[0] + ring[2]) / 2
+    strap_width = size["vdd_strap"]
+    low, high = cross_tracks["vdd"][0], diode_tracks["vdd"][1]
+    rect(cell, METAL3, middle - strap_width / 2, low, middle + strap_width / 2, high)
+    for low, high in (diode_tracks["vdd"], cross_tracks["vdd"]):
+        via_stack(cell, (middle - strap_width / 2, low, middle + strap_width / 2, high), (2,))
 
     # gate buses onto their tracks
     for row, table in ((diode, diode_tracks), (cross, cross_tracks)):
@@ -660,7 +671,7 @@ def draw_atten():
         "well_gap": 2.0,      # between the two wells of a row (NW.b1, 1.8)
         "ptap_gap": 0.70,     # n-well to the substrate ring (NW.f1, 0.62)
         "link": 0.80,         # fp and fn joins between the rows, on Metal3
-        "join": 0.60,         # dp and dn joins between the rows, at the centre
+        "join": 0.80,         # dp and dn joins between the rows, at the centre, 0.77 um at least
         "join_offset": 1.00,  # each join's distance from the centre line
         "dummies": 2,         # at each end of every piece
     }
