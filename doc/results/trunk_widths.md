@@ -13,30 +13,40 @@ moves a drain or fold trunk up to about 1.8 mA at the 0 dB code's full-scale pea
 figure. Where a trunk's current depends on where the top cell joins it, the table takes the worst joint,
 which puts the whole node through one track.
 
+The fold nodes carry more than the array's current. Each fold sink draws 1.520 mA at ss_hot, 1.535 mA at
+ff, 85 C and 1.511 mA at ff_cold (op bench, `isink_ma`, schematic), which is the array's 0.99 to 1.05 mA,
+the common-gate stage's 0.31 to 0.38 mA and the replica port's 150 uA DC. Any trunk that can carry the
+whole sink current, or the V/I tail's 1.05 mA, is therefore at least 0.77 um wide on Metal2 to Metal4
+(1.535 mA at 2 mA/um) with at least four vias a level (1.6 mA).
+
 | Cell | Trunk | Metal, width | DC current, mA (ss_hot / ff 85 C / ff_cold) | Limit, mA |
 |---|---|---|---|---|
-| litvane_atten | fp, fn fold track over each row | Metal2, 1.35 um | 0.99 / 1.05 / 1.05 (whole node) | 2.70 |
-| litvane_atten | fp, fn link between the rows | Metal3, 0.80 um, 6 Via2 each end | 0.49 / 0.52 / 0.52 (one row) | 1.60 (vias 2.4) |
+| litvane_atten | fp, fn fold track over each row | Metal2, 1.35 um | 1.52 / 1.54 / 1.51 (whole node) | 2.70 |
+| litvane_atten | fp, fn link between the rows | Metal3, 0.80 um, 6 Via2 each end | 1.03 / 1.01 / 0.99 (the node less one row's array) | 1.60 (vias 2.4) |
 | litvane_atten | dp, dn well track over each half row | Metal2, 1.35 um | 0.99 / 1.05 / 1.05 (whole side) | 2.70 |
-| litvane_atten | dp, dn join between the rows | Metal3, 0.60 um, 3 Via2 each end | 0.49 / 0.52 / 0.52 (one half) | 1.20 (vias 1.2) |
-| litvane_atten | dn jumper under the dp join | Metal4, 1.35 um, 3 Via3 each end | 0.49 / 0.52 / 0.52 | 2.70 (vias 1.2) |
+| litvane_atten | dp, dn join between the rows | Metal3, 0.80 um, 6 Via2 each end | 0.49 / 0.52 / 0.52 (one half) | 1.60 (vias 2.4) |
+| litvane_atten | dn jumper over the dp join | Metal4, 1.35 um, 6 Via3 each end | 0.49 / 0.52 / 0.52 | 2.70 (vias 2.4) |
 | litvane_atten | n-tap row of each half row, beside the well track | Metal1, 0.36 um | up to 0.2 (its share beside the well track) | 0.36 |
 | litvane_atten | source and drain stripe, two fingers | Metal1, 0.26 um, 17 contacts | 0.03 | 0.36 |
 | litvane_vi | sn, sp source track | Metal2, 5.15 um | 0.99 / 1.05 / 1.05 | 10.3 |
 | litvane_vi | dn, dp drain track | Metal2, 2.40 um | 0.99 / 1.05 / 1.05 | 4.80 |
-| litvane_sum | lp, fp, fn, ln track | Metal2, 2.15 um | 0.38 / 0.34 / 0.31 | 4.30 |
+| litvane_sum | lp, ln track | Metal2, 2.15 um | 0.38 / 0.34 / 0.31 | 4.30 |
+| litvane_sum | fp, fn track | Metal2, 2.15 um | 1.52 / 1.54 / 1.51 (whole node) | 4.30 |
 | litvane_load | lp, ln track over the diodes | Metal2, 1.835 um | 0.24 / 0.21 / 0.19 | 3.67 |
-| litvane_load | vdd track over the diodes | Metal2, 1.83 um | 0.48 / 0.42 / 0.39 | 3.66 |
+| litvane_load | vdd track over the diodes, pin | Metal2, 1.83 um | 0.77 / 0.68 / 0.63 (whole load) | 3.66 |
 | litvane_load | lp, ln track over the cross pair | Metal2, 0.965 um | 0.14 / 0.13 / 0.12 | 1.93 |
-| litvane_load | vdd track over the cross pair | Metal2, 0.97 um | 0.29 / 0.26 / 0.24 | 1.94 |
+| litvane_load | vdd track over the cross pair, pin | Metal2, 0.97 um | 0.77 / 0.68 / 0.63 (whole load) | 1.94 |
+| litvane_load | vdd strap between the two tracks | Metal3, 0.80 um, 4 Via2 on the cross track, 8 on the diodes' | 0.48 / 0.42 / 0.39 (the diodes, fed from the cross track) | 1.60 (vias 1.6) |
 | litvane_load | lp, ln spine to the shunt | Metal2, 0.60 um | none (the shunt carries signal only) | 1.20 |
-| litvane_load | vdd n-tap ring, if fed only at its label | Metal1, 0.36 um | 0.38 / 0.34 / 0.31 (each side of the ring) | 0.36 |
+| litvane_load | vdd n-tap ring, beside the strap | Metal1, 0.36 um | at most 0.24 / 0.21 / 0.20 (half the diodes' current a side) | 0.36 |
 
-Every trunk is within the rule but one. The load's vdd ring is 0.36 um of Metal1 and carries the vdd
-label, so if the top cell feeds the load there, each side of the ring takes half of the load's 0.77 mA at
-ss_hot, 6% over the 0.36 mA limit. Fed on its two vdd Metal2 tracks, which run out to the ring's edges,
-the ring carries nothing. The attenuator's tap rows run beside the well tracks and take about a fifth of
-what runs along them, by the ratio of the two metals' sheet resistances (110 and 88 mOhm/sq) and widths.
+Every trunk is within the rule. The load's vdd pin is on its two Metal2 vdd tracks, which a Metal3 strap
+joins in the middle of the cell, so the top cell can feed either track. The n-tap ring is no longer a
+supply path: it only runs beside the strap between the two tracks, and even with the strap left out it would
+take at most half of the diodes' 0.48 mA a side. Before, the pin was on the ring's 0.36 um of Metal1, and
+each side of the ring would have carried half of the load's 0.77 mA at ss_hot, 6% over its 0.36 mA. The
+attenuator's tap rows run beside the well tracks and take about a fifth of what runs along them, by the
+ratio of the two metals' sheet resistances (110 and 88 mOhm/sq) and widths.
 
 The widths of litvane_vi, litvane_sum and litvane_load are those that layout/core.py draws at the time
 of writing; the currents do not depend on the drawing.
