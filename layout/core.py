@@ -404,9 +404,8 @@ def draw_load():
             vias(cell, side, low + VIA_ENCLOSURE, side + RING, high - VIA_ENCLOSURE)
         label(cell, METAL2, "vdd", (ring[0] + ring[2]) / 2, (low + high) / 2)
 
-    # The pin is on the vdd tracks, never the ring: its 0.36 um of Metal1 takes only 0.36 mA, and the load
-    # draws 0.77 mA at ss_hot. A Metal3 strap joins the two tracks, so the cross row is fed past the ring
-    # whichever track the top cell joins.
+    # The pin is on the vdd tracks, never on the ring, whose 0.36 um of Metal1 takes only 0.36 mA against
+    # the load's 0.77 mA at ss_hot. A Metal3 strap joins the tracks, so the top cell can feed either one.
     middle = (ring[0] + ring[2]) / 2
     strap_width = size["vdd_strap"]
     low, high = cross_tracks["vdd"][0], diode_tracks["vdd"][1]
