@@ -46,7 +46,9 @@ ln gains a little more than lp. The two stay within 0.04 fF of each other.
 `signoff run signoff/litvane_load.toml` and `signoff run signoff/litvane_atten.toml` both end in SIGNOFF
 PASS (DRC, LVS, extraction, the cell's own row, and the attenuator's planted fault). The load's sweep gap is
 0.031, 0.026 and 0.040 mV at tt, ss_hot and ff_cold (limit 1 mV), the same as before. The attenuator's
-three steps span 6.023 to 6.098 dB over tt, ss_hot and ff_cold (limit 5.7 to 6.3 dB).
+three steps span 6.023 to 6.098 dB over tt, ss_hot and ff_cold (limit 5.7 to 6.3 dB). The summing
+stage's and the V/I's own configurations, whose cells did not change, also pass: fold-node input
+resistance 259.0, 278.8 and 253.0 ohm, V/I THD -46.10, -41.84 and -47.88 dBc at the same three corners.
 
 On the whole amplifier (`signoff sim signoff/litvane.toml BENCH --corner CORNER`, the four core cells from
 their extraction, the other cells from their schematics), before and after the change:
@@ -59,9 +61,10 @@ their extraction, the other cells from their schematics), before and after the c
 | THD, 2 Vpp, 15.625 MHz, 0 dB code | tt | -44.76 dBc | -44.76 dBc |
 | THD, 2 Vpp, 15.625 MHz, 0 dB code | ss_hot | -41.41 dBc | -41.41 dBc |
 
-The 0.5 fF added on each of dp and dn costs 0.12 MHz of bandwidth. HD2 at ss_hot moves from -91.0 to
--91.3 dBc, far below the HD3 that sets the THD. Note that the bandwidth on this drawing of the attenuator
-is 168.12 MHz before the change, not the 168.5 MHz of the earlier drawing.
+The half femtofarad added on each of dp, dn, lp and ln costs 0.12 MHz of bandwidth. HD2 at ss_hot moves
+from -91.0 to -91.3 dBc, far below the HD3 that sets the THD. Note that the bandwidth before the change is
+already 168.12 MHz, not the 168.5 MHz of the Results table, which was run before the attenuator's ends and
+gate lines were redrawn.
 
 ## Junctions per node
 
