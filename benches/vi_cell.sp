@@ -14,8 +14,8 @@ xatten vdd 0 dp dn repn repp pass0 dump0 pass1a dump1a pass1b dump1b pass2a dump
 xsum 0 vcg repn repp lp ln litvane_sum
 xload vdd 0 lp ln litvane_load
 xsf vdd 0 vbf lp ln outp outn litvane_sf
-xwell_dp dp 0 ddnwpsub w=79.42u l=8.58u mf=2
-xwell_dn dn 0 ddnwpsub w=79.42u l=8.58u mf=2
+xwell_dp dp 0 ddnwpsub w=81.78u l=8.58u mf=2
+xwell_dn dn 0 ddnwpsub w=81.78u l=8.58u mf=2
 xwell_sn sn 0 ddnwpsub w=19.18u l=26.92u mf=2
 xwell_sp sp 0 ddnwpsub w=19.18u l=26.92u mf=2
 

@@ -48,7 +48,10 @@ PASS (DRC, LVS, extraction, the cell's own row, and the attenuator's planted fau
 0.031, 0.026 and 0.040 mV at tt, ss_hot and ff_cold (limit 1 mV), the same as before. The attenuator's
 three steps span 6.023 to 6.098 dB over tt, ss_hot and ff_cold (limit 5.7 to 6.3 dB). The summing
 stage's and the V/I's own configurations, whose cells did not change, also pass: fold-node input
-resistance 259.0, 278.8 and 253.0 ohm, V/I THD -46.10, -41.84 and -47.88 dBc at the same three corners.
+resistance 259.0, 278.8 and 253.0 ohm, V/I THD -46.26, -41.92 and -48.14 dBc at the same three corners.
+The V/I's THD at ss_hot was -41.92 dBc on the drawing before this change too (vi_cell bench, extracted
+V/I), 0.08 dB below the -41.84 dBc of the Drawn core table, which was run before the later changes to
+the bias cell and the attenuator.
 
 On the whole amplifier (`signoff sim signoff/litvane.toml BENCH --corner CORNER`, the four core cells from
 their extraction, the other cells from their schematics), before and after the change:
@@ -126,3 +129,9 @@ move nothing wherever they fell, because each sits on a dummy whose bulk is the 
 
 None of the changes failed DRC or LVS. Via2 stacked on the Via1 column of the load's middle vdd stripe
 passes the kit's deck.
+
+The V/I's own bench builds the top cell's connections itself, so it repeats the top cell's well
+junctions, and it still gave the attenuator's wells their earlier length (79.42 um a piece) after the
+attenuator's ends were redrawn to 81.78 um. It now has the top cell's 81.78 um. The V/I's THD moves by
+0.001 dB at most (-46.258 to -46.259, -41.918 and -48.139 to -48.140 dBc at tt, ss_hot and ff_cold,
+`signoff run signoff/litvane_vi.toml`, extracted V/I).
