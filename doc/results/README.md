@@ -10,7 +10,7 @@ made on an earlier drawing stays as it was, failures included, until its target 
 | crossings_first_cut.md | `make crossings` | schematic | the first cut, before the C1 and C2 repairs |
 | margins_*.txt | `make margins` | schematic | the schematic after the C1 and C2 repairs, with the first code-change drivers |
 | pam5_CORNER/ | `make pam5 MODEL_CORNER=CORNER` | model fitted on the extracted core | the first drawing, with the 100 uA replica port and the DAC phase trained at each corner |
-| trunk_widths.md | written from the drawn GDS and the margins runs | drawn core | the present drawing |
+| trunk_widths.md | written from the drawn GDS and the op bench's sink currents | drawn core | the present drawing |
 
 The present drawing differs from the first in the core's matching (attenuator halves crossed between the rows,
 dummies on the row's diffusion in the load and summing stage, balanced V/I wells and drains), the
