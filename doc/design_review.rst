@@ -6,8 +6,9 @@ documents, and each fault was worked through a concrete case. A second reading o
 R1 and R2. A run of the first cut at the corner crossings, and a reading of the drawn-core plan with the
 netlists, added C1 to C8. Building the behavioural model, its PAM-5 record and the planted fault on it
 added M1 to M5. A reading of the landed amplifier's netlists, benches, model and layout, with the drawn cells
-extracted and one run on the extracted core, added T1 to T4 and L1 to L5. The table keeps each case, what
-was done about it, and the bench or run that covers it.
+extracted and one run on the extracted core, added T1 to T4 and L1 to L5. A reading of the modes, the
+redrawn core and the model's new figures, with runs of its own and a timed clean-clone CI run, added G1 to
+G13. The table keeps each case, what was done about it, and the bench or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -284,4 +285,112 @@ was done about it, and the bench or run that covers it.
        Specification, section "Maximum Current Densities"). No trunk is over it; the load's Metal1 vdd ring
        must be fed on its Metal2 tracks, not at the label alone.
      - doc/results/trunk_widths.md
-
+   * - G1
+     - A clean-clone CI run took 51.6 minutes on 8 cores, about 250 core-minutes of CPU, past what a 2-core
+       machine can run in 120 minutes once the macro and the locator are added.
+     - serious
+     - A CPU budget of 130 core-minutes before the macro and the locator (200 with them), measured by
+       /usr/bin/time around make check and printed by CI. THD transients at 0.2 ns over one period after three
+       of settling (0.003 dB at most from before); the function bench's burst at 0.3 us, its records at
+       ngspice's plain integration tolerance and a 0.5 ns cap; the model's transistor THD at tt only and its
+       PAM-5 comparison in a bench of its own at tt; each fault aimed at a project row at tt without samples;
+       the start-up bench's idle time cut. The mismatch and noise rows stay on the extracted core.
+     - the CPU time that CI prints; README run-time table; design notes "Cost of the THD transients and the
+       planted faults" and "Function bench run time"
+   * - G2
+     - The model's PAM-5 agreement (0.24 dB) held on one 170-symbol window with each side at its own best
+       ADC phase; other windows and records gave 1.4 to 2.9 dB, the model always high, and its best phase
+       was a one-sample spike.
+     - serious
+     - One ADC phase for both (the transistors' best), three windows of 140 symbols, the worst held, the rms
+       of the difference printed. The model read high through the edges because the replica current shares
+       itself with the attenuator's output at the fold nodes, which the model passed whole to the summing
+       stage; the replica now reaches the fold nodes through its own fitted path. Two further attempts that
+       did not help are recorded.
+     - model_pam5 bench, model_pam5_agreement row; design note "Model against the transistors on PAM-5"
+   * - G3
+     - The function bench's replica scale followed the corner and its DAC was an unclipped source, so a
+       fault in the main gain or Z_T was met with more current, past the port's range if need be.
+     - serious
+     - The DAC clipped at the port's range (0 to 300 uA a pin) with 1 MOhm and 0.3 pF, the peak current
+       asked printed and held by a row. The README says what is set per corner (the replica's scale, the
+       record's taps and ADC phase) and what never is (the replica's timing).
+     - function_replica_range row; design note "Replica DAC in the function bench"
+   * - G4
+     - A model that took the +12 dB code's noise density at every code, and a record that dropped the drawn
+       offset from its waveform, both passed every test.
+     - moderate
+     - Tests with known answers: a two-code model with unequal densities checked per code in both orders,
+       and an offset through a square-law follower that must move the SNDR by a computed amount.
+     - pytest (tests/test_model.py, tests/test_pam5.py)
+   * - G5
+     - The largest echo held at 34 dB was quoted from the project's own records only (1.75 times at tt);
+       other seeded records gave 1.41 to 1.72 times.
+     - moderate
+     - The datasheet gives, at every code and corner, the lowest and highest largest echo over three seeded
+       records, and the DAC current at the lowest.
+     - datasheet (largest echo at each code); tests of its worst-record pick
+   * - G6
+     - Opposite-direction and skewed code changes turned two units on together (011 to 100 at ff_cold, 0.26
+       ns apart; with g2 1 ns ahead, twice), and a late g2 let g1's hold release while g2's dumps turned on.
+     - serious
+     - Not mended yet. Slots of two identical starved stages, with empty slots between the bits, turn the
+       units on a slot apart whatever the pins do (0.62 ns at ff_cold, 0.95 ns with g2 0.5 ns early), but
+       that cut doubled the drivers' devices and cost a third more CPU in every transient, so it is not
+       kept. A cut with fewer devices comes next; until then the pin table states no skew limit.
+     - open item code_change_opposite_skew; design note "Code change with opposite and skewed pins"
+   * - G7
+     - With en low the V/I drains and the outputs were set by junction leakage alone, and a global 1 Tohm
+       shunt in every configuration hid the operating point that failed at ff_cold.
+     - moderate
+     - NMOS holds in the bias cell pull dp, dn, outp and outn to vss while en is low and are off while it is
+       high. The shunt is gone from every configuration and from the model's decks, and the function bench
+       now starts from the powered-down state.
+     - startup and powerdown rows, function rows from a powered-down start; design note "Code change kicks
+       the V/I drains", section "Operating point at ff_cold"
+   * - G8
+     - At 000 to 111 the seven dump lines released together lifted the fold nodes' common mode from 0.40 to
+       0.60 V and took the output 158 mV off for 20 ns.
+     - moderate
+     - Not mended yet. Releasing the lines a slot apart took the bump at tt from -158 to -106 mV but
+       lengthened the settling at every corner (77.7 against 63.5 ns at ss_hot), against the 100 ns row
+       that both meet.
+     - open item code_change_release; code_change_settle row; design note "Code change with opposite and
+       skewed pins"
+   * - G9
+     - A pass finger sat at every diffusion end of the attenuator and beside the gap between the wells.
+     - moderate
+     - Two dummies at every piece end; in each end half-unit the pass pairs are first and fourth from the end
+       and the dump pairs second and third, so a linear end effect cancels between pass and dump. The
+       residual (curvature, and the own-dump pair 2.36 um nearer the end) is the same on dp and dn. The kit's
+       hv PMOS card has no stress or well-proximity terms, so no bench shows it.
+     - README's drawn-core section; design note "Attenuator diffusion ends and gate lines"
+   * - G10
+     - The attenuator's gate lines stopped at their outermost bridge: 19.7 to 156.6 um, 40.2 to 81.3 fF, and
+       within one unit 81.3 against 65.3 fF.
+     - moderate
+     - Every line runs the same 166 um out to the cell's left edge, where the drivers sit: 91.9 to 96.1 fF,
+       pass and dump of a unit within 3 fF.
+     - litvane_atten configuration (extraction, LVS, own row); atten_edges
+   * - G11
+     - The V/I's dn track lay above dp while the attenuator's left end offered dp above dn, so the drain
+       routes would cross.
+     - serious
+     - The V/I at the attenuator's right end, where the array offers dn above dp, and the drivers at its
+       left end; the whole macro's floorplan with every pair's route order is drawn by layout/floorplan.py.
+     - doc/floorplan.png; design note "Macro floorplan"
+   * - G12
+     - The trunk table counted the fold nodes' array current (0.99 mA) as the whole node, while each sink
+       draws 1.52 mA, and the load's only vdd pin was on a 0.36 um Metal1 ring.
+     - moderate
+     - The table counts the whole sink current (op bench), the attenuator's dp and dn joins are 0.80 um with
+       six vias a level, and the load's vdd pin is on its Metal2 tracks, joined on Metal3.
+     - doc/results/trunk_widths.md; litvane_load and litvane_atten configurations
+   * - G13
+     - Magic lumps a node's whole diffusion on the first shorted dummy, so fp and fn carry 46.8 and 45.3 um2
+       of junction against 28.0 drawn.
+     - minor
+     - The README's pair table gives drawn and extracted junction area per node. The lumps sit on both sides
+       of fp and fn alike (about 1 fF apart) or on dummies whose bulk is the node, and move no row: a lump on
+       one side alone moves HD2 from -91.9 to -82.3 dBc at ss_hot and no row.
+     - README's pair table; design note "Core trunks, the load's supply pin and junction lumps"
