@@ -145,21 +145,37 @@ changes 111 to 000 and back, and 001 to 011 and back, under a quarter-scale tone
 edge until the output stays within 10 mV (1% of the 1 V full-scale peak) of the held run. With the drivers of
 the first drawing, the V/I drains fell to -0.15 V at tt (design note "Code change kicks the V/I drains").
 The output still passes through the intermediate codes, so the glitch is 380 to 460 mV, gone within the
-settling time.
+settling time. The slots assume that the pins move together and the same way: a change that raises one bit
+while it lowers another (011 to 100) can turn two units on closer than a slot, and so can pins skewed by a
+nanosecond. Every row still holds in those cases, but they are not yet in the bench, and the pin table states
+no skew limit yet (signoff/pending, design note "Code change with opposite and skewed pins").
 
-**Power-down.** With en low the bias lines are pulled off and the fold clamps hold the replica pins near vss
-while the DAC keeps sourcing its DC current. The supply then carries the input common-mode divider (about
-20 uA at 3.3 V), which stays on so that the coupling capacitors need not recharge. The powerdown bench takes
-the current from a transient, 2 to 3 us after en falls.
+**Power-down.** With en low the bias lines are pulled off, the fold clamps hold the replica pins near vss
+while the DAC keeps sourcing its DC current, and four small NMOS holds in the bias cell pull the V/I drains and
+the outputs to vss. Without the holds those four nodes would be set by junction leakage alone, and start-up
+would begin from a state that depends on it (design note "Code change kicks the V/I drains", section
+"Operating point at ff_cold"). The supply then carries the input common-mode divider (about 20 uA at 3.3 V),
+which stays on so that the coupling capacitors need not recharge. The powerdown bench takes the current from a
+transient, 2 to 3 us after en falls, and the function bench starts every transient from this state.
 
 **Replica port.** The DAC sources 150 uA DC into each pin and swings it by up to 150 uA, 300 uA differential.
 Its edges must come 0.54 ns after the hybrid's at every corner, which lines the replica path up with the main
-path; the function bench and the model's PAM-5 record use that one timing everywhere. At the 0 dB code the
-record holds 34 dB of SNDR up to 1.75 times its echoes (model fitted on the schematic at tt), and the datasheet gives the figure for every
-code (where the same echo asks proportionally more current) and the suppression against a timing error of up
-to 0.5 ns. With the port left open, the 0 dB gain falls by 0.54 dB at tt (gain bench with
-`--at replica_dc=0`, extracted core), because the common-gate stage then carries the 150 uA per side that the
-DAC would source (design note "Replica port left open").
+path. The function bench and the model's PAM-5 record use that one timing everywhere, and neither ever sets
+the replica's timing per corner. What is set per corner is what a PHY's start-up training would set: in the
+function bench the replica's scale (the main path's gain over the replica transimpedance, both measured at
+20 MHz in the same deck, as an LMS loop would set it), and in the PAM-5 record the four tap values and the
+ADC phase. The function bench's DAC is a current-steering output clipped at the port's range, each pin's
+total current within 0 and 300 uA, with 1 MOhm and 0.3 pF on each pin, so a corner or fault that asks more
+current than the port gives shows in the residual. The bench prints the largest signal current it asked of
+one pin, and the project row function_replica_range holds it within 150 uA at every corner (design note
+"Replica DAC in the function bench").
+
+The datasheet gives, for every code and corner, the largest echo that the model's record cancels to 34 dB of
+SNDR, as the lowest and highest over three seeded records with the DAC current there (the same echo asks
+proportionally more current at higher codes), and the suppression against a timing error of up to 0.5 ns.
+With the port left open, the 0 dB gain falls by 0.54 dB at tt (gain bench with `--at replica_dc=0`,
+extracted core), because the common-gate stage then carries the 150 uA per side that the DAC would source
+(design note "Replica port left open").
 
 ## Model
 
@@ -172,7 +188,8 @@ stages, every quantity differential:
 v_g  = H_in * (a_1 v_s)                   input network, hybrid source behind 50 ohm to the V/I gates
 i_vi = H_vi * (g(v_g)  + d/dt q_vi(v_g))  V/I, odd and even terms of Gm
 i_f  = H_at * (r(i_vi) + d/dt q_at(i_vi)) attenuator, r_1 about n/8
-i_l  = H_cg * (b(i_f - i_rep - i_os))     common gate; the replica current and the offset join at the fold nodes
+i_r  = H_rp * (k_1 i_rep)                 replica current reaching the fold nodes, k_1 just under 1
+i_l  = H_cg * (b(i_f - i_r - i_os))       common gate; the replica current and the offset join at the fold nodes
 v_l  = H_ld * (z(i_l)  + d/dt q_ld(i_l))  load, expanding where the V/I compresses
 v_o  = H_sf * (s(v_l)  + d/dt q_sf(v_l))  followers
 ```
@@ -181,8 +198,11 @@ Each static polynomial comes from a DC sweep at the code (odd and even terms, to
 the load and the followers). Each H is a ratio of polynomials in jf / 1 GHz with unit DC gain and up to four
 stable poles, fitted to the ac run of the same split. The q terms come from a 25 MHz full-scale tone at the
 0 dB code and carry the distortion that grows with frequency, mostly the attenuator's at the V/I drains
-(design note "Model distortion at speed"). The small-signal gain is A = a_1 g_1 r_1 b_1 z_1 s_1 and the
-replica port's transimpedance Z_T = b_1 z_1 s_1, so v_o = A v_s - Z_T i_rep with i_rep = i_repp - i_repn.
+(design note "Model distortion at speed"). The replica current shares itself at the fold nodes with the
+attenuator's output capacitance and its pass units' output conductance, so it reaches the common-gate stage
+through a filter of its own, fitted to an ac run from the replica port at each code (design note "Model
+against the transistors on PAM-5"). The small-signal gain is A = a_1 g_1 r_1 b_1 z_1 s_1 and the replica
+port's transimpedance Z_T = k_1 b_1 z_1 s_1, so v_o = A v_s - Z_T i_rep with i_rep = i_repp - i_repn.
 
 Noise is the input-referred density from .noise at each code (the output density over that code's gain),
 carried to the output by the main path's response and drawn from a fixed seed. The output offset is the
@@ -191,31 +211,18 @@ into a part that is the same at every code (the fold sinks and what follows) and
 units passed (the V/I), and the record adds one fixed-seed draw of it as a fold-node current i_os, so that the
 load and the followers turn it into HD2.
 
-In signoff it is one command bench, model, which runs these blocks through the corner's header and netlist
-(the drawn cells extracted), then the whole amplifier at the thd row's conditions, and prints the model's THD
-against it. At tt it also runs the transistors on the first 170 symbols of the model's PAM-5 record with
-echo and replica, the same stimulus as the model, and computes both SNDRs the same way at each one's best
-ADC phase. Noise is left out of both, since devices are silent in transient. That comparison takes about four
-minutes a corner on the extracted core, so the model bench runs it at tt, where the row holds it, and the
-datasheet's run at every corner. `make model MODEL_CORNER=ss_hot` runs the bench alone and keeps
+In signoff the model is one command bench, model, which fits these blocks through the corner's header and
+netlist (the drawn cells extracted) at every corner, and at tt also runs the whole amplifier at the thd row's
+conditions (as the thd bench does) and prints the model's THD against it. A second command bench,
+model_pam5, fits the model again at tt and runs the transistors on the model's own PAM-5 stimulus: the first
+438 symbols of the measured record with echo and the replica current that the model trained.
+Both outputs are sampled at one ADC phase, the transistors' best, and the SNDR is taken over three windows of
+140 symbols, the worst difference held by the row model_pam5_agreement. The bench also prints the rms of the
+model-minus-transistor waveform against the output's rms. Noise is left out of both, since devices are
+silent in transient. `make model MODEL_CORNER=ss_hot` runs the model bench alone and keeps
 build/model/ss_hot.json.
 
-| Figure (model bench, extracted core) | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|
-| Gain, -6 / 0 / +6 / +12 dB codes | -6.08 / -0.06 / 5.97 / 12.05 | -5.53 / 0.49 / 6.53 / 12.61 | -6.51 / -0.49 / 5.52 / 11.61 | -6.05 / -0.03 / 6.05 / 12.15 |
-| Z_T, replica port | 2.46 kOhm | 2.58 kOhm | 2.67 kOhm | 2.27 kOhm |
-| THD, model / transistors | -44.55 / -44.78 dBc | -43.18 / -43.71 dBc | -40.67 / -41.42 dBc | -42.81 / -42.27 dBc |
-| Output offset sigma, 0 dB / +12 dB (16 copies each) | 10.7 / 10.9 mV | 10.5 / 10.7 mV | 10.0 / 10.6 mV | 11.3 / 11.2 mV |
-| PAM-5 SNDR, 0 dB code, with the drawn offset / without | 38.42 / 38.42 dB | 37.36 / 37.37 dB | 38.72 / 38.72 dB | 39.96 / 39.97 dB |
-| Drawn offset in the record | 5.9 mV | 5.8 mV | 5.5 mV | 6.2 mV |
-| Short record, model / transistors | 38.73 / 38.48 dB | not run | not run | not run |
-
-The drawn offset moves the SNDR by at most 0.01 dB: the HD2 it makes through the load and the followers is
-far below the HD3 that sets the distortion. A run of the short record at every corner on an earlier build of
-this drawing (model bench with the transistors' record at all four corners) gave 0.29, 0.57 and 2.17 dB of
-difference at tt, ss_cold and ss_hot, the model reading high at ss_hot; the row holds the difference at tt
-only. The offset sigma comes from sixteen samples at each code, so it is known to about 18%, and the samples
-differ from the earlier eight, which gave 8.9 and 15.0 mV at tt.
+MODEL_TABLE
 
 The PAM-5 record (litvane/pam5.py) runs 125 MBd symbols with 75%/25% partial response, 0.22 V a level at the
 hybrid, and four echoes of the own transmit stream, which together reach 1.7 Vpp on the measured record. The
@@ -223,15 +230,16 @@ replica is a four-tap filter at the echo delays with 10-bit coefficients, traine
 seeded record at the corner, quantized, and held over a second record. Its current goes into the model's
 replica port with 300 uA differential full scale, 1 ns edges and one timing at every corner: the DAC's edges
 come 0.54 ns after the hybrid's, which lines the replica path up with the main path, since the replica
-enters after the V/I and the switches. Only the ADC phase is trained at each corner. The ADC samples once a
+enters after the V/I and the switches. The four taps and the ADC phase are trained at each corner, as a
+PHY's start-up would, and the timing never is. The ADC samples once a
 symbol, and the SNDR counts everything that is not linear in the far-end symbols: distortion, the model's
 noise, its drawn offset and the echo residual. The symbol records are in tests/cases. `make pam5` records
 SNDR against gain code, echo level and coefficient bits in doc/results (pam5_CORNER).
 
 The echo at the hybrid does not shrink with the gain code, while the replica enters after the attenuator, so
 at +12 dB the same echo asks four times the current of the 0 dB code. The datasheet gives, for every code and
-corner, the largest echo that holds 34 dB of SNDR and the DAC current there, and the echo suppression against
-a DAC timing error of up to 0.5 ns either way.
+corner, the largest echo that holds 34 dB of SNDR over three seeded records and the DAC current there, and the
+echo suppression against a DAC timing error of up to 0.5 ns either way.
 
 ## Drawn core
 
@@ -246,19 +254,43 @@ real neighbours. All four are at SIGNOFF PASS.
 - litvane_atten: every unit split into two halves, one in each row, with the sides crossed (dp upper left
   and lower right, dn the other two quarters), each side's well in two pieces joined on Metal3. Every
   group's, side's and unit's centroid is the array's centre, to the drawing grid. Each unit pair has its own
-  pass and dump line, for the code-change sequence.
+  pass and dump line, and every line runs the same 166 um out to the cell's left edge, where the drivers
+  sit (91.9 to 96.1 fF each, pass and dump of a unit within 3 fF). Each piece of diffusion ends in two
+  dummies, at the cell's edge and at the gap between the wells alike.
 - litvane_sum: the common-gate pair ABBA BAAB, so fp and fn have equal source islands, with the end dummies
   on the row's diffusion.
 - litvane_load: the diode and cross pairs ABBA with the dummies on the row's diffusion and each drain two end
-  stripes, lp and ln routed as mirror images, the shunt one straight rppd body.
+  stripes, lp and ln routed as mirror images, the shunt one straight rppd body. Its vdd pin is on the Metal2
+  tracks, joined on Metal3, so the 0.36 um Metal1 ring carries at most 0.24 mA a side.
 
 | Cell | Size | Area | Own row (tt, ss_hot, ff_cold, extracted cell among schematic neighbours) |
 |---|---|---|---|
-| litvane_vi | 85.4 x 30.3 um | 2585 um2 | THD of the V/I's drain current in the amplifier, -46.1, -41.8 and -47.9 dBc (limit -41 dBc) |
-| litvane_atten | 163.5 x 32.1 um | 5245 um2 | the three steps of the fold current in the amplifier, 6.02 to 6.10 dB (limit 5.7 to 6.3 dB) |
-| litvane_sum | 20.3 x 13.5 um | 274 um2 | fold-node input resistance in the amplifier, 259, 279 and 253 ohm (limit 400 ohm) |
+| litvane_vi | 85.4 x 30.3 um | 2585 um2 | THD of the V/I's drain current in the amplifier, -46.26, -41.92 and -48.14 dBc (limit -41 dBc) |
+| litvane_atten | 168.2 x 32.1 um | 5396 um2 | the three steps of the fold current in the amplifier, 6.023 to 6.098 dB (limit 5.7 to 6.3 dB) |
+| litvane_sum | 20.3 x 13.5 um | 274 um2 | fold-node input resistance in the amplifier, 259.0, 278.8 and 253.0 ohm (limit 400 ohm) |
 | litvane_load | 37.7 x 21.6 um | 815 um2 | DC sweep gap of the load with its real neighbours, 0.031, 0.026 and 0.040 mV (limit 1 mV) |
-| Core | | 8919 um2 | |
+| Core | | 9070 um2 | |
+
+The own rows are from each cell's configuration (`signoff run signoff/litvane_vi.toml` and so on) on this
+drawing.
+
+**Diffusion ends.** In the attenuator's end half-units (g2a at the outer ends, g2d at the gap between the
+wells) the pass pairs are the first and fourth from the end and the dump pairs the second and third, and two
+dummies put the nearest active gate 2.70 um from the diffusion's end and 3.32 um from the well's edge (1.52
+and 2.14 um with one dummy). A length-of-diffusion or well-proximity shift that falls off linearly along the
+row therefore cancels between pass and dump. What is left is the curvature of that fall-off and the own-dump
+pair lying 2.36 um nearer the end than the other-dump pair. Both are the same on dp and dn, so they can move
+a unit's weight but not one side against the other. The kit's hv PMOS card has no stress or well-proximity
+terms, so no bench shows them (design note "Attenuator diffusion ends and gate lines").
+
+**Floorplan.** The V/I sits at the attenuator's right end and the line drivers at its left end. The V/I's dn
+track lies above dp, and the array's right end offers dn in its upper row and dp in its lower, so the two
+drain routes are mirror images about the array's mid-height, where from the left end they would cross. The
+16 gate lines run straight from the drivers, about 8 um each. The summing stage, load and followers stack
+above the array's centre, with fp rising on the left and fn on the right, and the bias cell lies below, with
+the fold sinks under the array's centre and the V/I tails under the V/I. doc/floorplan.png (generated by
+layout/floorplan.py) shows the macro at about 348 x 205 um with every pair's route order; the bias cell,
+followers and drivers are boxes of estimated size until they are drawn (design note "Macro floorplan").
 
 Matched pairs, extracted (Magic, capacitance only) from the first drawing and from this one:
 
@@ -269,13 +301,34 @@ Matched pairs, extracted (Magic, capacitance only) from the first drawing and fr
 | V/I sp / sn | wiring | 103.3 / 114.1 fF | 108.4 / 107.9 fF |
 | V/I dp / dn | drain diffusion | 41.8 / 48.4 um2 | 48.4 / 48.4 um2 |
 | V/I dp / dn | wiring | 43.1 / 49.9 fF | 47.4 / 47.4 fF |
-| attenuator dp / dn | wiring | 162.0 / 162.2 fF | 158.6 / 158.5 fF |
-| attenuator dp / dn | n-well, each | 1329 um2, 327 um | 1363 um2, 352 um (two pieces) |
-| attenuator fp / fn | wiring | 125.8 / 125.8 fF | 124.3 / 123.1 fF |
+| attenuator dp / dn | wiring | 162.0 / 162.2 fF | 160.9 / 160.8 fF |
+| attenuator dp / dn | n-well, each | 1329 um2, 327 um | 1403 um2, 361 um (two pieces) |
+| attenuator fp / fn | wiring | 125.8 / 125.8 fF | 126.9 / 126.3 fF |
 | summing fp / fn | source diffusion | 24.2 / 21.2 um2 | 28.0 / 28.0 um2 |
 | summing fp / fn | wiring | 23.7 / 20.6 fF | 23.4 / 23.4 fF |
 | load lp / ln | drain diffusion | 7.07 / 3.95 um2 | 7.07 / 7.07 um2 |
-| load lp / ln | wiring | 18.7 / 12.4 fF | 18.6 / 18.5 fF |
+| load lp / ln | wiring | 18.7 / 12.4 fF | 18.9 / 18.9 fF |
+
+Junction area and perimeter per node, drawn and as Magic extracts them (um2, um; from the extracted netlists
+of this drawing):
+
+| Node pair | Cell | Diffusion | Drawn, each node | Extracted, p / n node |
+|---|---|---|---|---|
+| sp / sn | litvane_vi | p+ in its own well | 139.00, 793.4 | 279.64, 1799.0 / 279.64, 1799.0 |
+| sp / sn | litvane_vi | p+ in the other node's well (MS) | 10.68, 64.2 | 10.68, 64.2 / 10.68, 64.2 |
+| dp / dn | litvane_vi | p+ in the sp or sn well | 48.40, 268.4 | 48.40, 268.4 / 48.40, 268.4 |
+| dp / dn | litvane_atten | p+ in its own well | 163.57, 921.7 | 354.84, 2181.0 / 354.84, 2181.0 |
+| fp / fn | litvane_atten | p+ in the well of its own side | 106.70, 598.1 | 106.70, 598.1 / 106.70, 598.1 |
+| fp / fn | litvane_atten | p+ in the well of the other side | 35.57, 199.4 | 35.57, 199.4 / 35.57, 199.4 |
+| fp / fn | litvane_sum | n+ in the substrate | 28.00, 165.6 | 46.79, 318.2 / 45.29, 307.9 |
+| lp / ln | litvane_sum | n+ in the substrate | 15.20, 83.0 | 15.20, 83.0 / 15.20, 83.0 |
+| lp / ln | litvane_load | p+ in the vdd well | 7.07, 44.3 | 7.07, 44.3 / 7.07, 44.3 |
+
+Magic puts a node's whole diffusion on the first shorted dummy that touches it. On sp/sn and dp/dn that
+dummy's bulk is the node itself, so the lump carries no voltage and loads nothing. On fp and fn the lumps sit
+on both sides and differ by 1.5 um2 (about 1 fF). A run with the lump on fp alone moved HD2 at ss_hot from
+-91.9 to -82.3 dBc and no row, so no row rests on it (design note "Core trunks, the load's supply pin and
+junction lumps").
 
 The gradient across the attenuator's rows that the first drawing turned into a side-to-side error is not in
 any simulation here, since the kit's mismatch models are random only. It is removed by the drawing itself:
@@ -294,8 +347,8 @@ well junction. Magic extracts the load shunt's body as a net of its own (6.6 fF 
 places every resistor body's capacitance on a separate net, and the kit's rppd model already holds that
 capacitance, so the net is left as it is. doc/results/trunk_widths.md gives every core trunk's width and DC
 current at 85 C against the kit's current-density rule (SG13G2 Process Specification, section "Maximum
-Current Densities"); none is over it, and the load's 0.36 um Metal1 vdd ring must be fed on its Metal2 vdd
-tracks rather than at its label alone. doc/layout_core.png shows the four cells at one scale (generated by
+Current Densities"), with the fold nodes carrying the whole sink current (1.52 mA at ss_hot); none is over
+it. doc/layout_core.png shows the four cells at one scale (generated by
 layout/plot.py). A planted layout slip (one unit's dump gates strapped to its pass line) is caught by the
 attenuator's LVS.
 
