@@ -142,7 +142,13 @@ for a level that the circuit itself hardly defines. The outputs are the same cas
 In a transient from en low at ff_cold on the extracted core, without the shunt, dp sits at 92 mV and outp at
 0.97 V, both set by leakage alone. The fix is in the circuit: four NMOS holds in the bias cell (0.5/2 um,
 gate on the inverted enable) pull dp, dn, outp and outn to vss while en is low and are off while it is high,
-where each adds about 1 fF. With them the same run holds dp at 0.35 uV and the outputs at 0.1 to 0.3 mV, and
-the shunt is gone from every configuration and from the model's decks. Start-up from that state settles in
-133 to 157 ns and the power-down current is 16.8 to 25.0 uA over the four corners (startup and powerdown
-benches, extracted core), as before.
+where each adds about 1 fF. With them the same run holds dp at 0.35 uV and the outputs at 0.1 to 0.3 mV.
+Start-up from that state settles in 133 to 157 ns and the power-down current is 16.8 to 25.0 uA over the
+four corners (startup and powerdown benches, extracted core), as before.
+
+The shunt did not go, though. Without it, and with the holds in, the startup, powerdown, code_change and
+function benches converged at ff_cold, and so did the model bench on the core before its ends and trunks were
+redrawn. On the redrawn core the model's ac deck lost its operating point at ff_cold after the first code
+change (gmin and source stepping both failed), and the power bench's code-change transient at ff_cold stopped
+with "timestep too small" in the n-well diode on dp. So the shunt is back in every configuration and in the
+model's decks, and the case stays open.
