@@ -345,8 +345,8 @@ G13. The table keeps each case, what was done about it, and the bench or run tha
      - moderate
      - NMOS holds in the bias cell pull dp, dn, outp and outn to vss while en is low and are off while it is
        high, and the function bench now starts from that powered-down state. The shunt could not go yet:
-       without it the model's ac deck loses its operating point at ff_cold after a code change, and the
-       power bench's code-change transient stops in the n-well diode on dp (open item convergence_shunt).
+       without it the model's ac deck loses its operating point at ff_cold after a code change (open item
+       convergence_shunt).
      - startup and powerdown rows, function rows from a powered-down start; design note "Code change kicks
        the V/I drains", section "Operating point at ff_cold"
    * - G8

@@ -283,3 +283,24 @@ def test_echo_records_are_seeded_and_as_long_as_the_stored_ones(tmp_path, monkey
     again = datasheet.echo_records()
     assert all((a / "pam5_model_far.txt").read_text() == (b / "pam5_model_far.txt").read_text()
                for a, b in zip(folders[1:], again[1:]))
+
+
+def test_noise_groups_hold_the_top_cells_well_junctions():
+    names = ["frequency", "onoise_spectrum", "onoise_d.xdut.xwell_dp.doutcaparea",
+             "onoise_n.xdut.xvi.xmi1.nsg13_hv_pmos"]
+    table = [[1e7, 5e-9, 3e-9, 4e-9]]
+    _, _, groups, devices = noise_groups(names, table)
+    assert groups[datasheet.WELL_GROUP] == pytest.approx([3e-9])
+    assert groups["V/I (litvane_vi)"] == pytest.approx([4e-9])
+    assert devices["xdut.xwell_dp"] == pytest.approx([3e-9])
+
+
+def test_read_figures_takes_meas_lines_with_their_window(tmp_path):
+    (tmp_path / "run.log").write_text(
+        "off_supply          =  -2.055560e-05 from=  2.000000e-06 to=  3.000000e-06\n"
+        "off_supply_ua       =  2.05556e+01\n"
+        "vout_at             =  1.5e-01 at=  1.0e-06\n"
+        "glitch = 0.3 from= garbled\n")
+    figures = read_figures(tmp_path)
+    assert figures == {"off_supply": pytest.approx(-2.05556e-5), "off_supply_ua": pytest.approx(20.5556),
+                       "vout_at": pytest.approx(0.15)}

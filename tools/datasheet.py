@@ -45,7 +45,9 @@ TONE_HZ = 15.625e6
 PAM5_NYQUIST_HZ = 62.5e6
 CORE_CELLS = ("litvane_vi", "litvane_atten", "litvane_sum", "litvane_load")
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+# "name = number", and ngspice's .meas lines, which add the window (from= ... to= ...) or the point (at= ...)
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
+                    r"(?:\s+(?:from|to|at)=\s*[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)*\s*$")
 
 
 class DatasheetError(RuntimeError):
@@ -98,7 +100,7 @@ RUNS = {run.name: run for run in (
     Run("model", "model", CORNERS, cores=4),
     Run("function", "function", ("tt",), config=SIGNOFF_CONFIG),
     Run("startup", "startup", ("tt", "ss_hot"), cores=2),
-    Run("power", "power", ("tt", "ff_cold"), cores=2),
+    Run("power", "power", ("tt",)),
     Run("ds_psrr_mismatch", "ds_psrr", ("tt", "ss_hot"), ("--samples", str(SAMPLES)), cores=2),
     Run("ds_psrr", "ds_psrr", ("tt", "ss_hot"), cores=2),
     Run("ds_ac", "ds_ac", ("tt", "ss_hot", "ff_cold"), cores=3),
@@ -364,6 +366,9 @@ BLOCKS = {
     "xbias": "bias (litvane_bias)",
     "xdrive": "line drivers (litvane_atten_drive)",
 }
+# the top cell's n-well junctions on signal nodes (xwell_dp and so on)
+WELL_PREFIX = "xwell_"
+WELL_GROUP = "n-well junctions (litvane)"
 SOURCE_RESISTORS = ("rsrcp", "rsrcn")
 SOURCE_GROUP = "50 ohm source resistors"
 BENCH_GROUP = "bench (1 Mohm replica and reference shunts)"
@@ -397,6 +402,8 @@ def noise_groups(names, table, tolerance=0.01):
             group, device = (SOURCE_GROUP if parts[0] in SOURCE_RESISTORS else BENCH_GROUP), parts[0]
         elif len(parts) >= 4 and parts[1] == "xdut" and parts[2] in BLOCKS:
             group, device = BLOCKS[parts[2]], ".".join(parts[1:-1])
+        elif len(parts) >= 4 and parts[1] == "xdut" and parts[2].startswith(WELL_PREFIX):
+            group, device = WELL_GROUP, ".".join(parts[1:-1])
         else:
             raise DatasheetError(f"noise: no group holds {name}")
         power = table[:, column] ** 2
@@ -890,7 +897,9 @@ def section_power(power, off, startup):
     return f"""## Power, power-down and start-up
 
 Supply power at each code, with a quiet input and the replica port at its DC current. The code changes the
-current's path, not its size, so power barely moves with the code.
+current's path, not its size, so power barely moves with the code. The power row holds it at tt. At ff_cold
+the bench's transient stops with "timestep too small" in the n-well diode on dp at its 011 to 100 change, so
+no ff_cold column is given; that case is an open item.
 
 {power_table}
 

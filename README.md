@@ -222,7 +222,25 @@ model-minus-transistor waveform against the output's rms. Noise is left out of b
 silent in transient. `make model MODEL_CORNER=ss_hot` runs the model bench alone and keeps
 build/model/ss_hot.json.
 
-MODEL_TABLE
+| Figure (model bench of the datasheet run, extracted core) | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Gain, -6 / 0 / +6 / +12 dB codes | -6.08 / -0.06 / 5.97 / 12.05 | -5.53 / 0.49 / 6.53 / 12.61 | -6.51 / -0.49 / 5.52 / 11.61 | -6.05 / -0.03 / 6.05 / 12.15 |
+| Z_T, replica port | 2.43 kOhm | 2.56 kOhm | 2.64 kOhm | 2.25 kOhm |
+| THD, model | -44.54 dBc | -43.17 dBc | -40.67 dBc | -42.79 dBc |
+| THD, transistors (thd bench's conditions) | -44.76 dBc | not run | not run | not run |
+| Output offset sigma, 0 dB / +12 dB (16 copies each) | 8.1 / 13.4 mV | 8.5 / 13.5 mV | 7.8 / 13.0 mV | 8.0 / 13.6 mV |
+| PAM-5 SNDR, 0 dB code, with the drawn offset / without | 38.57 / 38.57 dB | 37.23 / 37.23 dB | 38.01 / 38.01 dB | 39.87 / 39.87 dB |
+| Drawn offset in the record | 4.5 mV | 4.7 mV | 4.3 mV | 4.5 mV |
+| PAM-5 comparison, worst window, model / transistors | 38.70 / 39.16 dB | 38.35 / 37.68 dB | 37.72 / 38.76 dB | 41.04 / 40.59 dB |
+| Model-minus-transistor waveform over the output | -43.9 dB | -43.6 dB | -44.7 dB | -44.0 dB |
+
+The datasheet's model run compares the model with the transistors at every corner (0.46, 0.67, 1.04 and
+0.46 dB), where signoff's model_pam5 bench holds the difference at tt only. The model no longer reads high
+through the symbol edges: it reads high at ss_cold and ff_cold and low at tt and ss_hot. The drawn offset
+moves the SNDR by at most 0.002 dB, because the HD2 it makes through the load and the followers is far below
+the HD3 that sets the distortion. The offset sigma comes from sixteen samples at each code, so it is known
+to about 18%, and the samples differ from one drawing to the next (10.7 and 10.9 mV at tt on the previous
+one), since every added device moves the fixed-seed draws.
 
 The PAM-5 record (litvane/pam5.py) runs 125 MBd symbols with 75%/25% partial response, 0.22 V a level at the
 hybrid, and four echoes of the own transmit stream, which together reach 1.7 Vpp on the measured record. The
@@ -338,8 +356,8 @@ V/I), and the mismatch figures below:
 
 | Over mismatch | First drawing | Now |
 |---|---|---|
-| Output offset sigma, 0 dB / +12 dB code, tt (model bench) | 8.9 / 15.0 mV (8 copies) | 10.7 / 10.9 mV (16 copies) |
-| HD2 of the 2 Vpp tone, ss_hot, 10 samples, best / median / worst (datasheet) | -64.6 / -63.2 / -59.0 dBc | not rerun: the datasheet was not regenerated in this build |
+| Output offset sigma, 0 dB / +12 dB code, tt (model bench) | 8.9 / 15.0 mV (8 copies) | 8.1 / 13.4 mV (16 copies) |
+| HD2 of the 2 Vpp tone, ss_hot, 10 samples, best / median / worst (datasheet) | -64.6 / -63.2 / -59.0 dBc | -82.2 / -69.3 / -62.1 dBc |
 
 Every n-well on a signal node (the attenuator's on dp and dn, the V/I's on sp and sn) is the kit's n-well to
 substrate diode (ddnwpsub) at the drawn area and perimeter, in the top cell, because the extraction holds no

@@ -11,7 +11,7 @@ source followers drive the ADC's 1 pF.
 Every figure here comes from simulation. "Extracted core" means that the V/I, attenuator, summing stage and
 load are simulated from their extracted layout (capacitance only) and the bias, line drivers and followers
 from their schematics. "Schematic" means schematics throughout, and "model" the Python model. The benches
-drive the amplifier from 50 ohm sources through 10 nF, load it with 1 pF differential, source 100 uA into
+drive the amplifier from 50 ohm sources through 10 nF, load it with 1 pF differential, source 150 uA into
 each replica pin and sink 50 uA from ibias, unless a section says otherwise. The corners are those of the
 specification:
 
@@ -28,15 +28,15 @@ specification:
 |---|---|---|---|
 | vdd, vss | supply | 3.0 to 3.6 V |  |
 | inp, inn | input | 2 Vpp differential full scale at the 0 dB code, AC-coupled, biased inside to vdd/3 | 1.097 V |
-| repp, repn | current input | replica DAC, 100 uA DC sourced into each pin plus the echo replica | 0.392 V |
-| outp, outn | output | 2 Vpp differential full scale into 1 pF | 2.399 V |
+| repp, repn | current input | replica DAC, 150 uA DC sourced into each pin plus the echo replica | 0.392 V |
+| outp, outn | output | 2 Vpp differential full scale into 1 pF | 2.395 V |
 | ibias | current input | 50 uA sunk into the pin | 0.896 V |
 | en | input | high turns the bias on; the input common mode stays on when low | vdd |
 | g0, g1, g2 | input | gain code, n = 1 + g0 + 2 g1 + 4 g2 units of eight |  |
 
 The bias cell mirrors the 50 uA reference into every current of the amplifier. Each fold sink carries its
-V/I tail, the replica DAC's 100 uA and the common-gate current (1019 + 100 + 340
-= 1459 uA against 1459 uA). The common-gate bias vcg is set by a replica of the
+V/I tail, the replica DAC's 150 uA and the common-gate current (1019 + 150 + 343
+= 1511 uA against 1511 uA). The common-gate bias vcg is set by a replica of the
 common-gate device carrying one reference current over rppd, which places the fold nodes. At the 0 dB code
 with a quiet input:
 
@@ -45,13 +45,13 @@ with a quiet input:
 | reference diode (xmref) | every mirror below | 49.1 uA | ibias 0.896 V |
 | tail leg (xmleg1, xmpref) | PMOS tail line vbp | 51.9 uA | vbp 2.070 V |
 | V/I tails (xmtailp, xmtailn) | V/I sources sp, sn | 1019, 1019 uA | sp, sn 2.298 V |
-| fold sinks (xmsinkp, xmsinkn) | fold nodes fp = repn, fn = repp | 1459, 1459 uA | 0.392 V |
+| fold sinks (xmsinkp, xmsinkn) | fold nodes fp = repn, fn = repp | 1511, 1511 uA | 0.392 V |
 | common-gate leg (xmcgsrc, xmcgrep) | common-gate bias vcg | 52.5 uA | vcg 1.249 V |
 | switch replica (xmswrep) | vcg, near the switches' saturation edge only | 0.16 uA |  |
-| common-gate pair (xmcgp, xmcgn) | load nodes lp, ln | 340, 340 uA | lp, ln 1.598 V |
+| common-gate pair (xmcgp, xmcgn) | load nodes lp, ln | 343, 343 uA | lp, ln 1.594 V |
 | follower leg (xmleg2, xmfref) | follower bias vbf | 52.8 uA | vbf 2.502 V |
-| follower sources (xmbp, xmbn) | outputs | 634, 634 uA | outp, outn 2.399 V |
-| whole amplifier | vdd | 4.164 mA | 13.74 mW |
+| follower sources (xmbp, xmbn) | outputs | 634, 634 uA | outp, outn 2.395 V |
+| whole amplifier | vdd | 4.169 mA | 13.76 mW |
 
 Source: ds_op bench of sweeps/datasheet.toml, tt, schematic.
 
@@ -66,26 +66,26 @@ bandwidth and peaking from the 50 ohm source, as its bandwidth row is.
 
 | g2 g1 g0 | n | Nominal dB | Gain at 1 MHz, dB | Step from the row above, dB | -3 dB at tt, MHz | at ss_hot | at ff_cold | Peaking at tt, dB |
 |---|---|---|---|---|---|---|---|---|
-| 0 0 0 | 1 | -6.02 | -6.04 |  | 190 | 171 | 203 | 0.03 |
-| 0 0 1 | 2 | +0.00 | -0.01 | 6.02 | 190 | 171 | 203 | 0.03 |
-| 0 1 0 | 3 | +3.52 | +3.52 | 3.53 | 190 | 171 | 204 | 0.03 |
-| 0 1 1 | 4 | +6.02 | +6.02 | 2.51 | 191 | 171 | 204 | 0.03 |
-| 1 0 0 | 5 | +7.96 | +7.97 | 1.95 | 191 | 171 | 204 | 0.04 |
-| 1 0 1 | 6 | +9.54 | +9.57 | 1.60 | 191 | 171 | 204 | 0.04 |
-| 1 1 0 | 7 | +10.88 | +10.93 | 1.36 | 191 | 171 | 204 | 0.04 |
-| 1 1 1 | 8 | +12.04 | +12.11 | 1.18 | 191 | 172 | 204 | 0.04 |
+| 0 0 0 | 1 | -6.02 | -6.06 |  | 186 | 167 | 199 | 0.01 |
+| 0 0 1 | 2 | +0.00 | -0.04 | 6.02 | 186 | 167 | 199 | 0.01 |
+| 0 1 0 | 3 | +3.52 | +3.49 | 3.53 | 186 | 167 | 199 | 0.01 |
+| 0 1 1 | 4 | +6.02 | +6.00 | 2.51 | 186 | 167 | 199 | 0.02 |
+| 1 0 0 | 5 | +7.96 | +7.95 | 1.95 | 187 | 168 | 200 | 0.02 |
+| 1 0 1 | 6 | +9.54 | +9.55 | 1.60 | 187 | 168 | 200 | 0.02 |
+| 1 1 0 | 7 | +10.88 | +10.90 | 1.36 | 187 | 168 | 200 | 0.02 |
+| 1 1 1 | 8 | +12.04 | +12.08 | 1.18 | 187 | 168 | 200 | 0.02 |
 
 The main codes step by 6.02, 6.04 and 6.08 dB at tt. The bandwidth hardly moves
-with the code (190 to 191 MHz at tt), and no code peaks by more than 0.05 dB
+with the code (186 to 187 MHz at tt), and no code peaks by more than 0.02 dB
 at any of the three corners. The specification bounds the bandwidth at +12 dB, where the group delay at tt is:
 
 | At | Group delay |
 |---|---|
-| 1 MHz | 1.889 ns |
-| 10 MHz | 1.772 ns |
-| 62.5 MHz | 1.911 ns |
-| 150 MHz | 2.220 ns |
-| spread from 1 to 62.5 MHz | 0.128 ns |
+| 1 MHz | 1.927 ns |
+| 10 MHz | 1.809 ns |
+| 62.5 MHz | 1.948 ns |
+| 150 MHz | 2.227 ns |
+| spread from 1 to 62.5 MHz | 0.127 ns |
 
 Source: ds_ac bench of sweeps/datasheet.toml, tt, ss_hot, ff_cold, extracted core.
 
@@ -100,12 +100,12 @@ small imbalance.
 
 | Source, Vpp | Input pins, Vpp | Output, Vpp | THD, dBc | HD2, dBc | HD3, dBc |
 |---|---|---|---|---|---|
-| 0.5 | 0.499 | 0.471 | -55.9 | -76.2 | -55.9 |
-| 1 | 0.998 | 0.929 | -43.8 | -70.1 | -43.8 |
-| 1.5 | 1.496 | 1.373 | -41.2 | -66.5 | -41.5 |
-| 2 | 1.995 | 1.816 | -40.8 | -64.0 | -41.2 |
-| 2.25 | 2.245 | 2.033 | -39.3 | -63.0 | -39.5 |
-| 2.5 | 2.494 | 2.241 | -36.8 | -62.1 | -36.9 |
+| 0.5 | 0.499 | 0.469 | -56.1 | -102.7 | -56.1 |
+| 1 | 0.998 | 0.925 | -44.0 | -96.5 | -44.0 |
+| 1.5 | 1.496 | 1.368 | -41.5 | -93.6 | -41.8 |
+| 2 | 1.995 | 1.809 | -41.4 | -91.3 | -41.9 |
+| 2.25 | 2.245 | 2.025 | -40.1 | -90.0 | -40.4 |
+| 2.5 | 2.494 | 2.233 | -37.7 | -88.7 | -37.8 |
 
 Source: ds_thd bench of sweeps/datasheet.toml, ss_hot, source amplitudes 0.5 to 2.5 Vpp, extracted core.
 
@@ -113,8 +113,8 @@ Mismatch raises HD2. Over 10 fixed-seed samples of the 2 Vpp run:
 
 | Over the samples | Best | Median | Worst |
 |---|---|---|---|
-| HD2, dBc | -64.6 | -63.2 | -59.0 |
-| THD, dBc | -41.0 | -40.8 | -40.3 |
+| HD2, dBc | -82.2 | -69.3 | -62.1 |
+| THD, dBc | -41.9 | -41.4 | -40.8 |
 
 Source: thd bench of sweeps/datasheet.toml, ss_hot, 10 mismatch samples, extracted core.
 
@@ -128,30 +128,31 @@ specification's noise row does.
 
 | Block | At 10 MHz, nV/rtHz | Share of power |
 |---|---|---|
-| bias (litvane_bias) | 12.18 | 80.2% |
-| V/I (litvane_vi) | 4.58 | 11.3% |
-| load (litvane_load) | 3.57 | 6.9% |
+| bias (litvane_bias) | 12.43 | 80.8% |
+| V/I (litvane_vi) | 4.58 | 11.0% |
+| load (litvane_load) | 3.58 | 6.7% |
 | 50 ohm source resistors | 1.29 | 0.9% |
-| followers (litvane_sf) | 1.01 | 0.6% |
-| common gate (litvane_sum) | 0.34 | 0.1% |
+| followers (litvane_sf) | 1.01 | 0.5% |
+| common gate (litvane_sum) | 0.35 | 0.1% |
 | attenuator (litvane_atten) | 0.23 | 0.0% |
 | bench (1 Mohm replica and reference shunts) | 0.11 | 0.0% |
+| n-well junctions (litvane) | 0.00 | 0.0% |
 | line drivers (litvane_atten_drive) | 0.00 | 0.0% |
-| total | 13.60 | 100% |
+| total | 13.83 | 100% |
 
 The largest single devices at 10 MHz:
 
 | Device | At 10 MHz, nV/rtHz | Share of power |
 |---|---|---|
-| xdut.xbias.xmsinkn | 6.57 | 23.4% |
-| xdut.xbias.xmsinkp | 6.57 | 23.4% |
-| xdut.xbias.xrsinkn | 5.01 | 13.6% |
-| xdut.xbias.xrsinkp | 5.01 | 13.6% |
+| xdut.xbias.xmsinkn | 6.74 | 23.7% |
+| xdut.xbias.xmsinkp | 6.74 | 23.7% |
+| xdut.xbias.xrsinkn | 5.10 | 13.6% |
+| xdut.xbias.xrsinkp | 5.10 | 13.6% |
 | xdut.xbias.xrtailn | 1.78 | 1.7% |
 | xdut.xbias.xrtailp | 1.78 | 1.7% |
 
-The total is 14.95 nV/rtHz at 1 MHz and
-14.12 nV/rtHz at 100 MHz.
+The total is 15.19 nV/rtHz at 1 MHz and
+14.38 nV/rtHz at 100 MHz.
 
 Source: ds_noise bench of sweeps/datasheet.toml, tt, extracted core.
 
@@ -162,46 +163,46 @@ stage and passes through the same load and followers. At the outputs
 
 out_d = A(code) in_d - Z_T (i_repp - i_repn),
 
-where in_d is the differential source voltage. The DAC sources 100 uA DC into each pin, and the echo replica
+where in_d is the differential source voltage. The DAC sources 150 uA DC into each pin, and the echo replica
 rides on top of it. With the port left open the common-gate stage carries that current instead and the gain
 changes. To cancel an echo, the DAC's differential current must be the echo voltage times the replica scale
 A / Z_T. Z_T does not see the poles of the input side (source, V/I and its drains), so the replica path leads
 the main path a little, as the table gives. The range is where the incremental Z_T of the replica current
 alone, at DC, stays within 1 dB of its value at zero; the load's expansion first raises it slightly. The
-circuit's range is wider than the DAC's, which can swing each pin by no more than its 100 uA DC current, or
-200 uA differential. The echo that the port can cancel is therefore about 200 uA times Z_T / A at the hybrid,
-0.49 V at tt by the table, and make pam5 records how the model's SNDR falls past it.
+circuit's range is wider than the DAC's, which can swing each pin by no more than its 150 uA DC current, or
+300 uA differential. The echo that the port can cancel is therefore about 300 uA times Z_T / A at the hybrid
+at the 0 dB code, and the PAM-5 section below gives the largest echo that holds 34 dB at every code.
 
 ![Replica transimpedance against the main path, and the replica port's range](datasheet_replica.png)
 
 | At the 0 dB code | tt | ss_hot |
 |---|---|---|
-| Pin level, repp and repn | 0.392, 0.392 V | 0.392, 0.392 V |
-| Input resistance of each pin at 1 MHz | 268 ohm | 290 ohm |
-| Z_T at 1 MHz | 2.442 kOhm | 2.652 kOhm |
-| A at 1 MHz (0 dB code) | 0.996 | 0.946 |
+| Pin level, repp and repn | 0.392, 0.392 V | 0.391, 0.391 V |
+| Input resistance of each pin at 1 MHz | 266 ohm | 288 ohm |
+| Z_T at 1 MHz | 2.435 kOhm | 2.641 kOhm |
+| A at 1 MHz (0 dB code) | 0.993 | 0.943 |
 | Replica scale A / Z_T | 0.408 mS | 0.357 mS |
-| Lead of Z_T over A at 20 MHz | +3.8 deg (0.53 ns) | +4.1 deg (0.58 ns) |
-| Lead at 62.5 MHz | +11.7 deg | +12.8 deg |
-| Range of i_repp - i_repn, incremental Z_T within 1 dB | -489 to +489 uA | -513 to +513 uA |
-| Largest rise of the incremental Z_T within that range | 0.33 dB | 0.07 dB |
+| Lead of Z_T over A at 20 MHz | +3.8 deg (0.53 ns) | +4.2 deg (0.58 ns) |
+| Lead at 62.5 MHz | +11.8 deg | +12.9 deg |
+| Range of i_repp - i_repn, incremental Z_T within 1 dB | -493 to +493 uA | -514 to +514 uA |
+| Largest rise of the incremental Z_T within that range | 0.32 dB | 0.06 dB |
 
 Source: ds_replica bench of sweeps/datasheet.toml, tt, ss_hot, extracted core.
 
 ## Output offset
 
 Litvane has no offset trim. The table gives one standard deviation of the differential output offset over
-mismatch, as the model holds it from eight mismatch copies of the amplifier at each code and corner, so each
-figure is known to about 25%.
+mismatch, as the model holds it from sixteen mismatch copies of the amplifier at each code and corner, so each
+figure is known to about 18%.
 
 | Corner | 0 dB code, mV | +12 dB code, mV |
 |---|---|---|
-| tt | 8.95 | 15.00 |
-| ss_cold | 8.84 | 14.91 |
-| ss_hot | 9.03 | 15.14 |
-| ff_cold | 8.96 | 14.97 |
+| tt | 8.06 | 13.39 |
+| ss_cold | 8.47 | 13.46 |
+| ss_hot | 7.82 | 12.99 |
+| ff_cold | 8.05 | 13.55 |
 
-Source: model bench of signoff/litvane.toml, tt, ss_cold, ss_hot, ff_cold, model.
+Source: model bench of sweeps/datasheet.toml, tt, ss_cold, ss_hot, ff_cold, model.
 
 ## Supply rejection
 
@@ -212,34 +213,36 @@ mode moves with the supply about one to one, since the diode loads hang from vdd
 
 | Corner | Code | Ripple at | Rejection, no mismatch, dB | Worst of 10 samples, dB | Supply to output common mode, dB |
 |---|---|---|---|---|---|
-| tt | 0 dB | 1 MHz | 76.5 | 59.1 | +0.8 |
-| tt | 0 dB | 10 MHz | 55.8 | 49.9 | +1.3 |
-| tt | +12 dB | 1 MHz | 88.7 | 62.6 | +0.8 |
-| tt | +12 dB | 10 MHz | 68.4 | 57.4 | +1.3 |
-| ss_hot | 0 dB | 1 MHz | 74.9 | 54.7 | +1.2 |
-| ss_hot | 0 dB | 10 MHz | 54.3 | 47.5 | +1.6 |
-| ss_hot | +12 dB | 1 MHz | 87.3 | 55.7 | +1.1 |
-| ss_hot | +12 dB | 10 MHz | 67.1 | 52.8 | +1.6 |
+| tt | 0 dB | 1 MHz | 79.3 | 56.8 | +0.7 |
+| tt | 0 dB | 10 MHz | 59.2 | 46.6 | +1.4 |
+| tt | +12 dB | 1 MHz | 91.3 | 61.7 | +0.7 |
+| tt | +12 dB | 10 MHz | 71.2 | 55.3 | +1.4 |
+| ss_hot | 0 dB | 1 MHz | 78.1 | 52.7 | +1.1 |
+| ss_hot | 0 dB | 10 MHz | 57.9 | 44.7 | +1.8 |
+| ss_hot | +12 dB | 1 MHz | 90.1 | 55.8 | +1.1 |
+| ss_hot | +12 dB | 10 MHz | 69.9 | 52.5 | +1.8 |
 
 Source: ds_psrr bench of sweeps/datasheet.toml, tt, ss_hot, extracted core; ds_psrr bench of sweeps/datasheet.toml, tt, ss_hot, 10 mismatch samples, extracted core.
 
 ## Power, power-down and start-up
 
 Supply power at each code, with a quiet input and the replica port at its DC current. The code changes the
-current's path, not its size, so power barely moves with the code.
+current's path, not its size, so power barely moves with the code. The power row holds it at tt. At ff_cold
+the bench's transient stops with "timestep too small" in the n-well diode on dp at its 011 to 100 change, so
+no ff_cold column is given; that case is an open item.
 
-| g2 g1 g0 | tt, mW | ff_cold, mW |
-|---|---|---|
-| 0 0 0 | 13.74 | 15.12 |
-| 0 0 1 | 13.74 | 15.13 |
-| 0 1 0 | 13.74 | 15.13 |
-| 0 1 1 | 13.74 | 15.13 |
-| 1 0 0 | 13.74 | 15.13 |
-| 1 0 1 | 13.74 | 15.13 |
-| 1 1 0 | 13.74 | 15.13 |
-| 1 1 1 | 13.74 | 15.13 |
+| g2 g1 g0 | tt, mW |
+|---|---|
+| 0 0 0 | 13.76 |
+| 0 0 1 | 13.76 |
+| 0 1 0 | 13.76 |
+| 0 1 1 | 13.76 |
+| 1 0 0 | 13.76 |
+| 1 0 1 | 13.76 |
+| 1 1 0 | 13.76 |
+| 1 1 1 | 13.76 |
 
-Source: power bench of sweeps/datasheet.toml, tt, ff_cold, extracted core.
+Source: power bench of sweeps/datasheet.toml, tt, extracted core.
 
 With en low the bias lines are pulled off, and the fold clamps hold the replica pins near vss while the
 replica DAC keeps sourcing its DC current. The supply then carries the input common-mode divider (about 20 uA
@@ -247,10 +250,10 @@ at 3.3 V), which stays on, and leakage:
 
 | Corner | Supply current, uA | Replica pins, mV |
 |---|---|---|
-| tt | 20.5 | 36 |
-| ss_cold | 17.0 | 36 |
-| ss_hot | 16.8 | 49 |
-| ff_cold | 25.0 | 29 |
+| tt | 20.6 | 54 |
+| ss_cold | 17.1 | 54 |
+| ss_hot | 16.8 | 74 |
+| ff_cold | 25.0 | 44 |
 
 Source: ds_off bench of sweeps/datasheet.toml, tt, ss_cold, ss_hot, ff_cold, extracted core.
 
@@ -259,39 +262,88 @@ of their final values:
 
 | Corner | Enable to settled (1%), ns | Outputs, ns | V/I tails, ns |
 |---|---|---|---|
-| tt | 139 | 112 | 139 |
-| ss_hot | 153 | 123 | 153 |
+| tt | 142 | 115 | 142 |
+| ss_hot | 157 | 128 | 157 |
 
 Source: startup bench of sweeps/datasheet.toml, tt, ss_hot, extracted core.
 
 ## Gain code change
 
-A code change under signal disturbs the output while the V/I drains recover from the switches' gate charge.
-The bench changes all three pins at once, between the lowest and the highest code, under a quarter-scale
-15.625 MHz tone, and compares the output with runs held at the new code. The glitch is the largest difference
-and the recovery the time until the difference stays within 1% of the tone's amplitude at the new code.
+The gain pins may change under signal. The line drivers turn the units on one after another, about 1 ns
+apart, so the V/I drains lose one unit's gate charge at a time, and the output passes through the codes in
+between. The bench changes all three pins together, through 50 ohm with 1 ns edges, between the lowest and the
+highest code, under a quarter-scale 15.625 MHz tone, and compares the output with runs held at the new code.
+The glitch is the largest difference and the recovery the time until the difference stays within 1% of the
+tone's amplitude at the new code. The code_change rows hold the V/I drains, the wells and the gate lines at
+every corner.
 
 | Change | Tone amplitude at the new code, mV | Glitch, mV | Recovery, ns |
 |---|---|---|---|
-| 111 to 000 | 124 | 370 | 105 |
-| 000 to 111 | 1015 | 481 | 105 |
+| 111 to 000 | 123 | 383 | 51 |
+| 000 to 111 | 1011 | 458 | 54 |
 
 Source: ds_code bench of sweeps/datasheet.toml, tt, extracted core.
 
-## PAM-5 SNDR
+## PAM-5 SNDR and the replica port
 
 The model runs a 125 MBd PAM-5 stream with 75/25 partial response and four echoes through the amplifier at the
 0 dB code, with each corner's parameters, and cancels the echoes through the replica port with a fixed
-four-tap replica of 10-bit coefficients. The specification asks for at least 34 dB.
+four-tap replica of 10-bit coefficients. The specification asks for at least 34 dB. The record carries one
+drawn output offset (a fixed-seed draw from the model's offset spread, entered at the fold nodes so that the
+load and the followers turn it into HD2). The comparison runs the first 438 symbols of the
+record with echo and replica through the model and through the transistors alike, without noise in either,
+since the devices are silent in transient. Both outputs are sampled at the transistors' best ADC phase, the
+SNDR is taken over 3 windows of 140 symbols, and the table gives the window
+where the two differ most, with the rms of the model-minus-transistor waveform over all windows against the
+output's rms.
 
-| Corner | SNDR, dB |
-|---|---|
-| tt | 38.8 |
-| ss_cold | 37.3 |
-| ss_hot | 38.8 |
-| ff_cold | 40.4 |
+| Corner | SNDR, dB | Drawn offset, mV | SNDR without offset, dB | Comparison, model, dB | Comparison, transistors, dB | Difference waveform, dB |
+|---|---|---|---|---|---|---|
+| tt | 38.6 | +4.5 | 38.6 | 38.7 | 39.2 | -43.9 |
+| ss_cold | 37.2 | +4.7 | 37.2 | 38.4 | 37.7 | -43.6 |
+| ss_hot | 38.0 | +4.3 | 38.0 | 37.7 | 38.8 | -44.7 |
+| ff_cold | 39.9 | +4.5 | 39.9 | 41.0 | 40.6 | -44.0 |
 
-Source: model bench of signoff/litvane.toml, tt, ss_cold, ss_hot, ff_cold, model.
+Source: model bench of sweeps/datasheet.toml, tt, ss_cold, ss_hot, ff_cold, model.
+
+### Replica timing
+
+The replica enters at the fold nodes, after the V/I and the switches, so its path leads the main path by about
+half a nanosecond. The DAC's output edges must come 0.54 ns after the hybrid's edges, at every corner,
+since a PHY cannot retune its DAC's phase per corner. The table gives the echo suppression of the model's
+record (far end alone, with echo, and with echo and replica, compared over the whole waveform) when the DAC's
+timing is off by the error given. The function bench at tt, on the transistors with the stated timing, gives
+29.1 dB, and there the circuit's own path lead differs from the stated timing by
++0.01 ns.
+
+| DAC timing error | tt, dB | ss_cold, dB | ss_hot, dB | ff_cold, dB |
+|---|---|---|---|---|
+| -0.50 ns | 16.7 | 17.2 | 16.3 | 16.8 |
+| -0.25 ns | 22.4 | 23.3 | 21.3 | 22.9 |
+| +0.00 ns | 31.1 | 30.5 | 29.8 | 31.4 |
+| +0.25 ns | 21.7 | 21.0 | 23.2 | 21.1 |
+| +0.50 ns | 16.3 | 15.9 | 17.4 | 15.8 |
+
+Source: model bench of sweeps/datasheet.toml, tt, ss_cold, ss_hot, ff_cold, model.; function bench of signoff/litvane.toml, tt, extracted core
+
+### Largest echo at each code
+
+The echo level is relative to the record's echoes at the hybrid (1.7 Vpp together), which do not shrink with
+the gain code, while the far-end signal is scaled down by the code's gain. The replica enters after the
+attenuator, so at +12 dB the same echo asks four times the current of the 0 dB code. Each entry is the largest
+level that still holds 34 dB of SNDR, with the largest differential current that the replica then asks of the
+DAC (300 uA full scale). Each entry gives the lowest and the highest such level over 3 seeded
+records (the stored record and 2 more, each with its own training and measured streams), and
+the DAC current at the lowest. The lowest is the figure that a user can rely on.
+
+| Code | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| -6 dB | 1.81 to 1.94 (182 uA) | 1.41 to 1.56 (132 uA) | 1.31 to 1.41 (107 uA) | 1.84 to 1.97 (187 uA) |
+| +0 dB | 1.66 to 1.75 (333 uA) | 1.56 to 1.62 (317 uA) | 1.50 to 1.56 (245 uA) | 1.56 to 1.66 (343 uA) |
+| +6 dB | 0.81 to 0.88 (333 uA) | 0.81 to 0.88 (336 uA) | 0.94 to 1.00 (336 uA) | 0.78 to 0.81 (332 uA) |
+| +12 dB | 0.41 to 0.44 (336 uA) | 0.41 to 0.44 (324 uA) | 0.47 to 0.50 (322 uA) | 0.38 to 0.41 (322 uA) |
+
+Source: model bench of sweeps/datasheet.toml, tt, ss_cold, ss_hot, ff_cold, model.
 
 ## Layout
 
@@ -301,10 +353,10 @@ of this area.
 
 | Cell | Size | Area, um2 |
 |---|---|---|
-| litvane_vi | 53.9 x 46.6 um | 2513 |
-| litvane_atten | 157.6 x 27.0 um | 4252 |
-| litvane_sum | 20.8 x 13.5 um | 281 |
+| litvane_vi | 85.4 x 30.3 um | 2585 |
+| litvane_atten | 168.2 x 32.1 um | 5396 |
+| litvane_sum | 20.2 x 13.5 um | 274 |
 | litvane_load | 37.7 x 21.6 um | 815 |
-| core, the four cells |  | 7860 |
+| core, the four cells |  | 9071 |
 
 ![The drawn core at one scale](layout_core.png)

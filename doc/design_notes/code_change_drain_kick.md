@@ -149,6 +149,7 @@ four corners (startup and powerdown benches, extracted core), as before.
 The shunt did not go, though. Without it, and with the holds in, the startup, powerdown, code_change and
 function benches converged at ff_cold, and so did the model bench on the core before its ends and trunks were
 redrawn. On the redrawn core the model's ac deck lost its operating point at ff_cold after the first code
-change (gmin and source stepping both failed), and the power bench's code-change transient at ff_cold stopped
-with "timestep too small" in the n-well diode on dp. So the shunt is back in every configuration and in the
-model's decks, and the case stays open.
+change (gmin and source stepping both failed). So the shunt is back in every configuration and in the
+model's decks, and the case stays open. Separately, the power bench's transient at ff_cold now stops with
+"timestep too small" in the n-well diode on dp at its 011 to 100 change, with the shunt as without it. The
+power row is at tt, where the bench runs, so only the datasheet's ff_cold power column is lost.
