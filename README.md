@@ -42,12 +42,14 @@ and the shunt was then shortened from 10.5 kOhm so that the 0 dB code sits about
 
 ## Results
 
-The rows below come from `signoff run signoff/litvane.toml` over the four locked corners: tt (3.3 V, 27 C),
-ss_cold (3.0 V, 0 C), ss_hot (3.0 V, 85 C) and ff_cold (3.6 V, 0 C), with wcs or bcs passives at the slow and
-fast corners. The V/I, attenuator, summing stage and load are simulated from their extracted layout
-(capacitance only), and the bias, line drivers and followers from their schematics with estimated wire loads.
-signoff labels such a mixed netlist "schematic" in its table. The noise row is a .noise analysis on the same
-netlist. The worst corner is named, and the range covers all four.
+The rows below come from the clean-clone CI run of this build (`signoff run signoff/litvane.toml` inside
+`make check`) over the four locked corners: tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C), ss_hot (3.0 V, 85 C) and
+ff_cold (3.6 V, 0 C), with wcs or bcs passives at the slow and fast corners. The V/I, attenuator, summing
+stage and load are simulated from their extracted layout (capacitance only), and the bias, line drivers and
+followers from their schematics with estimated wire loads. signoff labels such a mixed netlist "schematic" in
+its table. The noise row is a .noise analysis on the same netlist, and the mismatch row runs there too,
+which is stricter than the specification's schematic. The worst corner is named, and the range covers all
+four.
 
 | Row | Limit | Worst | Range over corners | Source |
 |---|---|---|---|---|
@@ -55,29 +57,29 @@ netlist. The worst corner is named, and the range covers all four.
 | Step -6 to 0 dB | 5.7 to 6.3 dB | 6.025 dB (ss_hot) | 6.024 to 6.025 dB | gain bench, extracted core |
 | Step 0 to +6 dB | 5.7 to 6.3 dB | 6.037 dB (ss_hot) | 6.032 to 6.037 dB | gain bench, extracted core |
 | Step +6 to +12 dB | 5.7 to 6.3 dB | 6.088 dB (ss_hot) | 6.067 to 6.088 dB | gain bench, extracted core |
-| Bandwidth at +12 dB | at least 150 MHz | 168.5 MHz (ss_hot) | 168.5 to 200.5 MHz | ac bench, extracted core |
+| Bandwidth at +12 dB | at least 150 MHz | 168.0 MHz (ss_hot) | 168.0 to 200.0 MHz | ac bench, extracted core |
 | THD, 2 Vpp, 15.625 MHz, 0 dB | at most -38 dBc | -41.4 dBc (ss_hot) | -44.8 to -41.4 dBc | thd bench, extracted core |
 | Input noise at 10 MHz, +12 dB | at most 25 nV/rtHz | 16.2 (ss_hot) | 12.7 to 16.2 | noise bench (.noise), extracted core |
 | Mismatch yield, ss_hot, 20 samples | at least 19 of 20 | 20 of 20 | | mc bench, extracted core |
 | Supply power, tt, worst code | at most 15 mW | 13.76 mW | | power bench (transient), extracted core |
-| Echo suppression, whole amplifier, one replica timing | at least 20 dB | 27.5 dB (ss_cold) | 27.5 to 28.8 dB | function bench, extracted core |
-| Load DC sweep gap, 20 samples each corner | at most 1 mV | 0.12 mV (ss_cold) | 0.01 to 0.12 mV | load_dc bench (two DC sweeps), extracted core |
-| Enable to settled (1%) | at most 2000 ns | 156 ns (ss_hot) | 133 to 156 ns | startup bench, extracted core |
-| PAM-5 SNDR, 0 dB code | at least 34 dB | 37.4 dB (ss_cold) | 37.4 to 40.0 dB | model bench, model fitted on the extracted core |
-| Model THD against transistors, tt | within 2 dB | 0.23 dB | 0.23 to 0.75 dB at the four corners | model bench, model and extracted core |
+| Echo suppression, whole amplifier from a powered-down start, one replica timing | at least 20 dB | 27.7 dB (ss_cold) | 27.7 to 29.1 dB | function bench, extracted core |
+| Load DC sweep gap, 20 samples each corner | at most 1 mV | 0.12 mV (ss_cold) | 0.02 to 0.12 mV | load_dc bench (two DC sweeps), extracted core |
+| Enable to settled (1%) | at most 2000 ns | 157 ns (ss_hot) | 133 to 157 ns | startup bench, extracted core |
+| PAM-5 SNDR, 0 dB code | at least 34 dB | 37.2 dB (ss_cold) | 37.2 to 39.9 dB | model bench, model fitted on the extracted core |
+| Model THD against transistors, tt | within 2 dB | 0.23 dB | | model bench, model and extracted core |
 | Locator logic bench, reset test, slack and routing | as locked | not built | | pending: the locator logic does not exist yet |
 | THD, stretch row | at most -45 dBc | -41.4 dBc (ss_hot), missed | -44.8 to -41.4 dBc | thd bench, extracted core; gates nothing |
-| Bandwidth at +12 dB, stretch row | at least 250 MHz | 168.5 MHz (ss_hot), missed | 168.5 to 200.5 MHz | ac bench, extracted core; gates nothing |
+| Bandwidth at +12 dB, stretch row | at least 250 MHz | 168.0 MHz (ss_hot), missed | 168.0 to 200.0 MHz | ac bench, extracted core; gates nothing |
 
-The supply power row holds at typical only, as the specification writes it. The function bench drives the
-replica port with the echo record 0.54 ns late at every corner, the port's stated timing, and scales it by
-the main and replica paths measured at the corner (an LMS loop's job); the circuit's own path lead is 0.50
-to 0.58 ns over the corners. doc/datasheet.md (written by `make datasheet`) gives the curves behind these rows, all eight gain
-codes, the noise contributors, supply rejection, the replica port, power-down, start-up and the code-change
-glitch.
+The supply power row holds at typical only, as the specification writes it. The function bench starts each
+transient with en low and drives the replica port with the echo record 0.54 ns late at every corner, the
+port's stated timing, scaled by the main and replica paths measured at the corner (an LMS loop's job), through
+a DAC clipped at the port's range. The circuit's own path lead is 0.50 to 0.58 ns over the corners.
+doc/datasheet.md (written by `make datasheet`) gives the curves behind these rows, all eight gain codes, the
+noise contributors, supply rejection, the replica port, power-down, start-up and the code-change glitch.
 
 The stretch rows are missed: THD reaches -44.8 dBc at tt but -41.4 dBc at ss_hot (stretch -45 dBc), and the
-bandwidth is 168.5 MHz at ss_hot (stretch 250 MHz). Three attempts at each are recorded in the design note "THD
+bandwidth is 168.0 MHz at ss_hot (stretch 250 MHz). Three attempts at each are recorded in the design note "THD
 and bandwidth stretch rows". The best reach -43.4 dBc worst case, and 251.9 MHz at the cost of the crossed THD
 and step rows, both on the schematic. None was kept. Both rows are limited at the V/I drains.
 
@@ -105,10 +107,10 @@ on the extracted core, with eight fixed-seed mismatch samples on the steps at ff
 | ff, 0 C, 3.0 V, wcs | load cross pair at its saturation edge at the +12 dB peak |
 | ss, 85 C, 3.0 V, bcs | fold sinks closest to triode; lowest gain |
 
-On this drawing (`signoff run signoff/litvane_crossed.toml`, SIGNOFF PASS, extracted core) the 0 dB gain
-spans -1.88 dB (ss, 85 C, 3.0 V, bcs) to +1.05 dB, the worst step is 6.152 dB (+6 to +12 dB at ff, 85 C,
-3.6 V, wcs; 6.133 to 6.157 dB over the 8 samples there), the bandwidth is at least 172.6 MHz, THD at most
--39.7 dBc (ff, 0 C, 3.6 V, wcs), and every one of the eight codes is within 0.164 dB of its nominal gain.
+On this drawing (`signoff run signoff/litvane_crossed.toml` in the CI run, SIGNOFF PASS, extracted core) the
+0 dB gain spans -1.88 dB (ss, 85 C, 3.0 V, bcs) to +1.05 dB, the worst step is 6.152 dB (+6 to +12 dB at ff,
+85 C, 3.6 V, wcs; 6.134 to 6.165 dB over the 8 samples there), the bandwidth is at least 172.2 MHz, THD at
+most -40.2 dBc (ff, 0 C, 3.6 V, wcs), and every one of the eight codes is within 0.164 dB of its nominal gain.
 The crossings record in doc/results was made on the first drawing and was not rerun for this one.
 
 At 0 C, 3.6 V with wcs passives the output at +12 dB full scale is up to 1.1 dB over full scale, and the
@@ -119,18 +121,19 @@ signoff/pending as a design finding.
 
 A PHY uses more of the amplifier than the specification's rows name, so the modes below carry rows of the
 project's own in signoff/litvane.toml, on the extracted core at the four locked corners, and the eight codes
-also in signoff/litvane_crossed.toml at its seven crossings.
+also in signoff/litvane_crossed.toml at its seven crossings. The figures are from the same CI run.
 
 | Mode | Row | Limit | Worst | Range | Source |
 |---|---|---|---|---|---|
 | Eight codes | each code within 0.3 dB of 20 log10((n + 1)/2) from the 0 dB code | at most 0.3 dB | 0.085 dB (ss_hot) | 0.058 to 0.085 dB; 0.063 to 0.164 dB at the crossings | gain bench, extracted core |
 | Eight codes | smallest step between adjacent codes, positive | above 0 dB | 1.174 dB (ss_cold) | 1.174 to 1.181 dB; 1.176 to 1.201 dB at the crossings | gain bench, extracted core |
-| Code change | lowest V/I drain and lowest signal n-well | at least 0 V | 0.71 V (ff_cold) | 0.71 to 0.87 V | code_change bench, extracted core |
-| Code change | gate lines beyond the rails | at most 0.1 V | 0.058 V below vss (ff_cold) | 0.047 to 0.058 V below, 0.032 to 0.044 V above | code_change bench, extracted core |
-| Code change | make-before-break overlap of a changing unit pair | above 0 ns | 13.4 ns (ff_cold) | 13.4 to 24.6 ns | code_change bench, extracted core |
-| Code change | output within 1% of the held run | at most 100 ns | 63.5 ns (ss_hot) | 43.6 to 63.5 ns | code_change bench, extracted core |
+| Code change | lowest V/I drain and lowest signal n-well | at least 0 V | 0.71 V (ff_cold) | 0.71 to 0.88 V | code_change bench, extracted core |
+| Code change | gate lines beyond the rails | at most 0.1 V | 0.086 V above vdd (ff_cold) | 0.062 to 0.075 V below, 0.069 to 0.086 V above | code_change bench, extracted core |
+| Code change | make-before-break overlap of a changing unit pair (a timing margin at a 0.3 V gate level) | above 0 ns | 13.3 ns (ff_cold) | 13.3 to 24.1 ns | code_change bench, extracted core |
+| Code change | output within 10 mV of the held run (1% of full scale, 8% of the -6 dB code's output) | at most 100 ns | 63.1 ns (ss_hot) | 43.5 to 63.1 ns | code_change bench, extracted core |
 | Power-down | supply current with en low, from a transient | at most 30 uA | 25.0 uA (ff_cold) | 16.8 to 25.0 uA | powerdown bench, extracted core |
-| Model against transistors | SNDR on the same 170-symbol PAM-5 record, tt | within 2 dB | 0.24 dB | | model bench, model and extracted core |
+| Replica port | largest signal current the function bench asks of one pin | at most 150 uA | 105.9 uA (ff_cold) | 85.1 to 105.9 uA | function bench, extracted core |
+| Model against transistors | SNDR on three 140-symbol windows of one PAM-5 record, one ADC phase, tt | within 2 dB | 0.47 dB | | model_pam5 bench, model and extracted core |
 
 **Gain codes.** All eight codes are usable: code n (g2 g1 g0) passes n + 1 of the eight units, so its gain is
 20 log10((n + 1)/2) dB from the 0 dB code (-6.02, 0, 3.52, 6.02, 7.96, 9.54, 10.88 and 12.04 dB).
@@ -388,27 +391,65 @@ Other targets: `make layout` (the core's GDS into build/gds, which `make sim` an
 slow corners and the two crossings that bound the switches and the sinks) and `make crossings` (all 32
 crossings), `make model` and `make pam5` (both at MODEL_CORNER, tt by default), and `make datasheet`
 (doc/datasheet.md and its curves, from the runs of sweeps/datasheet.toml and the model bench at the four
-corners, about 12 minutes on 8 cores).
+corners, about 35 minutes on 8 cores in this build).
 
 ## Run time
 
-CI runs `.ci/run` on a fresh clone: it installs make and the Python packages, then `make check`, which draws
-the core and runs every configuration. Corners and samples run side by side, one ngspice thread each, and the
-THD benches measure one period after three of settling, at a 0.2 ns step (vi_cell and ds_thd at 0.1 ns),
-which moves no THD figure by more than 0.003 dB from the former eight periods at 0.1 ns in under a third of
-the CPU (design note "Cost of the THD transients and the planted faults"). In a clean-clone run with an empty HOME on 8 cores, the
-locked configuration's spec check took 1562 s (about 26 minutes) and its two planted faults 567 s, and the
-run had reached 36 minutes by the end of the locked configuration.
-Most of it is the function bench (its three 3 us transients take 12 to 17 minutes a corner on the extracted
-core with the diode well models) beside the model bench (about 10 minutes at tt with the transistors' short
-PAM-5 record, 5 minutes elsewhere) and the code_change bench (about 4 minutes a corner). The whole of CI
-therefore runs well past the 20 minutes aimed at, within its 120-minute limit; shortening the function
-bench's record is the first lever.
+CI runs `.ci/run` on a fresh clone: it installs make, time and the Python packages, then `make check` under
+/usr/bin/time, and prints the CPU time (user and system, every process under it) of the whole. `make check`
+prints each configuration's CPU time, and each bench's core-minutes summed from the wall time of its
+one-thread runs (tools/run_times.py), which reads a little high where the machine was shared. The budget is
+130 core-minutes before the macro and the locator, and 200 with them, so that a 2-core machine finishes
+within CI's 120 minutes. This build is over it.
+
+The clean-clone run of this build (empty HOME, 8 cores) took 153.8 core-minutes of CPU (9139 s user, 90 s
+system) and 31.5 minutes of wall time. For its first 15 minutes it shared the machine with a one-core model
+run, which inflates the wall figures below a little but not the CPU time.
+
+| Configuration | CPU, core-minutes |
+|---|---|
+| litvane (the locked configuration) | 131.0 |
+| litvane_crossed | 13.8 |
+| litvane_atten | 4.1 |
+| litvane_vi | 2.4 |
+| litvane_load | 1.1 |
+| litvane_sum | 0.9 |
+| whole of CI, pytest and set-up included | 153.8 |
+
+| Bench (configuration litvane unless named) | Runs | Wall of its runs, core-minutes |
+|---|---|---|
+| function | 4 | 33.4 |
+| load_dc | 81 | 24.1 |
+| mc | 20 | 22.8 |
+| code_change | 4 | 21.9 |
+| model | 4 | 16.1 |
+| model_pam5 | 1 | 9.4 |
+| litvane_crossed, gain | 15 | 8.5 |
+| faults (short_attenuator_unit, load_latch) | 4 | 7.8 |
+| litvane_crossed, thd | 7 | 4.8 |
+| startup, thd, gain, power, powerdown, noise, ac | 26 | 12.0 |
+
+The litvane benches' runs add up to 147.4 core-minutes of wall against 131.0 of CPU.
+
+The review run before these changes took about 250 core-minutes. What was cut, each with its figures before
+and after in a design note: the THD transients measure one period after three of settling at a 0.2 ns step
+(vi_cell and ds_thd at 0.1 ns), which moves no THD figure by more than 0.003 dB ("Cost of the THD transients
+and the planted faults"); each planted fault is aimed at a project row at tt without samples (same note); the
+function bench's burst starts at 0.3 us and its transients run at ngspice's plain integration tolerance with a
+0.5 ns cap, which moves the suppression by 0.3 dB ("Function bench run time"); the model's transistor THD runs
+at tt only, and its PAM-5 comparison in a bench of its own at tt ("Model against the transistors on PAM-5");
+and the start-up bench's idle time is cut. The mismatch and noise rows stay on the extracted core.
+
+The budget is still 24 core-minutes short. The levers left are the function bench (three 2.34 us transients a
+corner), load_dc (81 runs of two 301-point DC sweeps of the whole amplifier), mc, and code_change, whose held
+runs can be shortened to two tone periods and reused from the change records (design note "Code change with
+opposite and skewed pins"). Every whole-amplifier bench also pays for each device of the line drivers, which
+the next cut of the drivers must not add to. The miss stands in signoff/pending (ci_cpu_budget).
+
+`make sim` runs the main benches at tt side by side; the function bench (about 7 minutes at tt) sets its wall
+time. `make datasheet` took 34 minutes on 8 cores in this build, most of it the model bench's PAM-5 comparison
+at every corner run on two cores.
 
 Longer runs are make targets whose results are kept in doc/results, failures included: `make mc-lowv N=200`,
-`make crossings`, `make margins` and `make pam5`. Their records there (mc_lowv, crossings, the margin listings
-and pam5_CORNER) were made on the first drawing, with the 100 uA replica port and the DAC phase trained at each
-corner, and were not rerun for this one. `make datasheet` takes about 15 minutes on 8 cores; doc/datasheet.md
-was also not regenerated for this drawing, so its figures are those of the first drawing, while its generator
-(tools/datasheet.py) already holds the new sections: the replica timing against a timing error, the largest
-echo at every code and the short-record comparison at every corner.
+`make crossings`, `make margins` and `make pam5`. doc/results/README.md says which drawing made each record:
+pam5_CORNER is from this one, and mc_lowv, crossings and the margin listings from earlier drawings, not rerun.

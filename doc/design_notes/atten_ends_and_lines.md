@@ -118,3 +118,11 @@ little to it. Every overlap and margin keeps its sign with room to spare.
   fault straps the g0 unit's dump fingers to pass0, so dump0 has no bridge; the assertion stopped the build,
   and signoff counts a fault whose build fails as not caught. The assertion was removed. dump0 is then drawn
   but reaches no gate, and LVS catches the fault as it should.
+
+## Effect on the code change
+
+The full-length lines carry about 92 to 96 fF each, against 40 to 81 fF before, and the line drivers' wire
+estimate went from 10 to 2 fF a line, since the run across the array is now in the attenuator's extraction.
+The heavier lines couple more of each edge into their neighbours: in the code_change bench (CI run, extracted
+core) the lines now reach 0.086 V above vdd and 0.075 V below vss at ff_cold, against 0.044 and 0.058 V
+before, within the 0.1 V rows. The lowest V/I drain (0.71 V) and the settling (63.1 ns at ss_hot) hardly move.
