@@ -16,7 +16,7 @@ xsf vdd vss vbf lp ln outp outn litvane_sf
 * N-well junctions on signal nodes, which the extraction does not hold: the kit's n-well
 * to substrate diode at each drawn well's area and perimeter, reverse-biased by its node.
 * attenuator wells on the V/I drains, two pieces of 81.78 x 8.58 um a side, as the kit's
-* n-well to substrate junction so that they follow the drain voltage (191 fF at 1.0 V)
+* n-well to substrate junction so that they follow the drain voltage (about 197 fF at 1.0 V)
 xwell_dp dp vss ddnwpsub w=81.78u l=8.58u mf=2
 xwell_dn dn vss ddnwpsub w=81.78u l=8.58u mf=2
 * V/I wells on the tail nodes, two of 19.18 x 26.92 um on each, as the same junction (100 fF at 1.9 V)
