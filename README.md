@@ -446,8 +446,9 @@ runs can be shortened to two tone periods and reused from the change records (de
 opposite and skewed pins"). Every whole-amplifier bench also pays for each device of the line drivers, which
 the next cut of the drivers must not add to. The miss stands in signoff/pending (ci_cpu_budget).
 
-`make sim` runs the main benches at tt side by side; the function bench (about 7 minutes at tt) sets its wall
-time. `make datasheet` took 34 minutes on 8 cores in this build, most of it the model bench's PAM-5 comparison
+`make sim` runs the main benches at tt side by side, so the function bench sets its wall time. On a clean
+clone it took 11.4 minutes of wall and 814 s of CPU, while a CI run shared the machine (one after another it
+took 19.6 minutes and 1177 s of CPU before this build's changes). `make datasheet` took 34 minutes on 8 cores in this build, most of it the model bench's PAM-5 comparison
 at every corner run on two cores.
 
 Longer runs are make targets whose results are kept in doc/results, failures included: `make mc-lowv N=200`,
