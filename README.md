@@ -404,7 +404,9 @@ within CI's 120 minutes. This build is over it.
 
 The clean-clone run of this build (empty HOME, 8 cores) took 153.8 core-minutes of CPU (9139 s user, 90 s
 system) and 31.5 minutes of wall time. For its first 15 minutes it shared the machine with a one-core model
-run, which inflates the wall figures below a little but not the CPU time.
+run, which inflates the wall figures below a little. A second clean-clone run of the same build, which shared
+the machine with a `make sim` run for its first 12 minutes, took 170.7 core-minutes and 35.1 minutes, so a
+shared machine raises the CPU time too, by about a tenth here.
 
 | Configuration | CPU, core-minutes |
 |---|---|
