@@ -9,6 +9,7 @@ CROSSED := ss_0c_3v6_wcs sf_0c_3v6_wcs fs_0c_3v6_wcs ff_0c_3v6_wcs ff_0c_3v0_wcs
 MAIN_BENCHES := gain ac thd noise power load_dc startup function
 DESIGN_BENCHES := vi_dc load_thd code_change atten_dc atten_edges
 RESULTS := doc/results
+DRAWN := litvane_vi litvane_atten litvane_sum litvane_load
 
 MODEL_CORNER ?= tt
 
@@ -80,9 +81,14 @@ check test: deps layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# drawn core: V/I, attenuator, summing stage and load
+# drawn core: V/I, attenuator, summing stage and load. Each cell's own configuration has Magic extract it,
+# and the whole amplifier's configurations simulate that netlist with each device's fingers merged.
 layout:
 	python3 layout/core.py
+	@for cell in $(DRAWN); do \
+	  $(SIGNOFF) extract signoff/$$cell.toml $$cell --to build/extracted/magic > /dev/null || exit 1; \
+	  python3 tools/merge_fingers.py build/extracted/magic/$$cell.spice build/extracted/$$cell.spice || exit 1; \
+	done
 
 # behavioural model fitted at one corner: make model MODEL_CORNER=ss_hot
 model: deps layout

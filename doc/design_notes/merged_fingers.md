@@ -1,0 +1,53 @@
+# Fingers merged in the simulated extraction
+
+Magic writes every gate stripe of the drawn core as a transistor of its own. The attenuator reached ngspice
+as 272 PSP devices, the V/I as 40, the summing stage as 18 and the load as 12, against 48, 4, 4 and 4
+distinct transistors, and the whole amplifier as 559 MOS devices. ngspice evaluates each of them at every
+Newton step, and the PSP evaluations are most of every bench's time (design note "Cost of the THD
+transients and the planted faults"), so the drawn core's fingers cost more than half of CI.
+
+`make layout` now has Magic extract each drawn cell through that cell's own configuration, and
+tools/merge_fingers.py writes a copy in which fingers with the same gate, bulk, model, finger size and the
+same two diffusion nets become one instance with m fingers. Each copy carries the mean of the fingers'
+junction areas and perimeters, and the junction model is linear in each, so the sum is Magic's. A
+transistor with all four terminals on one net is dropped, as LVS drops it. The wiring capacitors are copied
+as they are. The whole amplifier's configurations (litvane, litvane_crossed) simulate that netlist through
+signoff's `extracted` key, and signoff matches it against the schematic before every run. The cells' own
+configurations keep simulating Magic's netlist, and their LVS reads the GDS.
+
+## ng or m
+
+The first cut gave the merged device ng fingers and the total width. The kit's PSP card then gives a
+different transistor from Magic's separate fingers: the ac bench at tt read 185.6 MHz against 187.0 MHz,
+and the function bench 28.67 dB against 29.10 dB. Only the attenuator's merge moved them. With m
+instances of one finger each, the ac bench gives 187.006 MHz, the same as Magic's netlist to the last
+printed digit, so m is used.
+
+## Figures
+
+Every tt figure of the locked configuration was run on both netlists (signoff sim, extracted core, 5
+benches side by side on the 8-core machine):
+
+| Figure | Magic's netlist (CI run) | Merged |
+|---|---|---|
+| gain at 0 dB, steps | -0.0384, 6.0245, 6.0360, 6.0825 dB | -0.0384, 6.0245, 6.0360, 6.0826 dB |
+| bandwidth | 187.006 MHz | 187.006 MHz |
+| THD | -44.760 dBc | -44.760 dBc |
+| noise at 10 MHz | 13.8285 nV/rtHz | 13.8285 nV/rtHz |
+| echo suppression | 29.098 dB | 29.089 dB |
+| start-up | 142.46 ns | 143.09 ns |
+| model PAM-5 agreement | 0.471 dB | 0.457 dB |
+| code change: drain, settling | 0.7872 V, 53.60 ns | 0.7871 V, 53.60 ns |
+
+The function and start-up figures move within their transients' own tolerance. The CPU of each bench at tt
+roughly halves (thd 35 s to 17 s, function 487 s to 291 s, code_change 328 s to 169 s, load_dc 18 s to 9
+s, model_pam5 566 s to 329 s).
+
+## Mismatch
+
+The kit draws a width and a length offset for each instance, and a threshold and mobility offset scaled by
+the instance's whole area. With Magic's fingers each finger had its own width and length draw, so those
+averaged out over the fingers. Merged, one draw serves all fingers of a transistor, as it does on the
+schematic that the specification's mismatch rows name. The samples therefore differ from the earlier ones.
+Three samples at ss_hot gave THD -40.60, -41.46 and -41.70 dBc (against -40.95, -41.41 and -41.52) and
+steps within 0.11 dB of 6 dB, all meeting their rows.
