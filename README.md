@@ -45,8 +45,8 @@ and the shunt was then shortened from 10.5 kOhm so that the 0 dB code sits about
 The rows below come from the clean-clone CI run of this build (`signoff run signoff/litvane.toml` inside
 `make check`) over the four locked corners: tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C), ss_hot (3.0 V, 85 C) and
 ff_cold (3.6 V, 0 C), with wcs or bcs passives at the slow and fast corners. The V/I, attenuator, summing
-stage and load are simulated from their extracted layout (capacitance only), and the bias, line drivers and
-followers from their schematics with estimated wire loads. signoff labels such a mixed netlist "schematic" in
+stage and load are simulated from their extracted layout (capacitance only, each transistor's fingers merged
+into one instance), and the bias, line drivers and followers from their schematics with estimated wire loads. signoff labels such a mixed netlist "schematic" in
 its table. The noise row is a .noise analysis on the same netlist, and the mismatch row runs there too,
 which is stricter than the specification's schematic. The worst corner is named, and the range covers all
 four.
@@ -269,6 +269,16 @@ row with its contacts, and each cell places and straps its devices by hand. Each
 configuration (signoff/litvane_vi.toml and so on) with DRC, LVS, extraction and one row of its own, judged on
 the whole amplifier with only that cell extracted and the others from their schematics, so every cell sees its
 real neighbours. All four are at SIGNOFF PASS.
+
+Magic writes each gate stripe as a transistor of its own, 342 PSP devices for the four cells against 60
+transistors. `make layout` therefore has Magic extract each cell through its own configuration, and
+tools/merge_fingers.py joins the fingers of each transistor into one instance with m copies, carrying their
+mean junction areas and perimeters, and drops transistors with all four terminals on one net, as LVS does.
+The whole amplifier's configurations simulate that netlist (signoff's `extracted` key, which matches it
+against the schematic before each run), and the cells' own configurations Magic's. At tt every figure of the
+locked configuration agrees with Magic's own netlist within its transients' tolerance, at about half the
+CPU. Mismatch is now drawn once a transistor, as on the schematic, where Magic's fingers each drew their
+own width and length (design note "Fingers merged in the simulated extraction").
 
 - litvane_vi: four equal n-wells in the order sn, sp, sp, sn, each holding half of its MI beside half of its
   MS, so the two tail wells and the two drains are alike and each pair is common-centroid.
