@@ -2,7 +2,7 @@
 .include stimulus.spi
 
 * the amplifier's leaf cells, with the load swapped for a sized copy
-xbias vdd 0 ibias en sp sn dp dn repn repp vcg vbf inp inn outp outn litvane_bias
+xbias vdd 0 ibias en sp sn dp dn repn repp vcg vbf inp inn outp outn lp ln litvane_bias
 xvi 0 inp inn sp sn dp dn litvane_vi
 xdrive vdd 0 g0 g1 g2 pass0 dump0 pass1a dump1a pass1b dump1b pass2a dump2a pass2b dump2b
 + pass2c dump2c pass2d dump2d litvane_atten_drive

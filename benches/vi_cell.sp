@@ -3,7 +3,7 @@
 
 * The leaf cells as the top cell litvane connects them, at the 0 dB code, with an ammeter
 * on each V/I drain. The well junctions are the top cell's and must follow it.
-xbias vdd 0 ibias en sp sn dp dn repn repp vcg vbf inp inn outp outn litvane_bias
+xbias vdd 0 ibias en sp sn dp dn repn repp vcg vbf inp inn outp outn lp ln litvane_bias
 xvi 0 inp inn sp sn vi_p vi_n litvane_vi
 vmeter_p vi_p dp 0
 vmeter_n vi_n dn 0

@@ -3,7 +3,7 @@
 .subckt litvane vdd vss inp inn repp repn outp outn ibias en g0 g1 g2
 
 * the fold nodes are the replica pins, crossed so that a current into repp lowers outp - outn
-xbias vdd vss ibias en sp sn dp dn repn repp vcg vbf inp inn outp outn litvane_bias
+xbias vdd vss ibias en sp sn dp dn repn repp vcg vbf inp inn outp outn lp ln litvane_bias
 xvi vss inp inn sp sn dp dn litvane_vi
 xdrive vdd vss g0 g1 g2 pass0 dump0 pass1a dump1a pass1b dump1b pass2a dump2a pass2b dump2b
 + pass2c dump2c pass2d dump2d litvane_atten_drive

@@ -1,6 +1,6 @@
 * litvane_bias: reference mirror, V/I tails, fold sinks, common-gate and follower bias, input common mode
 
-.subckt litvane_bias vdd vss ibias en sp sn dp dn fp fn vcg vbf inp inn outp outn
+.subckt litvane_bias vdd vss ibias en sp sn dp dn fp fn vcg vbf inp inn outp outn lp ln
 
 * enable inverters, minimum drive: they only move gate lines
 xmeni1 enb en vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -29,13 +29,18 @@ xrsinkn nsinkn vss vss rppd w=20.75u l=2.7u b=0
 xmclampp fp enb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmclampn fn enb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* V/I drain and output holds while disabled: with the tails and followers off nothing else sets
-* dp, dn, outp and outn but leakage, so start-up would begin from an undefined state. Long and
-* narrow, so each adds about 1 fF and passes under 1 pA when off.
+* holds while disabled: with the tails, sinks and followers off, nothing but leakage would set the
+* V/I sources and drains, the load nodes and the outputs, so start-up would begin from an undefined
+* state. Long and narrow, so each adds about 1 fF and passes under 1 pA when off.
+xmholdsp sp enb vss vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmholdsn sn enb vss vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmholddp dp enb vss vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmholddn dn enb vss vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmholdop outp enb vss vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmholdon outn enb vss vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* the load nodes go to vdd, where the load diodes and the followers are off
+xmholdlp lp enx vdd vdd sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmholdln ln enx vdd vdd sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * PMOS tail line: one reference leg into a 10/0.5 diode over 3 kOhm (0.15 V)
 xmleg1 vbp ibias nleg1 vss sg13_hv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u

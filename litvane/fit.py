@@ -21,8 +21,8 @@ from litvane.model import CODES, F_REF, REPLICA, STAGES, Model, ModelError, Stag
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "cells" / "litvane.spice"
 STIMULUS = ROOT / "benches" / "stimulus.spi"
-# 1 Tohm from every node, as in the configurations (signoff/pending, convergence_shunt)
-OPTIONS = ".option reltol=1e-4 method=gear rshunt=1e12"
+# the configurations' [spice] options
+OPTIONS = ".option reltol=1e-4 method=gear"
 OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 
 # gain pins g2 g1 g0 of each code
