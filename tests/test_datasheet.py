@@ -304,3 +304,42 @@ def test_read_figures_takes_meas_lines_with_their_window(tmp_path):
     figures = read_figures(tmp_path)
     assert figures == {"off_supply": pytest.approx(-2.05556e-5), "off_supply_ua": pytest.approx(20.5556),
                        "vout_at": pytest.approx(0.15)}
+
+
+# Power
+
+def power_logs(root, values):
+    for corner, milliwatts in values.items():
+        folder = root / datasheet.OUT / "power" / "spec" / "power" / corner
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text("".join(f"power_c{code}_mw = {milliwatts + 0.01 * index}\n"
+                                                for index, code in enumerate(datasheet.CODES)))
+    off = root / datasheet.OUT / "ds_off" / "spec" / "ds_off" / "tt"
+    off.mkdir(parents=True)
+    (off / "run.log").write_text("off_supply_ua = 16.8\noff_repp_v = 0.004\n")
+    start = root / datasheet.OUT / "startup" / "spec" / "startup" / "tt"
+    start.mkdir(parents=True)
+    (start / "post.log").write_text("settle_ns = 143.1\nsettle_outp_ns = 120.0\nsettle_tailp_ns = 40.0\n")
+
+
+@pytest.mark.parametrize("corners", [("tt", "ff_cold"), ("ff_cold", "tt")])
+def test_power_has_a_column_for_every_corner(tmp_path, monkeypatch, corners):
+    monkeypatch.setattr(datasheet, "ROOT", tmp_path)
+    power_logs(tmp_path, {"tt": 13.76, "ff_cold": 15.14})
+    off, startup = datasheet.Run("ds_off", "ds_off", ("tt",)), datasheet.Run("startup", "startup", ("tt",))
+    text = datasheet.section_power(datasheet.Run("power", "power", corners), off, startup)
+    header = "| g2 g1 g0 | " + " | ".join(f"{corner}, mW" for corner in corners) + " |"
+    assert header in text
+    figures = {"tt": ("13.76", "13.83"), "ff_cold": ("15.14", "15.21")}
+    first, last = (" | ".join(figures[corner][end] for corner in corners) for end in (0, 1))
+    assert f"| 0 0 0 | {first} |" in text
+    assert f"| 1 1 1 | {last} |" in text
+
+
+def test_power_of_a_missing_corner_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "ROOT", tmp_path)
+    power_logs(tmp_path, {"tt": 13.76})
+    with pytest.raises(DatasheetError, match="no such run folder"):
+        datasheet.section_power(datasheet.Run("power", "power", ("tt", "ff_cold")),
+                                datasheet.Run("ds_off", "ds_off", ("tt",)),
+                                datasheet.Run("startup", "startup", ("tt",)))

@@ -100,7 +100,7 @@ RUNS = {run.name: run for run in (
     Run("model", "model", CORNERS, cores=4),
     Run("function", "function", ("tt",), config=SIGNOFF_CONFIG),
     Run("startup", "startup", ("tt", "ss_hot"), cores=2),
-    Run("power", "power", ("tt",)),
+    Run("power", "power", CORNERS),
     Run("ds_psrr_mismatch", "ds_psrr", ("tt", "ss_hot"), ("--samples", str(SAMPLES)), cores=2),
     Run("ds_psrr", "ds_psrr", ("tt", "ss_hot"), cores=2),
     Run("ds_ac", "ds_ac", ("tt", "ss_hot", "ff_cold"), cores=3),
@@ -897,9 +897,8 @@ def section_power(power, off, startup):
     return f"""## Power, power-down and start-up
 
 Supply power at each code, with a quiet input and the replica port at its DC current. The code changes the
-current's path, not its size, so power barely moves with the code. The power row holds it at tt. At ff_cold
-the bench's transient stops with "timestep too small" in the n-well diode on dp at its 011 to 100 change, so
-no ff_cold column is given; that case is an open item.
+current's path, not its size, so power barely moves with the code. The power row holds it at tt only, and the
+other corners are given for reference.
 
 {power_table}
 
