@@ -134,22 +134,62 @@ datasheet's table will change when it is next generated.
 With these drivers the operating point of the whole amplifier did not converge at ff, 0 C, 3.6 V in the
 function bench and in the model's DC sweeps: gmin and source stepping both failed, while the same decks
 with the earlier per-pair drivers converged. A shunt of 1 Tohm from every node to ground (ngspice's rshunt
-option) let it converge, and it went into every configuration's spice options for one build.
+option) let it converge, and it stayed in every configuration's spice options for a few builds.
 
-The shunt hid the cause. The failing point has en low, and with the V/I tails off nothing sets the V/I
-drains dp and dn but the junction leakage of the attenuator's n-wells and switches, so the solver is asked
-for a level that the circuit itself hardly defines. The outputs are the same case with the followers off.
-In a transient from en low at ff_cold on the extracted core, without the shunt, dp sits at 92 mV and outp at
-0.97 V, both set by leakage alone. The fix is in the circuit: four NMOS holds in the bias cell (0.5/2 um,
-gate on the inverted enable) pull dp, dn, outp and outn to vss while en is low and are off while it is high,
-where each adds about 1 fF. With them the same run holds dp at 0.35 uV and the outputs at 0.1 to 0.3 mV.
-Start-up from that state settles in 133 to 157 ns and the power-down current is 16.8 to 25.0 uA over the
-four corners (startup and powerdown benches, extracted core), as before.
+The shunt hid the cause. The failing point has en low, and with the V/I tails off nothing set the V/I
+drains dp and dn but the junction leakage of the attenuator's n-wells and switches, so the solver was asked
+for a level that the circuit itself hardly defined. The outputs were the same case with the followers off.
+Four NMOS holds in the bias cell (0.5/2 um, gate on the inverted enable) now pull dp, dn, outp and outn to
+vss while en is low and are off while it is high, where each adds about 1 fF.
 
-The shunt did not go, though. Without it, and with the holds in, the startup, powerdown, code_change and
-function benches converged at ff_cold, and so did the model bench on the core before its ends and trunks were
-redrawn. On the redrawn core the model's ac deck lost its operating point at ff_cold after the first code
-change (gmin and source stepping both failed). So the shunt is back in every configuration and in the
-model's decks, and the case stays open. Separately, the power bench's transient at ff_cold now stops with
-"timestep too small" in the n-well diode on dp at its 011 to 100 change, with the shunt as without it. The
-power row is at tt, where the bench runs, so only the datasheet's ff_cold power column is lost.
+Those four were not all. To find every node that power-down leaves to leakage, we solved the operating
+point with en low at ff_cold three times on the extracted core, without a shunt and with 1 Tohm and
+10 Gohm from every node, and compared every node. A node whose level only leakage sets moves when a few
+picoamperes are added. Four still did:
+
+| Node | No shunt | 1 Tohm | 10 Gohm | What sets it |
+|---|---|---|---|---|
+| sp, sn (V/I sources) | 1.329 V | 1.305 V | 0.356 V | the pair's subthreshold current into the held drains against the tails' leakage |
+| lp, ln (load nodes) | 3.485 V | 3.387 V | 3.225 V | the load diodes carrying the summing stage's leakage |
+
+Two more NMOS holds of the same size pull sp and sn to vss, and two PMOS holds of the same size, gate on the
+buffered enable, pull lp and ln to vdd, where the load diodes and the followers are off. The bias cell
+takes lp and ln as ports for them. With the eight holds no node moves by more than 0.2 mV at 10 Gohm
+with en low, and with en high no node moves by more than 0.5 mV at 1 Tohm. The shunt is now gone from every
+configuration and from the model's decks.
+
+The two convergence failures recorded against the earlier build no longer occur. Without the shunt the
+model bench runs at ff_cold (its ac deck had lost the operating point after the first code change), and the
+power bench's transient at ff_cold runs through every code (it had stopped with "timestep too small" in the
+n-well diode on dp at the 011 to 100 change). Both also run on Magic's netlist with separate fingers and
+only the first four holds, so neither the merged fingers nor the new holds made the difference. The
+circuit, the layout and the benches are the same as in the build that failed, and we could not reproduce
+either failure, so we cannot name its cause.
+
+The figures with and without the shunt (signoff sim, extracted core with merged fingers; "with" is the
+build before this change, with four holds and the shunt, "without" has eight holds and no shunt):
+
+| Bench, figure | Corner | With the shunt | Without |
+|---|---|---|---|
+| startup, enable to settled | tt | 143.09 ns | 145.61 ns |
+| startup, enable to settled | ff_cold | 132.93 ns | 136.46 ns |
+| startup, outputs settled | tt | 115.09 ns | 137.61 ns |
+| startup, outputs settled | ff_cold | 106.93 ns | 109.46 ns |
+| powerdown, supply current | tt | 20.558 uA | 20.530 uA |
+| powerdown, supply current | ff_cold | 25.015 uA | 24.990 uA |
+| powerdown, outp | tt | 0.143 mV | 0.0015 mV |
+| power, every code | tt | 13.759 mW | 13.759 mW |
+| power, every code | ff_cold | 15.143 mW | 15.143 mW |
+| function, echo suppression | tt | 29.089 dB | 29.132 dB |
+| function, echo suppression | ff_cold | 29.119 dB | 29.117 dB |
+| code_change, lowest drain and settling | tt | 0.7871 V, 53.6 ns | 0.7871 V, 53.6 ns |
+| code_change, lowest drain and settling | ff_cold | 0.7148 V, 43.5 ns | 0.7148 V, 43.5 ns |
+| model, gains, steps, noise, PAM-5 SNDR | tt, ff_cold | | the same to the printed digits |
+| model, THD against transistors | tt | 0.227 dB | 0.227 dB |
+| model, output offset sigma at 0 dB and +12 dB | tt | 13.05, 12.81 mV | 12.05, 15.61 mV |
+
+Start-up is 2.5 to 3.5 ns slower, and the outputs up to 22 ns slower at tt, because the load nodes now start
+from vdd and the V/I sources from vss, both a little farther from their operating levels than the leakage
+left them. The startup row's limit is 2000 ns. The offset sigma comes from 16 mismatch copies, and the four
+new devices in each copy take random draws too, so every other device's draw changes. The spread between the two
+runs is within what 16 samples give (about 18% for one sigma).
