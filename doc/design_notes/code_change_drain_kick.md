@@ -173,6 +173,8 @@ build before this change, with four holds and the shunt, "without" has eight hol
 |---|---|---|---|
 | startup, enable to settled | tt | 143.09 ns | 145.61 ns |
 | startup, enable to settled | ff_cold | 132.93 ns | 136.46 ns |
+| startup, enable to settled | ss_cold | 148.31 ns | 152.53 ns |
+| startup, enable to settled | ss_hot | 156.37 ns | 159.81 ns |
 | startup, outputs settled | tt | 115.09 ns | 137.61 ns |
 | startup, outputs settled | ff_cold | 106.93 ns | 109.46 ns |
 | powerdown, supply current | tt | 20.558 uA | 20.530 uA |
@@ -188,7 +190,7 @@ build before this change, with four holds and the shunt, "without" has eight hol
 | model, THD against transistors | tt | 0.227 dB | 0.227 dB |
 | model, output offset sigma at 0 dB and +12 dB | tt | 13.05, 12.81 mV | 12.05, 15.61 mV |
 
-Start-up is 2.5 to 3.5 ns slower, and the outputs up to 22 ns slower at tt, because the load nodes now start
+Start-up is 2.5 to 4.2 ns slower, and the outputs up to 22 ns slower at tt, because the load nodes now start
 from vdd and the V/I sources from vss, both a little farther from their operating levels than the leakage
 left them. The startup row's limit is 2000 ns. The offset sigma comes from 16 mismatch copies, and the four
 new devices in each copy take random draws too, so every other device's draw changes. The spread between the two
