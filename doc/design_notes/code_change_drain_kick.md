@@ -161,10 +161,16 @@ configuration and from the model's decks.
 The two convergence failures recorded against the earlier build no longer occur. Without the shunt the
 model bench runs at ff_cold (its ac deck had lost the operating point after the first code change), and the
 power bench's transient at ff_cold runs through every code (it had stopped with "timestep too small" in the
-n-well diode on dp at the 011 to 100 change). Both also run on Magic's netlist with separate fingers and
-only the first four holds, so neither the merged fingers nor the new holds made the difference. The
-circuit, the layout and the benches are the same as in the build that failed, and we could not reproduce
-either failure, so we cannot name its cause.
+n-well diode on dp at the 011 to 100 change). The power transient also runs through every code on Magic's
+netlist with separate fingers and only the first four holds, without the shunt and, in the datasheet's
+configuration, with it. That failure could not be reproduced on this build, so its cause is not known.
+
+The model's failure does reproduce on Magic's netlist without the shunt and with only the first four
+holds. After the reset to the 0 dB code, the deck's second, the ac operating point fails (gmin and source
+stepping both), although the .noise run at the same code converges. With en high no node moves at 1 Tohm,
+so this is the solver's path through the 272 attenuator devices, not a node left to leakage. The merged
+netlist, which the configurations simulate, converges at every code. If it returns, the deck fix is an
+operating point reached from the previous code's solution.
 
 The figures with and without the shunt (signoff sim, extracted core with merged fingers; "with" is the
 build before this change, with four holds and the shunt, "without" has eight holds and no shunt):
