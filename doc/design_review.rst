@@ -344,10 +344,11 @@ G13. The table keeps each case, what was done about it, and the bench or run tha
      - With en low the V/I drains and the outputs were set by junction leakage alone, and a global 1 Tohm
        shunt in every configuration hid the operating point that failed at ff_cold.
      - moderate
-     - NMOS holds in the bias cell pull dp, dn, outp and outn to vss while en is low and are off while it is
-       high, and the function bench now starts from that powered-down state. The shunt could not go yet:
-       without it the model's ac deck loses its operating point at ff_cold after a code change (open item
-       convergence_shunt).
+     - Holds in the bias cell, each off while en is high, pull sp, sn, dp, dn, outp and outn to vss and lp and
+       ln to vdd while en is low, and the function bench starts from that powered-down state. With en low no
+       node then moves by more than 0.2 mV between no shunt and 10 Gohm at ff_cold. The global shunt is gone
+       from every configuration and from the model's decks, and every bench converges without it; the power
+       bench now runs at every corner.
      - startup and powerdown rows, function rows from a powered-down start; design note "Code change kicks
        the V/I drains", section "Operating point at ff_cold"
    * - G8

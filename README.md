@@ -37,7 +37,7 @@ and the shunt was then shortened from 10.5 kOhm so that the 0 dB code sits about
 | repp, repn | current input | replica DAC, 150 uA DC sourced into each pin plus up to 150 uA peak of signal; the DAC's edges 0.54 ns after the hybrid's at every corner |
 | outp, outn | output | 2 Vpp differential full scale into 1 pF, common mode about vdd - 0.95 V |
 | ibias | current input | 50 uA sunk into the pin |
-| en | input | high turns the bias on; low turns it off and holds the V/I drains and the outputs at vss, while the input common mode stays on |
+| en | input | high turns the bias on; low turns it off and holds the V/I sources, drains and the outputs at vss and the load nodes at vdd, while the input common mode stays on |
 | g0, g1, g2 | input | gain code g2 g1 g0: 000 -6 dB, 001 0 dB, 011 +6 dB, 111 +12 dB; code n passes n + 1 of 8 units, 20 log10((n + 1)/2) dB, and may change during operation |
 
 ## Results
