@@ -16,6 +16,8 @@ xwell_dp dp 0 ddnwpsub w=81.78u l=8.58u mf=2
 xwell_dn dn 0 ddnwpsub w=81.78u l=8.58u mf=2
 xwell_sn sn 0 ddnwpsub w=19.18u l=26.92u mf=2
 xwell_sp sp 0 ddnwpsub w=19.18u l=26.92u mf=2
+xwell_outp outp 0 ddnwpsub w=20.62u l=19.22u
+xwell_outn outn 0 ddnwpsub w=20.62u l=19.22u
 
 .param alpha=0.6 shunt_l=40u
 .subckt load_variant vdd vss lp ln

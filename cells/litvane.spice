@@ -22,4 +22,7 @@ xwell_dn dn vss ddnwpsub w=81.78u l=8.58u mf=2
 * V/I wells on the tail nodes, two of 19.18 x 26.92 um on each, as the same junction (100 fF at 1.9 V)
 xwell_sn sn vss ddnwpsub w=19.18u l=26.92u mf=2
 xwell_sp sp vss ddnwpsub w=19.18u l=26.92u mf=2
+* follower wells on the outputs, one of 20.62 x 19.22 um on each, as the same junction (40 fF at 2.35 V)
+xwell_outp outp vss ddnwpsub w=20.62u l=19.22u
+xwell_outn outn vss ddnwpsub w=20.62u l=19.22u
 .ends litvane

@@ -9,8 +9,4 @@ xmfn vss ln outn outn sg13_hv_pmos w=300u l=0.4u ng=20 as=57p ad=57p ps=338u pd=
 * sources: 12 bias diode widths for 0.6 mA, 0.19 V saturation voltage for the high output peak
 xmbp outp vbf vdd vdd sg13_hv_pmos w=504u l=0.5u ng=14 as=95.8p ad=95.8p ps=559u pd=537u
 xmbn outn vbf vdd vdd sg13_hv_pmos w=504u l=0.5u ng=14 as=95.8p ad=95.8p ps=559u pd=537u
-
-* wires, estimated
-xcwop outp vss cparasitic c=20f
-xcwon outn vss cparasitic c=20f
 .ends litvane_sf

@@ -816,7 +816,155 @@ def draw_atten():
     return cell
 
 
-CELLS = {"litvane_vi": draw_vi, "litvane_atten": draw_atten, "litvane_sum": draw_sum, "litvane_load": draw_load}
+# litvane_sf
+
+def draw_sf():
+    size = {
+        "follower": {"width": 300.0, "length": 0.4, "fingers": 20},   # xmfp, xmfn, each in its own output well
+        "source": {"width": 504.0, "length": 0.5, "fingers": 14},     # xmbp, xmbn, one row in the vdd well
+        "clearance": 0.60,   # row to its n-tap ring
+        "well_gap": 2.0,     # output well to the vdd well (NW.b1, 1.8)
+        "ptap_gap": 0.70,    # n-well to the substrate ring (NW.f1, 0.62)
+        "spine": 1.0,        # vss on Metal2 up each side
+        "bar": 1.0,          # vss on Metal3 along the bottom, joining the spines
+        "stub": 1.0,         # lp, ln and vbf down to the cell's lower edge
+    }
+    cell = gdstk.Cell("litvane_sf")
+    follower, source = size["follower"], size["source"]
+    follower_finger = follower["width"] / follower["fingers"]
+    source_finger = source["width"] / source["fingers"]
+    margin = size["clearance"] + RING
+
+    # Both current sources in one row, MBP left and MBN right on a shared middle vdd stripe, so the row is
+    # its own mirror image. The end dummies' heads are told apart, or mos_row would join them along the top.
+    count = source["fingers"]
+    left_nets = ["vdd" if index % 2 == 0 else "outp" for index in range(count + 1)]
+    right_nets = ["vdd" if index % 2 == 0 else "outn" for index in range(count + 1)]
+    stripes = ["vdd"] + left_nets + right_nets[1:] + ["vdd"]
+    fingers = ["first dummy"] + ["MBP"] * count + ["MBN"] * count + ["last dummy"]
+    sources = mos_row(cell, "pmos", 0, 0, source_finger, source["length"], stripes, fingers,
+                      gate_nets={"MBP": "vbf", "MBN": "vbf", "first dummy": ("vdd", "first"),
+                                 "last dummy": ("vdd", "last")},
+                      gate_sides={"MBP": "bottom", "MBN": "bottom", "first dummy": "top", "last dummy": "top"})
+    for _side, net, box in sources.buses:
+        if net != "vbf":
+            tie_dummy(cell, sources, box, "top")
+    axis = (sources.active[0] + sources.active[2]) / 2
+
+    vdd_ring = tap_ring(cell, "ntap", sources.bbox[0] - margin, sources.bbox[1] - margin,
+                        sources.bbox[2] + margin, sources.bbox[3] + margin)
+    grow(cell, THICKOX, vdd_ring, TGO_OVER_ACTIV)
+    vdd_well = grow(cell, NWELL, vdd_ring, NWELL_OVER_NTAP)
+
+    # Metal2 over the sources: vdd above and below, each output over its own half in the middle
+    source_bands = tracks(sources.active[1] + 0.1, sources.active[3] - 0.1, 3)
+    for low, high in (source_bands[0], source_bands[2]):
+        strap(cell, sources, "vdd", low, high)
+        rect(cell, METAL2, vdd_ring[0], low, vdd_ring[2], high)
+        for side in (vdd_ring[0], vdd_ring[2] - RING):
+            vias(cell, side, low + VIA_ENCLOSURE, side + RING, high - VIA_ENCLOSURE)
+    low, high = source_bands[0]
+    label(cell, METAL2, "vdd", axis, (low + high) / 2)
+    out_low, out_high = source_bands[1]
+    out_tracks = {}
+    for out in ("outp", "outn"):
+        xs = [centre for centre, net in sources.stripes if net == out]
+        out_tracks[out] = rect(cell, METAL2, min(xs) - 0.15, out_low, max(xs) + 0.15, out_high)
+        for centre in xs:
+            vias(cell, centre - VIA_SIZE / 2, out_low + VIA_ENCLOSURE, centre + VIA_SIZE / 2,
+                 out_high - VIA_ENCLOSURE)
+        track = out_tracks[out]
+        label(cell, METAL2, out, (track[0] + track[2]) / 2, (out_low + out_high) / 2)
+
+    # Followers at the sources' mid-height, outp's well on the left and outn's on the right, drawn as
+    # mirror images. The dummies' gates go to the output, which is also their source, drain and well.
+    count = follower["fingers"]
+    follower_y = (source_finger - follower_finger) / 2
+    halves = []
+    for out, gate, outer in (("outp", "lp", "left"), ("outn", "ln", "right")):
+        nets = [out if index % 2 == 0 else "vss" for index in range(count + 1)]
+        stripes = [out] + nets + [out]
+        fingers = ["first dummy"] + ["MF"] * count + ["last dummy"]
+        gate_nets = {"MF": gate, "first dummy": (out, "first"), "last dummy": (out, "last")}
+        sides = {"MF": "bottom", "first dummy": "top", "last dummy": "top"}
+        scratch = mos_row(gdstk.Cell("scratch"), "pmos", 0, 0, follower_finger, follower["length"], stripes,
+                          fingers, gate_nets, sides)
+        width = scratch.active[2] - scratch.active[0]
+        right = vdd_well[0] - size["well_gap"] - NWELL_OVER_NTAP - margin
+        x = right - width if outer == "left" else 2 * axis - right
+        row = mos_row(cell, "pmos", x, follower_y, follower_finger, follower["length"], stripes, fingers,
+                      gate_nets, sides)
+        for _side, net, box in row.buses:
+            if net != gate:
+                tie_dummy(cell, row, box, "top")
+        ring = tap_ring(cell, "ntap", row.bbox[0] - margin, row.bbox[1] - margin, row.bbox[2] + margin,
+                        row.bbox[3] + margin)
+        grow(cell, THICKOX, ring, TGO_OVER_ACTIV)
+        well = grow(cell, NWELL, ring, NWELL_OVER_NTAP)
+        halves.append({"out": out, "gate": gate, "outer": outer, "row": row, "ring": ring, "well": well})
+
+    # Metal2 over each follower: vss above and below, the output in the middle, run across to its
+    # track over the sources and onto both sides of the well's ring
+    for half in halves:
+        row, ring, out = half["row"], half["ring"], half["out"]
+        bands = tracks(row.active[1] + 0.1, row.active[3] - 0.1, 3)
+        half["vss"] = (bands[0], bands[2])
+        for low, high in half["vss"]:
+            strap(cell, row, "vss", low, high)
+        low, high = bands[1]
+        assert out_low <= low and high <= out_high, "output band off the sources' output track"
+        strap(cell, row, out, low, high)
+        track = out_tracks[out]
+        if half["outer"] == "left":
+            rect(cell, METAL2, ring[0], low, track[0], high)
+        else:
+            rect(cell, METAL2, track[2], low, ring[2], high)
+        for side in (ring[0], ring[2] - RING):
+            vias(cell, side, low + VIA_ENCLOSURE, side + RING, high - VIA_ENCLOSURE)
+
+    # substrate ring round the three wells
+    wells = [vdd_well] + [half["well"] for half in halves]
+    reach = size["ptap_gap"] + RING
+    sub = tap_ring(cell, "ptap", min(box[0] for box in wells) - reach, min(box[1] for box in wells) - reach,
+                   max(box[2] for box in wells) + reach, max(box[3] for box in wells) + reach)
+    grow(cell, THICKOX, sub, TGO_OVER_ACTIV)
+
+    # vss: a Metal2 spine over each side of the ring takes its follower's drain bands, and a Metal3 bar
+    # along the bottom joins the spines, so the top cell can feed either one
+    spine = size["spine"]
+    bar = (sub[1], sub[1] + size["bar"])
+    for half in halves:
+        side = sub[0] if half["outer"] == "left" else sub[2] - RING
+        middle = side + RING / 2
+        box = rect(cell, METAL2, middle - spine / 2, sub[1], middle + spine / 2, sub[3])
+        vias(cell, side, sub[1] + VIA_ENCLOSURE, side + RING, sub[3] - VIA_ENCLOSURE)
+        strip = half["row"].stripes
+        for low, high in half["vss"]:
+            if half["outer"] == "left":
+                rect(cell, METAL2, box[0], low, strip[-1][0] + 0.15, high)
+            else:
+                rect(cell, METAL2, strip[0][0] - 0.15, low, box[2], high)
+        via_stack(cell, (box[0], bar[0], box[2], bar[1]), (2,))
+        label(cell, METAL2, "vss", middle, (sub[1] + sub[3]) / 2)
+        half["spine"] = box
+    rect(cell, METAL3, halves[0]["spine"][0], bar[0], halves[1]["spine"][2], bar[1])
+
+    # Gate buses down to the cell's lower edge on Metal2. Metal2 covers only the stub, because the sources'
+    # vdd band is over 5 um wide and wants 0.6 um of space along its run (M2.f).
+    stub = size["stub"]
+    gates = [(half["row"], half["gate"]) for half in halves] + [(sources, "vbf")]
+    for row, gate in gates:
+        (box,) = buses_of(row, "bottom", gate)
+        middle = (box[0] + box[2]) / 2
+        pad = (middle - stub / 2, box[1], middle + stub / 2, box[3])
+        bus_vias(cell, pad)
+        rect(cell, METAL2, pad[0], sub[1], pad[2], box[3])
+        label(cell, METAL2, gate, middle, (sub[1] + box[1]) / 2)
+    return cell
+
+
+CELLS = {"litvane_vi": draw_vi, "litvane_atten": draw_atten, "litvane_sum": draw_sum, "litvane_load": draw_load,
+         "litvane_sf": draw_sf}
 
 
 def main(names):

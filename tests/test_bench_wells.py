@@ -15,5 +15,5 @@ def wells(text, ground):
 @pytest.mark.parametrize("bench", ["atten_cell.sp", "vi_cell.sp", "atten_dc.sp", "load_thd.sp"])
 def test_bench_wells_are_the_top_cells(bench):
     top = wells((ROOT / "cells" / "litvane.spice").read_text(), "vss")
-    assert len(top) == 4
+    assert len(top) == 6
     assert wells((ROOT / "benches" / bench).read_text(), "0") == top
