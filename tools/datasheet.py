@@ -43,7 +43,7 @@ AMPLITUDES = ("0.5", "1", "1.5", "2", "2.25", "2.5")
 SAMPLES = 10
 TONE_HZ = 15.625e6
 PAM5_NYQUIST_HZ = 62.5e6
-CORE_CELLS = ("litvane_vi", "litvane_atten", "litvane_sum", "litvane_load")
+CORE_CELLS = ("litvane_vi", "litvane_atten", "litvane_sum", "litvane_load", "litvane_sf")
 
 # "name = number", and ngspice's .meas lines, which add the window (from= ... to= ...) or the point (at= ...)
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
@@ -422,7 +422,7 @@ def noise_groups(names, table, tolerance=0.01):
 
 
 def cell_areas(folder=ROOT / GDS):
-    """{cell: (width, height)} in um of the drawn core's top cells."""
+    """{cell: (width, height)} in um of the drawn cells' top cells."""
     sizes = {}
     for name in CORE_CELLS:
         path = Path(folder) / f"{name}.gds"
@@ -1081,12 +1081,12 @@ Not measured in this build: the model run was left out (tools/datasheet.py --no-
 def section_layout():
     sizes = cell_areas()
     rows = [(name, f"{width:.1f} x {height:.1f} um", f"{width * height:.0f}") for name, (width, height) in sizes.items()]
-    rows.append(("core, the four cells", "", f"{sum(width * height for width, height in sizes.values()):.0f}"))
+    rows.append(("drawn cells in all", "", f"{sum(width * height for width, height in sizes.values()):.0f}"))
     return f"""## Layout
 
-layout/core.py draws the V/I, attenuator, summing stage and load. Each size is the bounding box of a cell's
-GDS in build/gds. The bias, line drivers and followers are simulated from their schematics and are not part
-of this area.
+layout/core.py draws the V/I, attenuator, summing stage, load and followers. Each size is the bounding box
+of a cell's GDS in build/gds. The bias and the line drivers are simulated from their schematics and are not
+part of this area.
 
 {table(("Cell", "Size", "Area, um2"), rows)}
 
