@@ -39,6 +39,13 @@ whole sink current, or the V/I tail's 1.05 mA, is therefore at least 0.77 um wid
 | litvane_load | vdd strap between the two tracks | Metal3, 0.80 um, 4 Via2 on the cross track, 8 on the diodes' | 0.48 / 0.42 / 0.39 (the diodes, fed from the cross track) | 1.60 (vias 1.6) |
 | litvane_load | lp, ln spine to the shunt | Metal2, 0.60 um | none (the shunt carries signal only) | 1.20 |
 | litvane_load | vdd n-tap ring, beside the strap | Metal1, 0.36 um | at most 0.24 / 0.21 / 0.20 (half the diodes' current a side) | 0.36 |
+| litvane_sf | vss band over each follower, two a follower | Metal2, 4.67 um | 0.63 / 0.65 / not run (the whole follower, the worst joint) | 9.33 |
+| litvane_sf | output band over each follower, on to the sources | Metal2, 4.67 um | 0.63 / 0.65 / not run | 9.33 |
+| litvane_sf | output track over each source | Metal2, 11.67 um | 0.63 / 0.65 / not run | 23.3 |
+| litvane_sf | vdd band over the sources, pin, two | Metal2, 11.67 um | 1.25 / 1.31 / not run (both followers) | 23.3 |
+| litvane_sf | vss spine up each side, pin | Metal2, 1.00 um | 1.25 / 1.31 / not run (both followers, fed from one side) | 2.00 |
+| litvane_sf | vss bar joining the spines | Metal3, 1.00 um, 4 Via2 each end | 0.63 / 0.65 / not run (the far follower) | 2.00 (vias 1.6) |
+| litvane_sf | source and drain stripe, two fingers | Metal1, 0.26 um, 44 contacts (follower) and 106 (source) | 0.07 / 0.09 / not run | 0.36 |
 
 Every trunk is within the rule. The load's vdd pin is on its two Metal2 vdd tracks, which a Metal3 strap
 joins in the middle of the cell, so the top cell can feed either track. The n-tap ring is no longer a
@@ -48,5 +55,10 @@ each side of the ring would have carried half of the load's 0.77 mA at ss_hot, 6
 attenuator's tap rows run beside the well tracks and take about a fifth of what runs along them, by the
 ratio of the two metals' sheet resistances (110 and 88 mOhm/sq) and widths.
 
-The widths of litvane_vi, litvane_sum and litvane_load are those that layout/core.py draws at the time
+The followers' currents are the source currents of the op bench of sweeps/datasheet.toml (`i_followp_ua`,
+schematic) at ss_hot and at ff, 85 C, 3.6 V, bcs (`--at temp=85` on its ff_cold corner): 625 and 653 uA a
+side. Their n-tap rings carry no DC current, because each band meets its ring only where the ring is the
+band's own net.
+
+The widths of litvane_vi, litvane_sum, litvane_load and litvane_sf are those that layout/core.py draws at the time
 of writing; the currents do not depend on the drawing.
