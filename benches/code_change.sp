@@ -10,8 +10,9 @@ ven en 0 dc {vdd}
 * Code pins through 50 ohm with 1 ns edges. The code is {first} until 128 ns, {second}
 * until 320 ns, then {third}. Both changes fall on a rising zero crossing of the input. With
 * ahead=1 g2 leaves the first code skew early, and with late=1 it leaves the second code skew late.
+* skew is the largest skew between code pins that the pin table allows.
 .func bit(code, n) {floor(code / 2**n) - 2 * floor(code / 2**(n + 1))}
-.param first=7 second=0 third=7 skew=1n ahead=0 late=0
+.param first=7 second=0 third=7 skew=0.5n ahead=0 late=0
 vcode0 code0 0 pwl(0 {vdd*bit(first, 0)} 128n {vdd*bit(first, 0)} 129n {vdd*bit(second, 0)}
 + 320n {vdd*bit(second, 0)} 321n {vdd*bit(third, 0)})
 vcode1 code1 0 pwl(0 {vdd*bit(first, 1)} 128n {vdd*bit(first, 1)} 129n {vdd*bit(second, 1)}
