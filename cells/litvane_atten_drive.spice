@@ -28,7 +28,7 @@ xout vdd vss slow out litvane_atten_invert
 .ends litvane_atten_slot
 
 * Hold of one bit: the same starved inverter into a larger load, so that it tracks the slots
-* over the corners. Its outputs fall slowly, which releases the turning-off lines gently.
+* over the corners
 .subckt litvane_atten_hold vdd vss in late inverted
 * as in the slot, with a PMOS twice as wide for the larger load
 xp_slow slow in vdd vdd sg13_hv_pmos w=2.4u l=2u ng=1 as=0.82p ad=0.82p ps=5.48u pd=5.48u
@@ -36,11 +36,13 @@ xn_slow slow in vss vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u
 * gate load, about 0.5 pF: releases 10.4 to 13.3 ns after the pin at tt, at least 1.45 times
 * the last unit's turn-on at every corner
 xload vss slow vss vss sg13_hv_nmos w=11u l=10u ng=1 as=3.74p ad=3.74p ps=22.68u pd=22.68u
-* fast rise, slow fall into the late pull-downs of up to four lines
+* Late and inverted late drive the late pull-downs of up to four lines. Their own pull-downs are
+* 2/1 um because each line falling at its slot kicks the node below vss through the late
+* pull-down's gate, by about 50 mV at this size and 0.2 V at 0.5/2 um.
 xp_late late slow vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xn_late late slow vss vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xn_late late slow vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xp_inverted inverted late vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xn_inverted inverted late vss vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xn_inverted inverted late vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends litvane_atten_hold
 
 * One gate line. early high pulls it down at the unit's own slot, and late holds it down until
