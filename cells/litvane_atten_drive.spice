@@ -55,9 +55,11 @@ xn_inverted inverted late vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p 
 xdown_early line early vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * holds the line while its complement and later units turn on and dip the V/I drain
 xdown_late line late vss vss sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* 4.1 to 9.2 uA over the corners: the turn-off reaches 0.3 V at least 19 times later than
-* the turn-on, each timed from its own input
-xstarve up vss vdd vdd sg13_hv_pmos w=0.5u l=7u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* The starved pull-up takes a released line through the switches' conducting range. The hold
+* already keeps the line down past the last turn-on, so the starve only sets how gently the unit
+* hands its current over, and at 3.5 um the booster takes over about 10 ns sooner than at 7 um,
+* which is most of the settling after a change.
+xstarve up vss vdd vdd sg13_hv_pmos w=0.5u l=3.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * 0.24 mA through booster and switch: the line goes from 0.75 V to vdd in about 5 ns
 xboost up kick vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xswitch line early up vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -28,8 +28,8 @@ litvane_atten_drive gives every unit pair a slot and every bit a hold.
 | predriver | two inverters from the code pin | |
 | slot | current-starved inverter into a 10 fF MOS load, then an inverter | 0.9 to 1.0 ns (0.7 to 1.3 ns) |
 | slot order | g0's unit at slot 0, g1's at 1 and 2, g2's at 3 to 6 | last unit on 6.0 to 6.6 ns after the pin (4.7 to 9.0 ns) |
-| hold | the same starved inverter into a 0.5 pF MOS load, outputs with a slow fall | releases 10.4 to 13.3 ns after the pin, at least 1.45 times the last unit's turn-on |
-| line | early (4 um) and late (8 um) pull-downs, starved pull-up (4.1 to 9.2 uA), sense inverter and booster | turn-on to 0.3 V in 0.47 to 0.53 ns (0.41 to 0.69 ns) |
+| hold | the same starved inverter into a 0.5 pF MOS load, outputs with 2/1 um pull-downs | releases 10.4 to 13.3 ns after the pin, at least 1.45 times the last unit's turn-on |
+| line | early (4 um) and late (8 um) pull-downs, starved pull-up (0.5/3.5 um), sense inverter and booster | turn-on to 0.3 V in 0.47 to 0.53 ns (0.41 to 0.69 ns) |
 
 A line is pulled down by its slot's output (early) and held down by its bit's hold (late). When its bit
 turns the unit off, early falls at the unit's own slot, but late keeps the line at vss until the hold
@@ -45,6 +45,11 @@ Seven lines at 2 uA each shifted the load's current enough for a 1.3% gain error
 the lines took to reach vdd, several hundred nanoseconds. The delays are all starved devices into MOS
 loads, so the hold tracks the slots over the corners. The starve device and the booster sit on the vdd
 side of the line's switch, so no node floats at the operating point.
+
+The hold pull-downs and the starve were resized later, which moved the release about 10 ns earlier and
+kept the hold nodes within 40 mV of vss (design note "Code change: release, hold nodes and pin skew").
+The figures below are from the drivers as first built, with 0.5/2 um hold pull-downs and a 0.5/7 um
+starve.
 
 ## Results
 

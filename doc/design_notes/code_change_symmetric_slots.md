@@ -41,5 +41,8 @@ The drivers went from 187 to 357 MOS devices, and the whole amplifier from about
 transient of every bench costs about a third more (thd at tt 174 s against about 130 s on the same
 machine). That takes CI past its 130 core-minute budget. The next cut keeps the symmetric slot with fewer
 devices: the two starved stages joined directly, without inverters between them, the empty slots, and one
-hold a bit as today, with a staggered release only if it shortens the settling. Until then the opposite and
-skewed changes stay an open item, and the pin table states no skew limit.
+hold a bit as today, with a staggered release only if it shortens the settling.
+
+The opposite and skewed changes are now in the code_change bench at every corner, with the drivers kept
+at one hold a bit. Every row holds with the code pins up to 0.5 ns apart, which is the skew limit (design
+note "Code change: release, hold nodes and pin skew").
