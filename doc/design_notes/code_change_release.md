@@ -107,7 +107,7 @@ With the 3.5 um starve and 2/1 um hold pull-downs, `skew` = 0.5 ns, extracted co
 | shortest make-before-break overlap | 6.1 ns | 7.0 ns | 9.1 ns | 4.7 ns |
 | highest line above vdd | 0.078 V | 0.071 V | 0.070 V | 0.087 V |
 | lowest n-well (dn) | 0.721 V | 0.845 V | 0.819 V | 0.651 V |
-| CPU of the run | 237 s | 222 s | 206 s | 224 s |
+| CPU of the run | 224 s | 222 s | 206 s | 237 s |
 
 Before these changes (bench with g2 1 ns skewed, same core) the worst settling was 53.6, 58.9, 63.9 and
 43.5 ns, and the shortest overlap 16.8, 18.5, 24.1 and 13.3 ns. The overlap is shorter now because the
