@@ -60,10 +60,11 @@ corner with the final drivers, at a cost of 0.8 to 1.6 ns of settling against 1/
 
 At 000 to 111 the pass lines fall in their slots within 7 ns, but the dump lines stay down until the
 holds end and then rise through the switches' conducting range at about 35 mV/ns, so every unit shares
-its current between its pass and dump switches for 20 ns or more. The output follows that handover
-(-470 mV from the held run at +16 ns, -12 mV at +30 ns, tt). At +35 ns the sense inverters of all seven
-dump lines trip together and the boosters take them from 0.7 V to vdd within 4 ns. Their gate overlap
-lifts the fold nodes, and the output moves by -189 mV at +42 ns and is back within 10 mV at +54 ns.
+its current between its pass and dump switches for 20 ns or more. The output follows that handover (-470
+mV from the held run at +16 ns, -12 mV at +30 ns, tt, first row of the table below). At +35 ns the sense
+inverters of all seven dump lines trip together and the boosters take them from 0.7 V to vdd within 4 ns.
+Their gate overlap lifts the fold nodes, and the output moves by -189 mV at +42 ns and is back within 10
+mV at +54 ns.
 
 Three variants were tried, each on drivers with 6 um early pull-downs and 1/1 um hold pull-downs (the
 6 um pull-downs alone moved the worst settling by 0.1 ns at tt and ss_hot and were not kept). The bump is
