@@ -335,11 +335,13 @@ G13. The table keeps each case, what was done about it, and the bench or run tha
      - Opposite-direction and skewed code changes turned two units on together (011 to 100 at ff_cold, 0.26
        ns apart; with g2 1 ns ahead, twice), and a late g2 let g1's hold release while g2's dumps turned on.
      - serious
-     - Not mended yet. Slots of two identical starved stages, with empty slots between the bits, turn the
-       units on a slot apart whatever the pins do (0.62 ns at ff_cold, 0.95 ns with g2 0.5 ns early), but
-       that cut doubled the drivers' devices and cost a third more CPU in every transient, so it is not
-       kept. A cut with fewer devices comes next; until then the pin table states no skew limit.
-     - open item code_change_opposite_skew; design note "Code change with opposite and skewed pins"
+     - The code_change bench now changes 011 to 100 and back with the pins together and with g2 0.5 ns ahead
+       and late, at every corner, and the pin table allows 0.5 ns of skew: with 1 ns two units turn on
+       together at ff_cold and a dump line dips to -0.107 V. Every code-change row holds with 0.5 ns (lowest
+       drain 0.651 V, lowest line -0.096 V, both ff_cold). The drivers are unchanged in topology and device
+       count.
+     - code_change rows at the four corners; pin table; open item code_change_line_margin; design note "Code
+       change: release, hold nodes and pin skew"
    * - G7
      - With en low the V/I drains and the outputs were set by junction leakage alone, and a global 1 Tohm
        shunt in every configuration hid the operating point that failed at ff_cold.
@@ -355,11 +357,13 @@ G13. The table keeps each case, what was done about it, and the bench or run tha
      - At 000 to 111 the seven dump lines released together lifted the fold nodes' common mode from 0.40 to
        0.60 V and took the output 158 mV off for 20 ns.
      - moderate
-     - Not mended yet. Releasing the lines a slot apart took the bump at tt from -158 to -106 mV but
-       lengthened the settling at every corner (77.7 against 63.5 ns at ss_hot), against the 100 ns row
-       that both meet.
-     - open item code_change_release; code_change_settle row; design note "Code change with opposite and
-       skewed pins"
+     - A release a slot apart needs a hold per unit pair, which doubles the drivers. Of three changes in
+       today's topology, a smaller booster halved the bump but lengthened settling, and a faster starve on
+       every line (0.5/3.5 um) brings the release about 10 ns sooner, inside the handover, so the worst
+       settling fell from 53.6, 58.9, 63.1 and 43.5 ns to 41.8, 46.8, 55.2 and 31.1 ns (tt, ss_cold, ss_hot,
+       ff_cold). The lines still rise together (open item code_change_release). The holds' late nodes,
+       kicked to -0.21 V, stay within 38 mV of vss with 2/1 um pull-downs.
+     - code_change_settle row; design note "Code change: release, hold nodes and pin skew"
    * - G9
      - A pass finger sat at every diffusion end of the attenuator and beside the gap between the wells.
      - moderate

@@ -38,7 +38,7 @@ and the shunt was then shortened from 10.5 kOhm so that the 0 dB code sits about
 | outp, outn | output | 2 Vpp differential full scale into 1 pF, common mode about vdd - 0.95 V |
 | ibias | current input | 50 uA sunk into the pin |
 | en | input | high turns the bias on; low turns it off and holds the V/I sources, drains and the outputs at vss and the load nodes at vdd, while the input common mode stays on |
-| g0, g1, g2 | input | gain code g2 g1 g0: 000 -6 dB, 001 0 dB, 011 +6 dB, 111 +12 dB; code n passes n + 1 of 8 units, 20 log10((n + 1)/2) dB, and may change during operation |
+| g0, g1, g2 | input | gain code g2 g1 g0: 000 -6 dB, 001 0 dB, 011 +6 dB, 111 +12 dB; code n passes n + 1 of 8 units, 20 log10((n + 1)/2) dB; may change during operation, the three pins within 0.5 ns of each other |
 
 ## Results
 
@@ -143,20 +143,25 @@ litvane_atten_drive turns the units on one after another, about 1 ns apart (g0's
 four), so no more than one unit's gate charge is taken from the V/I drains at a time. Every line that turns
 off is held at vss until its bit's hold ends, after the last unit has turned on, and then rises through a
 current-starved pull-up and a booster, so a unit always has a path (make before break). The code_change bench
-changes 111 to 000 and back, and 001 to 011 and back, under a quarter-scale tone, with the pins driven through
-50 ohm and 1 ns edges, and compares the output with runs held at the new code. Settling is from the pin's
-edge until the output stays within 10 mV (1% of the 1 V full-scale peak) of the held run. With the drivers of
-the first drawing, the V/I drains fell to -0.15 V at tt (design note "Code change kicks the V/I drains").
-The output still passes through the intermediate codes, so the glitch is 380 to 460 mV, gone within the
-settling time. The slots assume that the pins move together and the same way: a change that raises one bit
-while it lowers another (011 to 100) can turn two units on closer than a slot, and so can pins skewed by a
-nanosecond. Every row still holds in those cases, but they are not yet in the bench, and the pin table states
-no skew limit yet (signoff/pending, design note "Code change with opposite and skewed pins").
+changes 111 to 000, 001 to 011 and 011 to 100, each and back, under a quarter-scale tone, with the pins driven
+through 50 ohm and 1 ns edges, and once more 011 to 100 and back with g2 0.5 ns ahead and then 0.5 ns late.
+It compares the output with runs held at the new code, each two tone periods long and tiled through the
+interval (within 0.06 mV of a full-length held run). Settling is from the first pin's edge until the output
+stays within 10 mV (1% of the 1 V full-scale peak) of the held run. The output passes through the intermediate
+codes, so the glitch reaches 656 mV for about 2 ns at ff_cold, gone within the settling time.
+
+The slots assume that the pins move close together. At ff_cold a slot is about 0.66 ns on a rising bit, so
+with g2 1 ns ahead of the others two units turn on together and a dump line dips to -0.107 V, past the -0.1 V
+row; with 0.5 ns every row holds at every corner, and that is the pin table's limit. The seven dump lines of
+000 to 111 still rise together when they are released and lift the fold nodes' common mode, which sets the
+settling; a faster starve on every line (0.5/3.5 um) brings that release about 10 ns sooner, and the late
+nodes' pull-downs (2/1 um) keep the holds within 40 mV of vss (design note "Code change: release, hold nodes
+and pin skew").
 
 **Power-down.** With en low the bias lines are pulled off, the fold clamps hold the replica pins near vss
-while the DAC keeps sourcing its DC current, and four small NMOS holds in the bias cell pull the V/I drains and
-the outputs to vss. Without the holds those four nodes would be set by junction leakage alone, and start-up
-would begin from a state that depends on it (design note "Code change kicks the V/I drains", section
+while the DAC keeps sourcing its DC current, and small holds in the bias cell pull the V/I sources and drains
+and the outputs to vss and the load nodes to vdd. Without them those nodes would be set by junction leakage
+alone, and start-up would begin from a state that depends on it (design note "Code change kicks the V/I drains", section
 "Operating point at ff_cold"). The supply then carries the input common-mode divider (about 20 uA at 3.3 V),
 which stays on so that the coupling capacitors need not recharge. The powerdown bench takes the current from a
 transient, 2 to 3 us after en falls, and the function bench starts every transient from this state.
