@@ -269,7 +269,7 @@ echo suppression against a DAC timing error of up to 0.5 ns either way.
 
 ## Drawn core
 
-layout/core.py draws the four core cells with gdstk, into build/gds. One function draws a thick-oxide finger
+layout/core.py draws the four core cells and the output followers with gdstk, into build/gds. One function draws a thick-oxide finger
 row with its contacts, and each cell places and straps its devices by hand. Each cell has its own
 configuration (signoff/litvane_vi.toml and so on) with DRC, LVS, extraction and one row of its own, judged on
 the whole amplifier with only that cell extracted and the others from their schematics, so every cell sees its
@@ -298,6 +298,10 @@ own width and length (design note "Fingers merged in the simulated extraction").
 - litvane_load: the diode and cross pairs ABBA with the dummies on the row's diffusion and each drain two end
   stripes, lp and ln routed as mirror images, the shunt one straight rppd body. Its vdd pin is on the Metal2
   tracks, joined on Metal3, so the 0.36 um Metal1 ring carries at most 0.24 mA a side.
+- litvane_sf: both current sources in one row in a vdd well, on a shared middle stripe; each follower in its
+  own n-well on its output, the two halves mirror images; vss on a Metal2 spine up each side, joined on
+  Metal3. The output wells (20.62 x 19.22 um each, about 40 fF at 2.35 V) are estimated in the top cell as
+  the kit's n-well junction, like the core's signal wells.
 
 | Cell | Size | Area | Own row (tt, ss_hot, ff_cold, extracted cell among schematic neighbours) |
 |---|---|---|---|
@@ -305,7 +309,8 @@ own width and length (design note "Fingers merged in the simulated extraction").
 | litvane_atten | 168.2 x 32.1 um | 5396 um2 | the three steps of the fold current in the amplifier, 6.023 to 6.098 dB (limit 5.7 to 6.3 dB) |
 | litvane_sum | 20.3 x 13.5 um | 274 um2 | fold-node input resistance in the amplifier, 259.0, 278.8 and 253.0 ohm (limit 400 ohm) |
 | litvane_load | 37.7 x 21.6 um | 815 um2 | DC sweep gap of the load with its real neighbours, 0.031, 0.026 and 0.040 mV (limit 1 mV) |
-| Core | | 9070 um2 | |
+| litvane_sf | 77.9 x 42.9 um | 3339 um2 | follower bandwidth, load nodes to outputs at +12 dB into 1 pF, 331.2, 294.0 and 358.5 MHz (limit 250 MHz) |
+| Drawn cells | | 12409 um2 | |
 
 The own rows are from each cell's configuration (`signoff run signoff/litvane_vi.toml` and so on) on this
 drawing.
