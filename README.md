@@ -269,11 +269,11 @@ echo suppression against a DAC timing error of up to 0.5 ns either way.
 
 ## Drawn core
 
-layout/core.py draws the four core cells and the output followers with gdstk, into build/gds. One function draws a thick-oxide finger
-row with its contacts, and each cell places and straps its devices by hand. Each cell has its own
-configuration (signoff/litvane_vi.toml and so on) with DRC, LVS, extraction and one row of its own, judged on
-the whole amplifier with only that cell extracted and the others from their schematics, so every cell sees its
-real neighbours. All four are at SIGNOFF PASS.
+layout/core.py draws the four core cells and the output followers with gdstk, into build/gds. One function
+draws a thick-oxide finger row with its contacts, and each cell places and straps its devices by hand. Each
+cell has its own configuration (signoff/litvane_vi.toml and so on) with DRC, LVS, extraction and one row of
+its own, judged on the whole amplifier with only that cell extracted and the others from their schematics, so
+every cell sees its real neighbours. All five are at SIGNOFF PASS.
 
 Magic writes each gate stripe as a transistor of its own, 342 PSP devices for the four cells against 60
 transistors. `make layout` therefore has Magic extract each cell through its own configuration, and
