@@ -555,9 +555,9 @@ units to the fold nodes. The fold nodes are also the replica pins, so the echo r
 there. An NMOS common-gate pair carries the sum into a diode load with partial cross-coupled feedback, and PMOS
 source followers drive the ADC's 1 pF.
 
-Every figure here comes from simulation. "Extracted core" means that the V/I, attenuator, summing stage and
-load are simulated from their extracted layout (capacitance only) and the bias, line drivers and followers
-from their schematics. "Schematic" means schematics throughout, and "model" the Python model. The benches
+Every figure here comes from simulation. "Extracted core" means that the V/I, attenuator, summing stage,
+load and followers are simulated from their extracted layout (capacitance only) and the bias and line
+drivers from their schematics. "Schematic" means schematics throughout, and "model" the Python model. The benches
 drive the amplifier from 50 ohm sources through 10 nF, load it with 1 pF differential, source 150 uA into
 each replica pin and sink 50 uA from ibias, unless a section says otherwise. The corners are those of the
 specification:

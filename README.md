@@ -45,9 +45,9 @@ and the shunt was then shortened from 10.5 kOhm so that the 0 dB code sits about
 The rows below come from the clean-clone CI run of this build (`signoff run signoff/litvane.toml` inside
 `make check`) over the four locked corners: tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C), ss_hot (3.0 V, 85 C) and
 ff_cold (3.6 V, 0 C), with wcs or bcs passives at the slow and fast corners. The V/I, attenuator, summing
-stage and load are simulated from their extracted layout (capacitance only, each transistor's fingers merged
-into one instance), and the bias, line drivers and followers from their schematics with estimated wire loads. signoff labels such a mixed netlist "schematic" in
-its table. The noise row is a .noise analysis on the same netlist, and the mismatch row runs there too,
+stage, load and followers are simulated from their extracted layout (capacitance only, each transistor's
+fingers merged into one instance), and the bias and line drivers from their schematics with estimated wire
+loads. signoff labels such a mixed netlist "schematic" in its table. The noise row is a .noise analysis on the same netlist, and the mismatch row runs there too,
 which is stricter than the specification's schematic. The worst corner is named, and the range covers all
 four.
 
