@@ -867,7 +867,8 @@ def section_supply(nominal, mismatch):
     return f"""## Supply rejection
 
 The rejection is the differential signal gain over the gain from supply ripple to the differential output.
-The bias mirrors are not cascoded, so ripple reaches every current. It stays common mode as long as the two
+The bias cell's reference legs are cascoded, but the V/I tails, fold sinks and follower sources have no room
+for a cascode at 3.0 V, so ripple still reaches their currents. It stays common mode as long as the two
 sides match, and only the extracted layout's imbalance and mismatch turn it differential. The outputs' common
 mode moves with the supply about one to one, since the diode loads hang from vdd.
 
