@@ -13,6 +13,17 @@ xsum vss vcg repn repp lp ln litvane_sum
 xload vdd vss lp ln litvane_load
 xsf vdd vss vbf lp ln outp outn litvane_sf
 
+* Routes from the bias cell to its neighbours, estimated until the top cell is drawn. They
+* were the bias cell's own wire estimates, which its drawing now replaces inside the cell.
+xcwsp sp vss cparasitic c=20f
+xcwsn sn vss cparasitic c=20f
+xcwdp dp vss cparasitic c=5f
+xcwdn dn vss cparasitic c=5f
+xcwop outp vss cparasitic c=5f
+xcwon outn vss cparasitic c=5f
+xcwfp repn vss cparasitic c=30f
+xcwfn repp vss cparasitic c=30f
+
 * N-well junctions on signal nodes, which the extraction does not hold: the kit's n-well
 * to substrate diode at each drawn well's area and perimeter, reverse-biased by its node.
 * attenuator wells on the V/I drains, two pieces of 81.78 x 8.58 um a side, as the kit's

@@ -123,13 +123,4 @@ xccm vcm vss cap_cmim w=20u l=20u
 xrinp vcm inp vss rppd w=0.5u l=38u b=0
 xrinn vcm inn vss rppd w=0.5u l=38u b=0
 
-* wires, estimated
-xcwsp sp vss cparasitic c=20f
-xcwsn sn vss cparasitic c=20f
-xcwdp dp vss cparasitic c=5f
-xcwdn dn vss cparasitic c=5f
-xcwop outp vss cparasitic c=5f
-xcwon outn vss cparasitic c=5f
-xcwfp fp vss cparasitic c=30f
-xcwfn fn vss cparasitic c=30f
 .ends litvane_bias

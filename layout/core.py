@@ -963,8 +963,412 @@ def draw_sf():
     return cell
 
 
+# litvane_bias
+
+METAL5 = (67, 0)
+VIA4 = (66, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+MIM = (36, 0)
+VMIM = (129, 0)
+
+# cap_cmim, as the kit's PCell draws it (Mim.c, Mim.d, TV1.a, TV1.d), with a Vmim pitch of 1.26 um
+MIM_PLATE_OVER = 0.60
+VMIM_INSIDE = 0.36
+VMIM_SIZE = 0.42
+VMIM_SPACE = 0.84
+TM1_OVER_VIA = 0.42
+TM1_MIN = 1.64
+
+STUB = STRIPE_M1
+TRACK = 0.44
+TRACK_GAP = 0.36
+CHANNEL_MARGIN = 0.60
+# Trunks that carry a fold sink's or a tail's DC at 85 C (1.52 mA at most) are 1 um of Metal2 and Metal3
+# with at least four vias a level; vss and vdd carry both sinks and both tails.
+TRUNK = {"vss": 2.4, "vdd": 1.8, "fp": 1.0, "fn": 1.0, "sp": 1.0, "sn": 1.0, "nsinkp": 1.0, "nsinkn": 1.0,
+         "ntailp": 1.0, "ntailn": 1.0}
+BIAS_PINS = ("vdd", "vss", "ibias", "en", "sp", "sn", "dp", "dn", "fp", "fn", "vcg", "vbf", "inp", "inn",
+             "outp", "outn", "lp", "ln")
+
+
+@dataclass
+class Terminal:
+    net: str
+    x: float
+    y: float
+    direction: str      # "up" into the channel above its strip, "down" into the one below
+    width: float = STUB
+    layer: tuple = METAL1
+
+
+def finger_stripes(sequence, terms):
+    """Stripes of a finger sequence: neighbours share a stripe where a net allows, else the diffusion breaks."""
+    stripes = []
+    for device in sequence:
+        drain, _gate, source = terms[device]
+        if not stripes:
+            stripes = [source, drain]
+        elif stripes[-1] == source:
+            stripes.append(drain)
+        elif stripes[-1] == drain:
+            stripes.append(source)
+        else:
+            stripes[-1] = (stripes[-1], source)
+            stripes.append(drain)
+    return stripes
+
+
+def mos_item(cell, kind, x, spec):
+    """A device or an interleaved group at active bottom y = 0; returns its box and terminals."""
+    terms = spec["terms"]
+    sequence = spec["sequence"]
+    stripes = finger_stripes(sequence, terms)
+    gate_nets = {device: terms[device][1] for device in terms}
+    row = mos_row(cell, kind, x, 0.0, spec["finger"], spec["length"], stripes, sequence, gate_nets, "bottom")
+    # The gates' far ends stop 0.18 um past active, so pSD is widened there to the 0.40 um it needs
+    # around a thick-oxide PFET gate (pSD.i1).
+    if kind == "pmos":
+        rect(cell, PSD, row.active[0] - PSD_OVER_PACTIV, row.active[1] - 0.45, row.active[2] + PSD_OVER_PACTIV,
+             row.active[3] + 0.45)
+    terminals = [Terminal(net, centre, row.stripe_span[1], "up") for centre, net in row.stripes]
+    for _side, net, box in row.buses:
+        terminals.append(Terminal(net, (box[0] + box[2]) / 2, box[1], "down"))
+    return row.bbox, terminals
+
+
+def tap_item(cell, kind, x, height, net):
+    """Tie column over the strip's height, Metal1 on top."""
+    box = rect(cell, ACTIV, x, 0.0, x + RING, height)
+    rect(cell, METAL1, *box)
+    margin = (RING - CONT_SIZE) / 2
+    cuts(cell, CONT, x + margin, margin, x + RING - margin, height - margin, CONT_SIZE, CONT_SPACE_ARRAY)
+    if kind == "ptap":
+        grow(cell, PSD, box, 0.10)
+    return box, [Terminal(net, x + RING / 2, height, "up")]
+
+
+def rppd_item(cell, x, spec):
+    """rppd in straight vertical segments of equal length joined on Metal1 at alternate ends.
+
+    The first segment's lower head is the first net. The segments' lengths add up to the schematic's l,
+    and every segment has its EXTBlock, since Magic writes none.
+    """
+    width, length, count = spec["w"], spec["l"], spec.get("segments", 1)
+    first, second = spec["nets"]
+    piece = snap(length / count)
+    assert abs(piece * count - length) < 1e-6, "segments must add up to the schematic's length"
+    head = SAL_TO_CONT + CONT_SIZE + POLY_OVER_CONT
+    pitch = width + 1.0
+    heads = []
+    for index in range(count):
+        x0 = x + index * pitch
+        x1 = x0 + width
+        rect(cell, GATPOLY, x0, -head, x1, piece + head)
+        rect(cell, SALBLOCK, x0 - SAL_OVER_POLY, 0.0, x1 + SAL_OVER_POLY, piece)
+        rect(cell, PSD, x0 - RPPD_PSD_OVER, -head - RPPD_PSD_OVER, x1 + RPPD_PSD_OVER, piece + head + RPPD_PSD_OVER)
+        rect(cell, EXTBLOCK, x0 - SAL_OVER_POLY, -head - RPPD_PSD_OVER, x1 + SAL_OVER_POLY,
+             piece + head + RPPD_PSD_OVER)
+        ends = {}
+        for end, near, far in (("bottom", -SAL_TO_CONT, -SAL_TO_CONT - CONT_SIZE),
+                               ("top", piece + SAL_TO_CONT, piece + SAL_TO_CONT + CONT_SIZE)):
+            y0, y1 = sorted((near, far))
+            cuts(cell, CONT, x0 + POLY_OVER_CONT, y0, x1 - POLY_OVER_CONT, y1, CONT_SIZE, CONT_SPACE)
+            ends[end] = rect(cell, METAL1, x0, y0 - POLY_OVER_CONT, x1, y1 + POLY_OVER_CONT)
+        heads.append(ends)
+
+    # joins: top of 0 to top of 1, bottom of 1 to bottom of 2, and so on
+    for index in range(count - 1):
+        end = "top" if index % 2 == 0 else "bottom"
+        left, right = heads[index][end], heads[index + 1][end]
+        rect(cell, METAL1, left[0], left[1], right[2], right[3])
+    last_end = "top" if count % 2 == 1 else "bottom"
+
+    terminals = []
+    for net, box, end in ((first, heads[0]["bottom"], "bottom"), (second, heads[-1][last_end], last_end)):
+        stubs = max(1, int(math.ceil((box[2] - box[0]) / 3.0)))
+        span = box[2] - box[0] - STUB
+        for index in range(stubs):
+            centre = box[0] + STUB / 2 + (span * (index + 0.5) / stubs if stubs > 1 else span / 2)
+            if end == "top":
+                terminals.append(Terminal(net, centre, box[3], "up"))
+            else:
+                terminals.append(Terminal(net, centre, box[1], "down"))
+    bbox = (x - RPPD_PSD_OVER, -head - RPPD_PSD_OVER, x + (count - 1) * pitch + width + RPPD_PSD_OVER,
+            piece + head + RPPD_PSD_OVER)
+    return bbox, terminals
+
+
+def mim_item(cell, x, spec):
+    """cap_cmim with its plates brought down to Metal3 below it, top plate on the left."""
+    width, length = spec["w"], spec["l"]
+    top_net, bottom_net = spec["nets"]
+    y = 0.0
+    rect(cell, MIM, x, y, x + width, y + length)
+    plate = rect(cell, METAL5, x - MIM_PLATE_OVER, y - MIM_PLATE_OVER, x + width + MIM_PLATE_OVER,
+                 y + length + MIM_PLATE_OVER)
+    pitch = VMIM_SIZE + VMIM_SPACE
+    nx = int(math.floor((width - 2 * VMIM_INSIDE + VMIM_SPACE) / pitch + 1e-6))
+    ny = int(math.floor((length - 2 * VMIM_INSIDE + VMIM_SPACE) / pitch + 1e-6))
+    x_off = snap((width - (nx * pitch - VMIM_SPACE + 2 * VMIM_INSIDE)) / 2)
+    y_off = snap((length - (ny * pitch - VMIM_SPACE + 2 * VMIM_INSIDE)) / 2)
+    for i in range(nx):
+        for j in range(ny):
+            vx = x + x_off + VMIM_INSIDE + i * pitch
+            vy = y + y_off + VMIM_INSIDE + j * pitch
+            rect(cell, VMIM, vx, vy, vx + VMIM_SIZE, vy + VMIM_SIZE)
+    top_x0 = x + x_off + VMIM_INSIDE - TM1_OVER_VIA
+    top_x1 = x + x_off + VMIM_INSIDE + (nx - 1) * pitch + VMIM_SIZE + TM1_OVER_VIA
+    top_y0 = y + y_off + VMIM_INSIDE - TM1_OVER_VIA
+    top_y1 = y + y_off + VMIM_INSIDE + (ny - 1) * pitch + VMIM_SIZE + TM1_OVER_VIA
+    rect(cell, TOPMETAL1, top_x0, top_y0, top_x1, top_y1)
+
+    # top plate: a TopMetal1 tab below the Metal5 plate, down through an island of Metal5 to Metal3
+    island_y1 = plate[1] - 0.60
+    island = (top_x0, island_y1 - TM1_MIN, top_x0 + TM1_MIN, island_y1)
+    rect(cell, TOPMETAL1, island[0], island[1], island[2], top_y0 + 0.5)
+    rect(cell, METAL5, *island)
+    middle_x, middle_y = (island[0] + island[2]) / 2, (island[1] + island[3]) / 2
+    rect(cell, TOPVIA1, middle_x - VMIM_SIZE / 2, middle_y - VMIM_SIZE / 2, middle_x + VMIM_SIZE / 2,
+         middle_y + VMIM_SIZE / 2)
+    # bottom plate: a Metal5 tab from the plate's lower right corner
+    tab = (plate[2] - TM1_MIN, island[1], plate[2], plate[1] + 0.5)
+    rect(cell, METAL5, *tab)
+    terminals = []
+    for net, box in ((top_net, island), (bottom_net, (tab[0], island[1], tab[2], island[3]))):
+        for layer in (METAL4, METAL3):
+            rect(cell, layer, *box)
+        via_stack(cell, box, (3,))
+        cuts(cell, VIA4, box[0] + VIA_ENCLOSURE, box[1] + VIA_ENCLOSURE, box[2] - VIA_ENCLOSURE,
+             box[3] - VIA_ENCLOSURE, VIA_SIZE, VIA_SPACE)
+        terminals.append(Terminal(net, (box[0] + box[2]) / 2, box[1], "down", width=1.0, layer=METAL3))
+    return (plate[0], island[1], plate[2], plate[3]), terminals
+
+
+def draw_strip(kind, groups):
+    """Items of a strip side by side at y = 0 in a cell of their own; wells round each PMOS group."""
+    cell = gdstk.Cell("strip")
+    x = 0.0
+    terminals = []
+    boxes = []
+    for well, items in groups:
+        group = []
+        for item in items:
+            if item[0] == "mos":
+                box, found = mos_item(cell, kind, x, item[1])
+            elif item[0] == "tap":
+                box, found = tap_item(cell, "ntap" if kind == "pmos" else "ptap", x, item[1], item[2])
+            elif item[0] == "rppd":
+                box, found = rppd_item(cell, x, item[1])
+            else:
+                box, found = mim_item(cell, x + MIM_PLATE_OVER, item[1])
+            group.append(box)
+            terminals += found
+            x = box[2] + (1.0 if item[0] != "mim" else 2.0)
+        bbox = (min(b[0] for b in group), min(b[1] for b in group), max(b[2] for b in group),
+                max(b[3] for b in group))
+        if kind == "pmos":
+            bbox = grow(cell, NWELL, bbox, NWELL_OVER_NTAP + 0.1)
+            x = bbox[2] + 2.0 + NWELL_OVER_NTAP + 0.1
+        boxes.append(bbox)
+    if kind in ("pmos", "nmos"):
+        inner = (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes),
+                 max(b[3] for b in boxes))
+        grow(cell, THICKOX, inner, 0.40)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    return cell, (x0, y0, x1, y1), terminals
+
+
+def bias_plan():
+    """Strips bottom to top: kind and groups of items; a PMOS group is one n-well on its net."""
+    def mos(terms, sequence, finger, length):
+        return ("mos", {"terms": terms, "sequence": sequence, "finger": finger, "length": length})
+
+    def single(name, drain, gate, source, width, length, fingers=1):
+        return mos({name: (drain, gate, source)}, [name] * fingers, width / fingers, length)
+
+    def res(first, second, width, length, segments=1):
+        return ("rppd", {"nets": (first, second), "w": width, "l": length, "segments": segments})
+
+    # sinks ABBA, one finger a unit, with their reference diode beside them
+    # Sinks in three blocks of ABBA ABBA ABBA, each common-centroid, with substrate ties between them so
+    # that no n+ lies over 20 um from a tie (LU.b).
+    sinks = mos({"A": ("fp", "ibias", "nsinkp"), "B": ("fn", "ibias", "nsinkn")}, list(abba(6)), 747.0 / 18, 1.0)
+    tails = mos({"A": ("sp", "vbp", "ntailp"), "B": ("sn", "vbp", "ntailn")}, list(abba(10)), 20.0, 0.5)
+    return [
+        ("res", [(None, [res("vss", "nsinkp", 20.75, 2.7), res("vss", "nref", 2.0, 7.3),
+                         res("vss", "nsinkn", 20.75, 2.7), res("ntailp", "vdd", 20.0, 11.0),
+                         res("npref", "vdd", 2.0, 22.0), res("ntailn", "vdd", 20.0, 11.0)])]),
+        ("nmos", [(None, [("tap", 41.5, "vss"), single("mref", "ibias", "ibias", "nref", 20.0, 1.0),
+                          sinks, ("tap", 41.5, "vss"), sinks, ("tap", 41.5, "vss"), sinks,
+                          single("mrefoff", "ibias", "enb", "vss", 4.0, 0.45), ("tap", 41.5, "vss")])]),
+        ("pmos", [("vdd", [("tap", 20.0, "vdd"), single("mpref", "vbp", "vbp", "npref", 10.0, 0.5), tails,
+                           single("mcgsrc", "dcgsrc", "vbp", "ncgs", 10.15, 0.5), ("tap", 20.0, "vdd"),
+                           single("mcaspref", "bcasp", "bcasp", "ncaspref", 5.0, 0.5),
+                           single("mcasnsrc", "vcasn", "bcasp", "ncasnsrc", 5.0, 0.5),
+                           single("mfref", "vbf", "vbf", "vdd", 42.0, 0.5, 2), ("tap", 21.0, "vdd")])]),
+        ("pmos", [("bcasp", [("tap", 20.0, "bcasp"), single("mcasprep", "vcasp", "vcasp", "bcasp", 20.0, 0.5)]),
+                  ("dcgsrc", [("tap", 40.0, "dcgsrc"), single("mcgcasc", "vcg", "vcasp", "dcgsrc", 40.0, 0.5)]),
+                  ("ncgr", [("tap", 25.0, "ncgr"), single("mswrep", "ncgr", "vss", "vss", 200.0, 0.5, 8),
+                            ("tap", 25.0, "ncgr")])]),
+        ("pmos", [("vdd", [("tap", 2.0, "vdd"),
+                           single("mepi1", "enb", "en", "vdd", 2.0, 0.45),
+                           single("mepi2", "enx", "enb", "vdd", 2.0, 0.45),
+                           single("mpoff", "vbp", "enx", "vdd", 2.0, 0.45),
+                           single("mfoff", "vbf", "enx", "vdd", 2.0, 0.45),
+                           single("mcaspoff", "vcasp", "enx", "vdd", 1.0, 0.45),
+                           single("mcasprefoff", "bcasp", "enx", "vdd", 1.0, 0.45),
+                           single("mholdcg", "dcgsrc", "enx", "vdd", 0.5, 2.0),
+                           single("mholdlp", "lp", "enx", "vdd", 0.5, 2.0),
+                           single("mholdln", "ln", "enx", "vdd", 0.5, 2.0), ("tap", 2.0, "vdd")])]),
+        ("nmos", [(None, [("tap", 21.5, "vss"),
+                          single("mleg1", "dleg1", "ibias", "nleg1", 21.15, 1.0),
+                          single("mcasc1", "vbp", "vcasn", "dleg1", 20.0, 1.0),
+                          single("mleg2", "dleg2", "ibias", "nleg2", 21.5, 1.0),
+                          single("mcasc2", "vbf", "vcasn", "dleg2", 20.0, 1.0),
+                          single("mcgrep", "vcg", "vcg", "ncgr", 16.0, 0.45, 2),
+                          single("mcaspleg", "vcasp", "ibias", "ncaspleg", 10.0, 1.0),
+                          single("mcasnrep", "vcasn", "vcasn", "bcasn", 10.0, 1.0),
+                          single("mcasnref", "bcasn", "bcasn", "ncasnref", 10.0, 1.0), ("tap", 21.5, "vss")])]),
+        ("nmos", [(None, [("tap", 4.0, "vss"),
+                          single("meni1", "enb", "en", "vss", 1.0, 0.45),
+                          single("meni2", "enx", "enb", "vss", 1.0, 0.45),
+                          single("mclampp", "fp", "enb", "vss", 4.0, 0.45),
+                          single("mclampn", "fn", "enb", "vss", 4.0, 0.45),
+                          single("mcgoff", "vcg", "enb", "vss", 1.0, 0.45),
+                          single("mcasnoff", "vcasn", "enb", "vss", 1.0, 0.45),
+                          ("tap", 4.0, "vss"),
+                          single("mholdsp", "sp", "enb", "vss", 0.5, 2.0),
+                          single("mholdsn", "sn", "enb", "vss", 0.5, 2.0),
+                          single("mholddp", "dp", "enb", "vss", 0.5, 2.0),
+                          single("mholddn", "dn", "enb", "vss", 0.5, 2.0),
+                          single("mholdop", "outp", "enb", "vss", 0.5, 2.0),
+                          single("mholdon", "outn", "enb", "vss", 0.5, 2.0),
+                          single("mholdleg1", "dleg1", "enb", "vss", 0.5, 2.0),
+                          single("mholdleg2", "dleg2", "enb", "vss", 0.5, 2.0), ("tap", 4.0, "vss")])]),
+        ("res", [(None, [res("vss", "nleg1", 2.0, 6.9), res("vss", "nleg2", 2.0, 6.78),
+                         res("ncgs", "vdd", 2.0, 21.7), res("vss", "ncgr", 1.0, 30.0, 2),
+                         res("vss", "ncaspleg", 2.0, 14.6), res("ncaspref", "vdd", 2.0, 44.0, 2),
+                         res("ncasnsrc", "vdd", 2.0, 44.0, 2), res("vss", "ncasnref", 2.0, 14.6),
+                         res("vcm", "vdd", 0.5, 211.0, 10), res("vss", "vcm", 0.5, 105.0, 6),
+                         res("inp", "vcm", 0.5, 38.0, 2), res("inn", "vcm", 0.5, 38.0, 2)])]),
+        ("mim", [(None, [("mim", {"nets": ("ibias", "vss"), "w": 10.0, "l": 10.0}),
+                         ("mim", {"nets": ("vdd", "vbp"), "w": 10.0, "l": 10.0}),
+                         ("mim", {"nets": ("vcg", "vss"), "w": 10.0, "l": 10.0}),
+                         ("mim", {"nets": ("vcm", "vss"), "w": 20.0, "l": 20.0})])]),
+    ]
+
+
+def channel_tracks(terminals):
+    """Nets of one channel in the order of their first terminal, each with its track height."""
+    order = []
+    for terminal in sorted(terminals, key=lambda terminal: terminal.x):
+        if terminal.net not in order:
+            order.append(terminal.net)
+    return [(net, TRUNK.get(net, TRACK)) for net in order]
+
+
+def draw_bias():
+    cell = gdstk.Cell("litvane_bias")
+    cursor = 0.0
+    channels = []       # (net, y0, y1, [terminals]) of every track
+    right = 0.0
+
+    def lay_channel(terminals, base, direction):
+        """Tracks stacked up from base; returns the channel's top."""
+        nets = channel_tracks(terminals)
+        if direction == "up":
+            nets = nets[::-1]
+        y = base + CHANNEL_MARGIN
+        placed = {}
+        for net, height in nets:
+            placed[net] = (y, y + height)
+            y += height + TRACK_GAP
+        for net, (low, high) in placed.items():
+            mine = [terminal for terminal in terminals if terminal.net == net]
+            channels.append((net, low, high, mine))
+        return y - TRACK_GAP + CHANNEL_MARGIN, placed
+
+    for kind, groups in bias_plan():
+        strip, bbox, terminals = draw_strip(kind, groups)
+        down = [terminal for terminal in terminals if terminal.direction == "down"]
+        up = [terminal for terminal in terminals if terminal.direction == "up"]
+
+        # channel below for gates and lower heads, the strip, then the channel above
+        top, placed_down = lay_channel(down, cursor, "down")
+        offset = snap(top - bbox[1])
+        for polygon in strip.polygons:
+            cell.add(polygon.copy().translate(0, offset))
+        for terminal in down:
+            low, high = placed_down[terminal.net]
+            stub(cell, terminal, terminal.y + offset, low, high)
+        base = bbox[3] + offset
+        top, placed_up = lay_channel(up, base, "up")
+        for terminal in up:
+            low, high = placed_up[terminal.net]
+            stub(cell, terminal, terminal.y + offset, low, high)
+        cursor = top
+        right = max(right, bbox[2])
+
+    # Metal3 columns at the right for nets that more than one channel or a pin needs
+    count = {}
+    for net, _low, _high, _mine in channels:
+        count[net] = count.get(net, 0) + 1
+    column_nets = [net for net in count if count[net] > 1]
+    x = right + 2.0
+    columns = {}
+    for net in column_nets:
+        width = max(0.8, TRUNK.get(net, 0.0))
+        columns[net] = (x, x + width)
+        x += width + 0.6
+    for net, low, high, mine in channels:
+        xs = [terminal.x for terminal in mine if terminal.layer == METAL1] + \
+             [terminal.x for terminal in mine if terminal.layer == METAL3]
+        left = min(xs) - 0.5
+        end = max(xs) + 0.5
+        if net in columns:
+            end = columns[net][1]
+        rect(cell, METAL2, left, low, end, high)
+        if net in columns:
+            x0, x1 = columns[net]
+            enclosed_vias(cell, (x0, low, x1, high), level=2)
+    spans = {}
+    for net, low, high, _mine in channels:
+        if net in columns:
+            old = spans.get(net, (low, high))
+            spans[net] = (min(old[0], low), max(old[1], high))
+    for net, (x0, x1) in columns.items():
+        low, high = spans[net]
+        rect(cell, METAL3, x0, low, x1, high)
+
+    # pins on their columns, or on their one track
+    for net in BIAS_PINS:
+        if net in columns:
+            x0, x1 = columns[net]
+            low, high = spans[net]
+            label(cell, METAL3, net, (x0 + x1) / 2, (low + high) / 2)
+        else:
+            for track_net, low, high, mine in channels:
+                if track_net == net:
+                    label(cell, METAL2, net, mine[0].x, (low + high) / 2)
+                    break
+    return cell
+
+
+def stub(cell, terminal, y, low, high):
+    """A terminal down or up on to its track, with its via row there."""
+    half = terminal.width / 2
+    if terminal.layer == METAL1:
+        far = high if terminal.direction == "up" else low
+        rect(cell, METAL1, terminal.x - half, y, terminal.x + half, far)
+        vias(cell, terminal.x - VIA_SIZE / 2, low + VIA_ENCLOSURE, terminal.x + VIA_SIZE / 2, high - VIA_ENCLOSURE)
+    else:
+        rect(cell, METAL3, terminal.x - half, y, terminal.x + half, low)
+        enclosed_vias(cell, (terminal.x - half, low, terminal.x + half, high), level=2)
+
+
 CELLS = {"litvane_vi": draw_vi, "litvane_atten": draw_atten, "litvane_sum": draw_sum, "litvane_load": draw_load,
-         "litvane_sf": draw_sf}
+         "litvane_sf": draw_sf, "litvane_bias": draw_bias}
 
 
 def main(names):
