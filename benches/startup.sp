@@ -12,7 +12,9 @@ vg1 g1 0 0
 vg2 g2 0 0
 
 .save v(en) v(outp) v(outn) v(repp) v(repn) i(vsup)
-.save @n.xdut.xbias.xmtailp.nsg13_hv_pmos[ids] @n.xdut.xbias.xmtailn.nsg13_hv_pmos[ids]
+* The tail currents are read as the drop across their degeneration resistors, since the bias cell's
+* extraction renames its devices but keeps these nodes.
+.save v(vdd) v(xdut.xbias.ntailp) v(xdut.xbias.ntailn)
 .control
 tran 0.5n 2.55u 0 1n
 
@@ -29,8 +31,8 @@ let outp = v(outp)
 let outn = v(outn)
 let repp = v(repp)
 let repn = v(repn)
-let tailp = @n.xdut.xbias.xmtailp.nsg13_hv_pmos[ids]
-let tailn = @n.xdut.xbias.xmtailn.nsg13_hv_pmos[ids]
+let tailp = v(vdd) - v(xdut.xbias.ntailp)
+let tailn = v(vdd) - v(xdut.xbias.ntailn)
 wrdata startup.txt en outp outn repp repn tailp tailn
 .endc
 .end

@@ -20,9 +20,10 @@ xcref ibias vss cap_cmim w=10u l=10u
 * fold sinks: V/I 1.0 mA, load 0.25 mA and the replica DAC's 150 uA DC. 37.4 reference widths,
 * with the degeneration scaled alike to keep the 50 mV drop. The density is the one that leaves
 * the sink saturated at +12 dB full swing down to the fold level of ss, 85 C with bcs resistors.
-xmsinkp fp ibias nsinkp vss sg13_hv_nmos w=747u l=1u ng=18 as=136p ad=135p ps=832u pd=755u
+* 20 fingers, so that the pair is drawn common-centroid from two-finger units with every drain inside
+xmsinkp fp ibias nsinkp vss sg13_hv_nmos w=747u l=1u ng=20 as=136p ad=135p ps=832u pd=756u
 xrsinkp nsinkp vss vss rppd w=20.75u l=2.7u b=0
-xmsinkn fn ibias nsinkn vss sg13_hv_nmos w=747u l=1u ng=18 as=136p ad=135p ps=832u pd=755u
+xmsinkn fn ibias nsinkn vss sg13_hv_nmos w=747u l=1u ng=20 as=136p ad=135p ps=832u pd=756u
 xrsinkn nsinkn vss vss rppd w=20.75u l=2.7u b=0
 
 * fold clamps while disabled: 150 uA of replica current at a few mV
@@ -57,10 +58,11 @@ xmpoff vbp enx vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u
 * 150 fF holds the tail line against the tails' Cgd
 xcbp vdd vbp cap_cmim w=10u l=10u
 
-* V/I tails: 20 diode widths for 1.0 mA, 150 ohm keeps the 0.15 V drop; 0.29 V saturation voltage for 3.0 V
-xmtailp sp vbp ntailp vdd sg13_hv_pmos w=200u l=0.5u ng=10 as=37.4p ad=38p ps=230u pd=204u
+* V/I tails: 20 diode widths for 1.0 mA, 150 ohm keeps the 0.15 V drop; 0.29 V saturation voltage for 3.0 V.
+* 8 fingers, for the same common-centroid drawing as the sinks
+xmtailp sp vbp ntailp vdd sg13_hv_pmos w=200u l=0.5u ng=8 as=47.5p ad=38p ps=254u pd=203u
 xrtailp vdd ntailp vss rppd w=20u l=11u b=0
-xmtailn sn vbp ntailn vdd sg13_hv_pmos w=200u l=0.5u ng=10 as=37.4p ad=38p ps=230u pd=204u
+xmtailn sn vbp ntailn vdd sg13_hv_pmos w=200u l=0.5u ng=8 as=47.5p ad=38p ps=254u pd=203u
 xrtailn vdd ntailn vss rppd w=20u l=11u b=0
 
 * follower bias line: 42 um diode, 12 of them in each follower source for 0.6 mA. Cascoded like the

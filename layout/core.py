@@ -988,6 +988,9 @@ CHANNEL_MARGIN = 0.60
 # with at least four vias a level; vss and vdd carry both sinks and both tails.
 TRUNK = {"vss": 2.4, "vdd": 1.8, "fp": 1.0, "fn": 1.0, "sp": 1.0, "sn": 1.0, "nsinkp": 1.0, "nsinkn": 1.0,
          "ntailp": 1.0, "ntailn": 1.0}
+PAIRS = (("fp", "fn"), ("sp", "sn"), ("dp", "dn"), ("outp", "outn"), ("lp", "ln"), ("inp", "inn"),
+         ("nsinkp", "nsinkn"), ("ntailp", "ntailn"))
+PARTNER = {a: b for pair in PAIRS for a, b in (pair, pair[::-1])}
 BIAS_PINS = ("vdd", "vss", "ibias", "en", "sp", "sn", "dp", "dn", "fp", "fn", "vcg", "vbf", "inp", "inn",
              "outp", "outn", "lp", "ln")
 
@@ -1191,19 +1194,29 @@ def bias_plan():
         return ("rppd", {"nets": (first, second), "w": width, "l": length, "segments": segments})
 
     # sinks ABBA, one finger a unit, with their reference diode beside them
-    # Sinks in three blocks of ABBA ABBA ABBA, each common-centroid, with substrate ties between them so
-    # that no n+ lies over 20 um from a tie (LU.b).
-    sinks = mos({"A": ("fp", "ibias", "nsinkp"), "B": ("fn", "ibias", "nsinkn")}, list(abba(6)), 747.0 / 18, 1.0)
-    tails = mos({"A": ("sp", "vbp", "ntailp"), "B": ("sn", "vbp", "ntailn")}, list(abba(10)), 20.0, 0.5)
+    # Two-finger units (source, drain, source), so every drain is an inner stripe and both devices have
+    # ten. The units run ABBA and break source to source. The sinks come in four blocks of five units with
+    # substrate ties between them, so that no n+ lies over 20 um from a tie (LU.b).
+    def units(order):
+        return [device for device in order for _finger in (0, 1)]
+
+    sink_terms = {"A": ("fp", "ibias", "nsinkp"), "B": ("fn", "ibias", "nsinkn")}
+    sink_order = abba(10)
+    sinks = [mos(sink_terms, units(sink_order[index:index + 5]), 747.0 / 20, 1.0) for index in range(0, 20, 5)]
+    tails = mos({"A": ("sp", "vbp", "ntailp"), "B": ("sn", "vbp", "ntailn")}, units(abba(4)), 25.0, 0.5)
+    tie = ("tap", 747.0 / 20, "vss")
     return [
         ("res", [(None, [res("vss", "nsinkp", 20.75, 2.7), res("vss", "nref", 2.0, 7.3),
                          res("vss", "nsinkn", 20.75, 2.7), res("ntailp", "vdd", 20.0, 11.0),
                          res("npref", "vdd", 2.0, 22.0), res("ntailn", "vdd", 20.0, 11.0)])]),
-        ("nmos", [(None, [("tap", 41.5, "vss"), single("mref", "ibias", "ibias", "nref", 20.0, 1.0),
-                          sinks, ("tap", 41.5, "vss"), sinks, ("tap", 41.5, "vss"), sinks,
-                          single("mrefoff", "ibias", "enb", "vss", 4.0, 0.45), ("tap", 41.5, "vss")])]),
-        ("pmos", [("vdd", [("tap", 20.0, "vdd"), single("mpref", "vbp", "vbp", "npref", 10.0, 0.5), tails,
-                           single("mcgsrc", "dcgsrc", "vbp", "ncgs", 10.15, 0.5), ("tap", 20.0, "vdd"),
+        ("nmos", [(None, [tie, single("mref", "ibias", "ibias", "nref", 20.0, 1.0),
+                          single("mholdsp", "sp", "enb", "vss", 0.5, 2.0),
+                          single("mclampp", "fp", "enb", "vss", 4.0, 0.45), tie, sinks[0], tie, sinks[1], tie,
+                          sinks[2], tie, sinks[3], tie, single("mclampn", "fn", "enb", "vss", 4.0, 0.45),
+                          single("mholdsn", "sn", "enb", "vss", 0.5, 2.0),
+                          single("mrefoff", "ibias", "enb", "vss", 4.0, 0.45), tie])]),
+        ("pmos", [("vdd", [("tap", 25.0, "vdd"), single("mpref", "vbp", "vbp", "npref", 10.0, 0.5), tails,
+                           single("mcgsrc", "dcgsrc", "vbp", "ncgs", 10.15, 0.5), ("tap", 25.0, "vdd"),
                            single("mcaspref", "bcasp", "bcasp", "ncaspref", 5.0, 0.5),
                            single("mcasnsrc", "vcasn", "bcasp", "ncasnsrc", 5.0, 0.5),
                            single("mfref", "vbf", "vbf", "vdd", 42.0, 0.5, 2), ("tap", 21.0, "vdd")])]),
@@ -1233,13 +1246,9 @@ def bias_plan():
         ("nmos", [(None, [("tap", 4.0, "vss"),
                           single("meni1", "enb", "en", "vss", 1.0, 0.45),
                           single("meni2", "enx", "enb", "vss", 1.0, 0.45),
-                          single("mclampp", "fp", "enb", "vss", 4.0, 0.45),
-                          single("mclampn", "fn", "enb", "vss", 4.0, 0.45),
                           single("mcgoff", "vcg", "enb", "vss", 1.0, 0.45),
                           single("mcasnoff", "vcasn", "enb", "vss", 1.0, 0.45),
                           ("tap", 4.0, "vss"),
-                          single("mholdsp", "sp", "enb", "vss", 0.5, 2.0),
-                          single("mholdsn", "sn", "enb", "vss", 0.5, 2.0),
                           single("mholddp", "dp", "enb", "vss", 0.5, 2.0),
                           single("mholddn", "dn", "enb", "vss", 0.5, 2.0),
                           single("mholdop", "outp", "enb", "vss", 0.5, 2.0),
@@ -1260,11 +1269,16 @@ def bias_plan():
 
 
 def channel_tracks(terminals):
-    """Nets of one channel in the order of their first terminal, each with its track height."""
+    """Nets of one channel nearest the strip first: the matched pairs, then the rest by first terminal."""
     order = []
     for terminal in sorted(terminals, key=lambda terminal: terminal.x):
         if terminal.net not in order:
             order.append(terminal.net)
+    # Pairs nest, the drains inside their sources, so each track of a pair has like neighbours.
+    present = [pair for pair in PAIRS if pair[0] in order or pair[1] in order]
+    paired = [pair[0] for pair in present[::-1]] + [pair[1] for pair in present]
+    paired = [net for net in paired if net in order]
+    order = paired + [net for net in order if net not in paired]
     return [(net, TRUNK.get(net, TRACK)) for net in order]
 
 
@@ -1277,7 +1291,7 @@ def draw_bias():
     def lay_channel(terminals, base, direction):
         """Tracks stacked up from base; returns the channel's top."""
         nets = channel_tracks(terminals)
-        if direction == "up":
+        if direction == "down":
             nets = nets[::-1]
         y = base + CHANNEL_MARGIN
         placed = {}
@@ -1314,20 +1328,29 @@ def draw_bias():
     count = {}
     for net, _low, _high, _mine in channels:
         count[net] = count.get(net, 0) + 1
-    column_nets = [net for net in count if count[net] > 1]
+    column_nets = [net for net in count if count[net] > 1 or count.get(PARTNER.get(net), 0) > 1]
+    column_nets = [net for net in column_nets if net not in PARTNER] + \
+        [net for pair in PAIRS for net in pair if net in column_nets]
     x = right + 2.0
     columns = {}
     for net in column_nets:
         width = max(0.8, TRUNK.get(net, 0.0))
         columns[net] = (x, x + width)
         x += width + 0.6
+    reach = {}
+    for net, _low, _high, mine in channels:
+        xs = [terminal.x for terminal in mine]
+        old = reach.get(net, (min(xs), max(xs)))
+        reach[net] = (min(old[0], min(xs)), max(old[1], max(xs)))
     for net, low, high, mine in channels:
-        xs = [terminal.x for terminal in mine if terminal.layer == METAL1] + \
-             [terminal.x for terminal in mine if terminal.layer == METAL3]
-        left = min(xs) - 0.5
-        end = max(xs) + 0.5
+        xs = [terminal.x for terminal in mine]
+        left, end = min(xs) - 0.5, max(xs) + 0.5
+        # both tracks of a pair over the same span
+        if net in PARTNER and PARTNER[net] in reach:
+            other = reach[PARTNER[net]]
+            left, end = min(left, other[0] - 0.5), max(end, other[1] + 0.5)
         if net in columns:
-            end = columns[net][1]
+            end = max(columns[net][1], columns.get(PARTNER.get(net), (0, 0))[1])
         rect(cell, METAL2, left, low, end, high)
         if net in columns:
             x0, x1 = columns[net]
