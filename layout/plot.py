@@ -11,7 +11,7 @@ from matplotlib.collections import PolyCollection
 from matplotlib.patches import Patch
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ("litvane_vi", "litvane_atten", "litvane_sum", "litvane_load", "litvane_sf", "litvane_bias")
+CELLS = ("litvane_vi", "litvane_atten", "litvane_sum", "litvane_load", "litvane_sf")
 GAP = 12.0
 DETAIL = 26.0
 
