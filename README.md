@@ -16,9 +16,9 @@ and the shunt was then shortened from 10.5 kOhm so that the 0 dB code sits about
 "THD at cold, fast corners with worst-case resistors").
 
 ```
-             litvane_bias: reference mirror, enable, V/I tails, fold sinks, v_cg, follower bias, input common mode
+             litvane_bias*: reference mirror and cascode bias, enable, V/I tails, fold sinks, v_cg, follower bias, input common mode
                   |               |                    |               |
- inp ---+--> litvane_vi* ---> litvane_atten* ---> fp,fn ---> litvane_sum* --> lp,ln ---> litvane_sf ---> outp
+ inp ---+--> litvane_vi* ---> litvane_atten* ---> fp,fn ---> litvane_sum* --> lp,ln ---> litvane_sf* --> outp
  inn ---+    (PMOS split      (PMOS pass and      fold       (NMOS common    litvane_load*  (PMOS followers,   outn
   (coupled     pair, MS in      dump units)        nodes      gate pair)      (PMOS diodes,  bulk to source)     |
    outside)    parallel,          ^                 ^                          cross pair,                     1 pF
@@ -44,10 +44,10 @@ and the shunt was then shortened from 10.5 kOhm so that the 0 dB code sits about
 
 The rows below come from the clean-clone CI run of this build (`signoff run signoff/litvane.toml` inside
 `make check`) over the four locked corners: tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C), ss_hot (3.0 V, 85 C) and
-ff_cold (3.6 V, 0 C), with wcs or bcs passives at the slow and fast corners. The V/I, attenuator, summing
-stage, load and followers are simulated from their extracted layout (capacitance only, each transistor's
-fingers merged into one instance), and the bias and line drivers from their schematics with estimated wire
-loads. signoff labels such a mixed netlist "schematic" in its table. The noise row is a .noise analysis on the same netlist, and the mismatch row runs there too,
+ff_cold (3.6 V, 0 C), with wcs or bcs passives at the slow and fast corners. The bias, V/I, attenuator,
+summing stage, load and followers are simulated from their extracted layout (capacitance only, each
+transistor's fingers merged into one instance), the line drivers from their schematic, and the routes between
+the cells from estimates. signoff labels such a mixed netlist "schematic" in its table. The noise row is a .noise analysis on the same netlist, and the mismatch row runs there too,
 which is stricter than the specification's schematic. The worst corner is named, and the range covers all
 four.
 
@@ -269,11 +269,11 @@ echo suppression against a DAC timing error of up to 0.5 ns either way.
 
 ## Drawn core
 
-layout/core.py draws the four core cells and the output followers with gdstk, into build/gds. One function
+layout/core.py draws the four core cells, the output followers and the bias cell with gdstk, into build/gds. One function
 draws a thick-oxide finger row with its contacts, and each cell places and straps its devices by hand. Each
 cell has its own configuration (signoff/litvane_vi.toml and so on) with DRC, LVS, extraction and one row of
 its own, judged on the whole amplifier with only that cell extracted and the others from their schematics, so
-every cell sees its real neighbours. All five are at SIGNOFF PASS.
+every cell sees its real neighbours. All six are at SIGNOFF PASS.
 
 Magic writes each gate stripe as a transistor of its own, 342 PSP devices for the four cells against 60
 transistors. `make layout` therefore has Magic extract each cell through its own configuration, and
@@ -298,6 +298,12 @@ own width and length (design note "Fingers merged in the simulated extraction").
 - litvane_load: the diode and cross pairs ABBA with the dummies on the row's diffusion and each drain two end
   stripes, lp and ln routed as mirror images, the shunt one straight rppd body. Its vdd pin is on the Metal2
   tracks, joined on Metal3, so the 0.36 um Metal1 ring carries at most 0.24 mA a side.
+- litvane_bias: strips of devices with Metal2 channels between them and Metal3 columns for the nets that span
+  strips. The sinks (20 two-finger units, four blocks with ties between) and the tails (8 units) are ABBA
+  with their resistors alike, each matched pair's tracks nested, drains inside sources, in adjacent columns.
+  The long rppd bodies are straight segments joined on Metal1, each with its EXTBlock, and the four cap_cmim
+  go up to TopMetal1. The cell is 144.1 x 344.7 um, four times the core, and needs compacting before the top
+  cell is drawn. The routes from it to the other cells stay estimates in the top cell.
 - litvane_sf: both current sources in one row in a vdd well, on a shared middle stripe; each follower in its
   own n-well on its output, the two halves mirror images; vss on a Metal2 spine up each side, joined on
   Metal3. The output wells (20.62 x 19.22 um each, about 40 fF at 2.35 V) are estimated in the top cell as
@@ -310,7 +316,8 @@ own width and length (design note "Fingers merged in the simulated extraction").
 | litvane_sum | 20.3 x 13.5 um | 274 um2 | fold-node input resistance in the amplifier, 259.0, 278.8 and 253.0 ohm (limit 400 ohm) |
 | litvane_load | 37.7 x 21.6 um | 815 um2 | DC sweep gap of the load with its real neighbours, 0.031, 0.026 and 0.040 mV (limit 1 mV) |
 | litvane_sf | 77.9 x 42.9 um | 3339 um2 | follower bandwidth, load nodes to outputs at +12 dB into 1 pF, 331.2, 294.0 and 358.5 MHz (limit 250 MHz) |
-| Drawn cells | | 12409 um2 | |
+| litvane_bias | 144.1 x 344.7 um | 49677 um2 | second harmonic at 2 Vpp without mismatch, -87.3, -89.2 and -86.9 dBc (limit -70 dBc) |
+| Drawn cells | | 62086 um2 | |
 
 The own rows are from each cell's configuration (`signoff run signoff/litvane_vi.toml` and so on) on this
 drawing.

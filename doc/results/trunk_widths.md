@@ -46,6 +46,11 @@ whole sink current, or the V/I tail's 1.05 mA, is therefore at least 0.77 um wid
 | litvane_sf | vss spine up each side, pin | Metal2, 1.00 um | 1.25 / 1.31 / not run (both followers, fed from one side) | 2.00 |
 | litvane_sf | vss bar joining the spines | Metal3, 1.00 um, 4 Via2 each end | 0.63 / 0.65 / not run (the far follower) | 2.00 (vias 1.6) |
 | litvane_sf | source and drain stripe, two fingers | Metal1, 0.26 um, 44 contacts (follower) and 106 (source) | 0.07 / 0.09 / not run | 0.36 |
+| litvane_bias | fp, fn and nsinkp, nsinkn tracks and columns | Metal2 or Metal3, 1.0 um, at least 4 Via2 a level | 1.52 / 1.54 / not run (a whole sink) | 2.00 (vias 1.6) |
+| litvane_bias | sp, sn and ntailp, ntailn tracks and columns | Metal2 or Metal3, 1.0 um, at least 4 Via2 a level | 1.05 / not run / not run (a whole tail) | 2.00 (vias 1.6) |
+| litvane_bias | vss trunk | Metal2, 2.4 um | both sinks and the legs, about 3.2 | 4.8 |
+| litvane_bias | vdd trunk | Metal2, 1.8 um | both tails, the legs and the follower line, about 2.3 | 3.6 |
+| litvane_bias | sink and tail resistor heads | Metal1, 0.30 um, a stub every 3 um | at most 0.2 a piece | 0.36 |
 
 Every trunk is within the rule. The load's vdd pin is on its two Metal2 vdd tracks, which a Metal3 strap
 joins in the middle of the cell, so the top cell can feed either track. The n-tap ring is no longer a
@@ -60,5 +65,5 @@ schematic) at ss_hot and at ff, 85 C, 3.6 V, bcs (`--at temp=85` on its ff_cold 
 side. Their n-tap rings carry no DC current, because each band meets its ring only where the ring is the
 band's own net.
 
-The widths of litvane_vi, litvane_sum, litvane_load and litvane_sf are those that layout/core.py draws at the time
+The widths of litvane_vi, litvane_sum, litvane_load, litvane_sf and litvane_bias are those that layout/core.py draws at the time
 of writing; the currents do not depend on the drawing.
