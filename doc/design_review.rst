@@ -294,10 +294,12 @@ G13. The table keeps each case, what was done about it, and the bench or run tha
        of settling (0.003 dB at most from before); the function bench's burst at 0.3 us, its records at
        ngspice's plain integration tolerance and a 0.5 ns cap; the model's transistor THD at tt only and its
        PAM-5 comparison in a bench of its own at tt; each fault aimed at a project row at tt without samples;
-       the start-up bench's idle time cut. The mismatch and noise rows stay on the extracted core.
-     - the CPU time that CI prints, 153.8 core-minutes in this build, still over the budget (open item
-       ci_cpu_budget); README run-time table; design notes "Cost of the THD transients and the planted faults"
-       and "Function bench run time"
+       the start-up bench's idle time cut. The mismatch and noise rows stay on the extracted core. The drawn
+       cells are simulated with each transistor's fingers merged into one instance (m copies), which halves
+       the PSP devices of every whole-amplifier bench and gives Magic's figures.
+     - the CPU time that CI prints, 103.5 core-minutes in a clean-clone run that shared the machine; README
+       run-time table; design notes "Cost of the THD transients and the planted faults", "Function bench run
+       time" and "Fingers merged in the simulated extraction"
    * - G2
      - The model's PAM-5 agreement (0.24 dB) held on one 170-symbol window with each side at its own best
        ADC phase; other windows and records gave 1.4 to 2.9 dB, the model always high, and its best phase
