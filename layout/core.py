@@ -1022,25 +1022,34 @@ def finger_stripes(sequence, terms):
     return stripes
 
 
-def mos_item(cell, kind, x, spec):
-    """A device or an interleaved group at active bottom y = 0; returns its box and terminals."""
+def mos_item(cell, kind, x, spec, flip=False):
+    """A device or an interleaved group at active bottom y = 0; returns its box and terminals.
+
+    Gates face down and stripes up, or the other way round when flipped.
+    """
     terms = spec["terms"]
     sequence = spec["sequence"]
     stripes = finger_stripes(sequence, terms)
     gate_nets = {device: terms[device][1] for device in terms}
-    row = mos_row(cell, kind, x, 0.0, spec["finger"], spec["length"], stripes, sequence, gate_nets, "bottom")
+    side = "top" if flip else "bottom"
+    row = mos_row(cell, kind, x, 0.0, spec["finger"], spec["length"], stripes, sequence, gate_nets, side)
     # The gates' far ends stop 0.18 um past active, so pSD is widened there to the 0.40 um it needs
     # around a thick-oxide PFET gate (pSD.i1).
     if kind == "pmos":
         rect(cell, PSD, row.active[0] - PSD_OVER_PACTIV, row.active[1] - 0.45, row.active[2] + PSD_OVER_PACTIV,
              row.active[3] + 0.45)
-    terminals = [Terminal(net, centre, row.stripe_span[1], "up") for centre, net in row.stripes]
-    for _side, net, box in row.buses:
-        terminals.append(Terminal(net, (box[0] + box[2]) / 2, box[1], "down"))
+    if flip:
+        terminals = [Terminal(net, centre, row.stripe_span[0], "down") for centre, net in row.stripes]
+        for _side, net, box in row.buses:
+            terminals.append(Terminal(net, (box[0] + box[2]) / 2, box[3], "up"))
+    else:
+        terminals = [Terminal(net, centre, row.stripe_span[1], "up") for centre, net in row.stripes]
+        for _side, net, box in row.buses:
+            terminals.append(Terminal(net, (box[0] + box[2]) / 2, box[1], "down"))
     return row.bbox, terminals
 
 
-def tap_item(cell, kind, x, height, net):
+def tap_item(cell, kind, x, height, net, flip=False):
     """Tie column over the strip's height, Metal1 on top."""
     box = rect(cell, ACTIV, x, 0.0, x + RING, height)
     rect(cell, METAL1, *box)
@@ -1048,6 +1057,8 @@ def tap_item(cell, kind, x, height, net):
     cuts(cell, CONT, x + margin, margin, x + RING - margin, height - margin, CONT_SIZE, CONT_SPACE_ARRAY)
     if kind == "ptap":
         grow(cell, PSD, box, 0.10)
+    if flip:
+        return box, [Terminal(net, x + RING / 2, 0.0, "down")]
     return box, [Terminal(net, x + RING / 2, height, "up")]
 
 
@@ -1148,19 +1159,26 @@ def mim_item(cell, x, spec):
     return (plate[0], island[1], plate[2], plate[3]), terminals
 
 
-def draw_strip(kind, groups):
-    """Items of a strip side by side at y = 0 in a cell of their own; wells round each PMOS group."""
+def draw_strip(kind, groups, flip=False):
+    """Items of a strip side by side at y = 0 in a cell of their own; wells round each PMOS group.
+
+    A group under the well name "over" starts again at the strip's left edge, so its cap_cmim items
+    lie over the items already drawn.
+    """
     cell = gdstk.Cell("strip")
     x = 0.0
     terminals = []
     boxes = []
+    device_boxes = []
     for well, items in groups:
         group = []
+        if well == "over":
+            x = 0.0
         for item in items:
             if item[0] == "mos":
-                box, found = mos_item(cell, kind, x, item[1])
+                box, found = mos_item(cell, kind, x, item[1], flip)
             elif item[0] == "tap":
-                box, found = tap_item(cell, "ntap" if kind == "pmos" else "ptap", x, item[1], item[2])
+                box, found = tap_item(cell, "ntap" if kind == "pmos" else "ptap", x, item[1], item[2], flip)
             elif item[0] == "rppd":
                 box, found = rppd_item(cell, x, item[1])
             else:
@@ -1174,16 +1192,22 @@ def draw_strip(kind, groups):
             bbox = grow(cell, NWELL, bbox, NWELL_OVER_NTAP + 0.1)
             x = bbox[2] + 2.0 + NWELL_OVER_NTAP + 0.1
         boxes.append(bbox)
+        if well != "over":
+            device_boxes.append(bbox)
     if kind in ("pmos", "nmos"):
-        inner = (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes),
-                 max(b[3] for b in boxes))
+        inner = (min(b[0] for b in device_boxes), min(b[1] for b in device_boxes),
+                 max(b[2] for b in device_boxes), max(b[3] for b in device_boxes))
         grow(cell, THICKOX, inner, 0.40)
     (x0, y0), (x1, y1) = cell.bounding_box()
     return cell, (x0, y0, x1, y1), terminals
 
 
 def bias_plan():
-    """Strips bottom to top: kind and groups of items; a PMOS group is one n-well on its net."""
+    """Strips bottom to top: kind, groups of items and whether the devices are flipped.
+
+    A PMOS group is one n-well on its net. The NMOS face up and the PMOS down, so both send their
+    sources into the channels beside the resistors between them.
+    """
     def mos(terms, sequence, finger, length):
         return ("mos", {"terms": terms, "sequence": sequence, "finger": finger, "length": length})
 
@@ -1193,7 +1217,6 @@ def bias_plan():
     def res(first, second, width, length, segments=1):
         return ("rppd", {"nets": (first, second), "w": width, "l": length, "segments": segments})
 
-    # sinks ABBA, one finger a unit, with their reference diode beside them
     # Two-finger units (source, drain, source), so every drain is an inner stripe and both devices have
     # ten. The units run ABBA and break source to source. The sinks come in four blocks of five units with
     # substrate ties between them, so that no n+ lies over 20 um from a tie (LU.b).
@@ -1205,26 +1228,59 @@ def bias_plan():
     sinks = [mos(sink_terms, units(sink_order[index:index + 5]), 747.0 / 20, 1.0) for index in range(0, 20, 5)]
     tails = mos({"A": ("sp", "vbp", "ntailp"), "B": ("sn", "vbp", "ntailn")}, units(abba(4)), 25.0, 0.5)
     tie = ("tap", 747.0 / 20, "vss")
+
+    # The sink and tail resistors keep their degeneration node on the far side from their devices, so
+    # those nets reach them on columns and the pairs keep their nested tracks beside the devices.
+    nmos = [tie, single("mref", "ibias", "ibias", "nref", 20.0, 1.0),
+            single("mholdsp", "sp", "enb", "vss", 0.5, 2.0),
+            single("mclampp", "fp", "enb", "vss", 4.0, 0.45), tie, sinks[0], tie, sinks[1], tie,
+            sinks[2], tie, sinks[3], tie, single("mclampn", "fn", "enb", "vss", 4.0, 0.45),
+            single("mholdsn", "sn", "enb", "vss", 0.5, 2.0),
+            single("mrefoff", "ibias", "enb", "vss", 4.0, 0.45), tie,
+            single("mleg1", "dleg1", "ibias", "nleg1", 21.15, 1.0),
+            single("mcasc1", "vbp", "vcasn", "dleg1", 20.0, 1.0),
+            single("mleg2", "dleg2", "ibias", "nleg2", 21.5, 1.0),
+            single("mcasc2", "vbf", "vcasn", "dleg2", 20.0, 1.0),
+            single("mcgrep", "vcg", "vcg", "ncgr", 16.0, 0.45, 2),
+            single("mcaspleg", "vcasp", "ibias", "ncaspleg", 10.0, 1.0),
+            single("mcasnrep", "vcasn", "vcasn", "bcasn", 10.0, 1.0),
+            single("mcasnref", "bcasn", "bcasn", "ncasnref", 10.0, 1.0), ("tap", 21.5, "vss"),
+            single("meni1", "enb", "en", "vss", 1.0, 0.45),
+            single("meni2", "enx", "enb", "vss", 1.0, 0.45),
+            single("mcgoff", "vcg", "enb", "vss", 1.0, 0.45),
+            single("mcasnoff", "vcasn", "enb", "vss", 1.0, 0.45),
+            single("mholddp", "dp", "enb", "vss", 0.5, 2.0),
+            single("mholddn", "dn", "enb", "vss", 0.5, 2.0),
+            single("mholdop", "outp", "enb", "vss", 0.5, 2.0),
+            single("mholdon", "outn", "enb", "vss", 0.5, 2.0),
+            single("mholdleg1", "dleg1", "enb", "vss", 0.5, 2.0),
+            single("mholdleg2", "dleg2", "enb", "vss", 0.5, 2.0), ("tap", 4.0, "vss")]
+    resistors = [res("vss", "nsinkp", 20.75, 2.7), res("nref", "vss", 2.0, 7.3),
+                 res("vss", "nsinkn", 20.75, 2.7), res("nleg1", "vss", 2.0, 6.9), res("nleg2", "vss", 2.0, 6.78),
+                 res("ncgr", "vss", 1.0, 30.0, 2), res("ncaspleg", "vss", 2.0, 14.6),
+                 res("ncasnref", "vss", 2.0, 14.6), res("vss", "vcm", 0.5, 105.0, 6),
+                 res("inp", "vcm", 0.5, 38.0, 2), res("inn", "vcm", 0.5, 38.0, 2),
+                 res("vcm", "vdd", 0.5, 211.0, 10), res("vdd", "ncgs", 2.0, 21.7),
+                 res("ncaspref", "vdd", 2.0, 44.0, 2), res("ncasnsrc", "vdd", 2.0, 44.0, 2),
+                 res("vdd", "npref", 2.0, 22.0), res("ntailp", "vdd", 20.0, 11.0), res("ntailn", "vdd", 20.0, 11.0)]
+    caps = [("mim", {"nets": ("ibias", "vss"), "w": 10.0, "l": 10.0}),
+            ("mim", {"nets": ("vdd", "vbp"), "w": 10.0, "l": 10.0}),
+            ("mim", {"nets": ("vcg", "vss"), "w": 10.0, "l": 10.0}),
+            ("mim", {"nets": ("vcm", "vss"), "w": 20.0, "l": 20.0})]
     return [
-        ("res", [(None, [res("vss", "nsinkp", 20.75, 2.7), res("vss", "nref", 2.0, 7.3),
-                         res("vss", "nsinkn", 20.75, 2.7), res("ntailp", "vdd", 20.0, 11.0),
-                         res("npref", "vdd", 2.0, 22.0), res("ntailn", "vdd", 20.0, 11.0)])]),
-        ("nmos", [(None, [tie, single("mref", "ibias", "ibias", "nref", 20.0, 1.0),
-                          single("mholdsp", "sp", "enb", "vss", 0.5, 2.0),
-                          single("mclampp", "fp", "enb", "vss", 4.0, 0.45), tie, sinks[0], tie, sinks[1], tie,
-                          sinks[2], tie, sinks[3], tie, single("mclampn", "fn", "enb", "vss", 4.0, 0.45),
-                          single("mholdsn", "sn", "enb", "vss", 0.5, 2.0),
-                          single("mrefoff", "ibias", "enb", "vss", 4.0, 0.45), tie])]),
+        ("nmos", [(None, nmos)], False),
+        ("res", [(None, resistors), ("over", caps)], False),
         ("pmos", [("vdd", [("tap", 25.0, "vdd"), single("mpref", "vbp", "vbp", "npref", 10.0, 0.5), tails,
                            single("mcgsrc", "dcgsrc", "vbp", "ncgs", 10.15, 0.5), ("tap", 25.0, "vdd"),
                            single("mcaspref", "bcasp", "bcasp", "ncaspref", 5.0, 0.5),
                            single("mcasnsrc", "vcasn", "bcasp", "ncasnsrc", 5.0, 0.5),
-                           single("mfref", "vbf", "vbf", "vdd", 42.0, 0.5, 2), ("tap", 21.0, "vdd")])]),
-        ("pmos", [("bcasp", [("tap", 20.0, "bcasp"), single("mcasprep", "vcasp", "vcasp", "bcasp", 20.0, 0.5)]),
-                  ("dcgsrc", [("tap", 40.0, "dcgsrc"), single("mcgcasc", "vcg", "vcasp", "dcgsrc", 40.0, 0.5)]),
+                           single("mfref", "vbf", "vbf", "vdd", 42.0, 0.5, 2), ("tap", 21.0, "vdd")]),
+                  ("bcasp", [("tap", 20.0, "bcasp"), single("mcasprep", "vcasp", "vcasp", "bcasp", 20.0, 0.5)]),
+                  ("dcgsrc", [("tap", 20.0, "dcgsrc"),
+                              single("mcgcasc", "vcg", "vcasp", "dcgsrc", 40.0, 0.5, 2)]),
                   ("ncgr", [("tap", 25.0, "ncgr"), single("mswrep", "ncgr", "vss", "vss", 200.0, 0.5, 8),
-                            ("tap", 25.0, "ncgr")])]),
-        ("pmos", [("vdd", [("tap", 2.0, "vdd"),
+                            ("tap", 25.0, "ncgr")]),
+                  ("vdd", [("tap", 2.0, "vdd"),
                            single("mepi1", "enb", "en", "vdd", 2.0, 0.45),
                            single("mepi2", "enx", "enb", "vdd", 2.0, 0.45),
                            single("mpoff", "vbp", "enx", "vdd", 2.0, 0.45),
@@ -1233,38 +1289,7 @@ def bias_plan():
                            single("mcasprefoff", "bcasp", "enx", "vdd", 1.0, 0.45),
                            single("mholdcg", "dcgsrc", "enx", "vdd", 0.5, 2.0),
                            single("mholdlp", "lp", "enx", "vdd", 0.5, 2.0),
-                           single("mholdln", "ln", "enx", "vdd", 0.5, 2.0), ("tap", 2.0, "vdd")])]),
-        ("nmos", [(None, [("tap", 21.5, "vss"),
-                          single("mleg1", "dleg1", "ibias", "nleg1", 21.15, 1.0),
-                          single("mcasc1", "vbp", "vcasn", "dleg1", 20.0, 1.0),
-                          single("mleg2", "dleg2", "ibias", "nleg2", 21.5, 1.0),
-                          single("mcasc2", "vbf", "vcasn", "dleg2", 20.0, 1.0),
-                          single("mcgrep", "vcg", "vcg", "ncgr", 16.0, 0.45, 2),
-                          single("mcaspleg", "vcasp", "ibias", "ncaspleg", 10.0, 1.0),
-                          single("mcasnrep", "vcasn", "vcasn", "bcasn", 10.0, 1.0),
-                          single("mcasnref", "bcasn", "bcasn", "ncasnref", 10.0, 1.0), ("tap", 21.5, "vss")])]),
-        ("nmos", [(None, [("tap", 4.0, "vss"),
-                          single("meni1", "enb", "en", "vss", 1.0, 0.45),
-                          single("meni2", "enx", "enb", "vss", 1.0, 0.45),
-                          single("mcgoff", "vcg", "enb", "vss", 1.0, 0.45),
-                          single("mcasnoff", "vcasn", "enb", "vss", 1.0, 0.45),
-                          ("tap", 4.0, "vss"),
-                          single("mholddp", "dp", "enb", "vss", 0.5, 2.0),
-                          single("mholddn", "dn", "enb", "vss", 0.5, 2.0),
-                          single("mholdop", "outp", "enb", "vss", 0.5, 2.0),
-                          single("mholdon", "outn", "enb", "vss", 0.5, 2.0),
-                          single("mholdleg1", "dleg1", "enb", "vss", 0.5, 2.0),
-                          single("mholdleg2", "dleg2", "enb", "vss", 0.5, 2.0), ("tap", 4.0, "vss")])]),
-        ("res", [(None, [res("vss", "nleg1", 2.0, 6.9), res("vss", "nleg2", 2.0, 6.78),
-                         res("ncgs", "vdd", 2.0, 21.7), res("vss", "ncgr", 1.0, 30.0, 2),
-                         res("vss", "ncaspleg", 2.0, 14.6), res("ncaspref", "vdd", 2.0, 44.0, 2),
-                         res("ncasnsrc", "vdd", 2.0, 44.0, 2), res("vss", "ncasnref", 2.0, 14.6),
-                         res("vcm", "vdd", 0.5, 211.0, 10), res("vss", "vcm", 0.5, 105.0, 6),
-                         res("inp", "vcm", 0.5, 38.0, 2), res("inn", "vcm", 0.5, 38.0, 2)])]),
-        ("mim", [(None, [("mim", {"nets": ("ibias", "vss"), "w": 10.0, "l": 10.0}),
-                         ("mim", {"nets": ("vdd", "vbp"), "w": 10.0, "l": 10.0}),
-                         ("mim", {"nets": ("vcg", "vss"), "w": 10.0, "l": 10.0}),
-                         ("mim", {"nets": ("vcm", "vss"), "w": 20.0, "l": 20.0})])]),
+                           single("mholdln", "ln", "enx", "vdd", 0.5, 2.0), ("tap", 2.0, "vdd")])], True),
     ]
 
 
@@ -1282,49 +1307,94 @@ def channel_tracks(terminals):
     return [(net, TRUNK.get(net, TRACK)) for net in order]
 
 
+def stub_clash(up, down):
+    """True where an up stub and a down stub of other nets would sit closer than Metal1 spacing."""
+    return any(abs(a.x - b.x) < (a.width + b.width) / 2 + 0.30 for a in up for b in down)
+
+
+def channel_plan(below, above):
+    """Tracks of the channel between two strips, bottom to top: (net, height, side).
+
+    Nets that only the strip below reaches come first, pairs nearest it, then nets that both reach
+    on one track, then nets that only the strip above reaches, pairs nearest it. Among the shared
+    nets, one whose down stubs would cross another's up stubs goes above it. Where that cannot be
+    done, the net with the fewest stubs keeps two tracks and joins them on its column.
+    """
+    shared = {t.net for t in below} & {t.net for t in above}
+    while True:
+        order = [net for net, _height in channel_tracks([t for t in below + above if t.net in shared])]
+        above_of = {net: {other for other in order if other != net and
+                          stub_clash([t for t in below if t.net == net], [t for t in above if t.net == other])}
+                    for net in order}
+        placed = []
+        waiting = list(order)
+        while waiting:
+            ready = [net for net in waiting if not any(net in above_of[other] for other in waiting)]
+            if not ready:
+                break
+            placed.append(ready[0])
+            waiting.remove(ready[0])
+        if not waiting:
+            break
+        shared.discard(min(waiting, key=lambda net: sum(t.net == net for t in below + above)))
+    middle = [(net, TRUNK.get(net, TRACK), "both") for net in placed]
+    low = [(net, height, "up") for net, height in channel_tracks([t for t in below if t.net not in shared])]
+    high = [(net, height, "down") for net, height in channel_tracks([t for t in above if t.net not in shared])]
+    return low + middle + high[::-1]
+
+
 def draw_bias():
     cell = gdstk.Cell("litvane_bias")
-    cursor = 0.0
     channels = []       # (net, y0, y1, [terminals]) of every track
     right = 0.0
 
-    def lay_channel(terminals, base, direction):
-        """Tracks stacked up from base; returns the channel's top."""
-        nets = channel_tracks(terminals)
-        if direction == "down":
-            nets = nets[::-1]
-        y = base + CHANNEL_MARGIN
+    # strips with a channel below, between and above them
+    strips = [draw_strip(kind, groups, flip) for kind, groups, flip in bias_plan()]
+    cursor = 0.0
+    below = []
+    below_offset = 0.0
+    for index in range(len(strips) + 1):
+        if index < len(strips):
+            strip, bbox, terminals = strips[index]
+            above = [terminal for terminal in terminals if terminal.direction == "down"]
+        else:
+            above = []
+        y = cursor + CHANNEL_MARGIN
         placed = {}
-        for net, height in nets:
-            placed[net] = (y, y + height)
+        for net, height, side in channel_plan(below, above):
+            placed[(net, side)] = (y, y + height)
             y += height + TRACK_GAP
-        for net, (low, high) in placed.items():
-            mine = [terminal for terminal in terminals if terminal.net == net]
+        top = y - TRACK_GAP + CHANNEL_MARGIN if placed else cursor
+        offset = snap(top - bbox[1]) if index < len(strips) else 0.0
+        for (net, side), (low, high) in placed.items():
+            mine = []
+            if side in ("up", "both"):
+                mine += [terminal for terminal in below if terminal.net == net]
+                for terminal in below if side == "up" else [t for t in below if t.net == net]:
+                    if terminal.net == net:
+                        stub(cell, terminal, terminal.y + below_offset, low, high)
+            if side in ("down", "both"):
+                found = [terminal for terminal in above if terminal.net == net]
+                mine += found
+                for terminal in found:
+                    # a down stub too close to an up stub of its net joins it on the track, one via row
+                    near = [other for other in mine if other.direction == "up" and other.layer == METAL1 and
+                            terminal.layer == METAL1 and abs(other.x - terminal.x) < 0.75]
+                    stub(cell, terminal, terminal.y + offset, low, high, with_vias=not near)
+                    for other in near:
+                        rect(cell, METAL1, min(other.x, terminal.x) - STUB / 2, low,
+                             max(other.x, terminal.x) + STUB / 2, high)
             channels.append((net, low, high, mine))
-        return y - TRACK_GAP + CHANNEL_MARGIN, placed
-
-    for kind, groups in bias_plan():
-        strip, bbox, terminals = draw_strip(kind, groups)
-        down = [terminal for terminal in terminals if terminal.direction == "down"]
-        up = [terminal for terminal in terminals if terminal.direction == "up"]
-
-        # channel below for gates and lower heads, the strip, then the channel above
-        top, placed_down = lay_channel(down, cursor, "down")
-        offset = snap(top - bbox[1])
+        if index == len(strips):
+            break
         for polygon in strip.polygons:
             cell.add(polygon.copy().translate(0, offset))
-        for terminal in down:
-            low, high = placed_down[terminal.net]
-            stub(cell, terminal, terminal.y + offset, low, high)
-        base = bbox[3] + offset
-        top, placed_up = lay_channel(up, base, "up")
-        for terminal in up:
-            low, high = placed_up[terminal.net]
-            stub(cell, terminal, terminal.y + offset, low, high)
-        cursor = top
         right = max(right, bbox[2])
+        below = [terminal for terminal in terminals if terminal.direction == "up"]
+        below_offset = offset
+        cursor = bbox[3] + offset
 
-    # Metal3 columns at the right for nets that more than one channel or a pin needs
+    # Metal3 columns at the right for nets that more than one track or a pin needs
     count = {}
     for net, _low, _high, _mine in channels:
         count[net] = count.get(net, 0) + 1
@@ -1378,13 +1448,15 @@ def draw_bias():
     return cell
 
 
-def stub(cell, terminal, y, low, high):
+def stub(cell, terminal, y, low, high, with_vias=True):
     """A terminal down or up on to its track, with its via row there."""
     half = terminal.width / 2
     if terminal.layer == METAL1:
         far = high if terminal.direction == "up" else low
         rect(cell, METAL1, terminal.x - half, y, terminal.x + half, far)
-        vias(cell, terminal.x - VIA_SIZE / 2, low + VIA_ENCLOSURE, terminal.x + VIA_SIZE / 2, high - VIA_ENCLOSURE)
+        if with_vias:
+            vias(cell, terminal.x - VIA_SIZE / 2, low + VIA_ENCLOSURE, terminal.x + VIA_SIZE / 2,
+                 high - VIA_ENCLOSURE)
     else:
         rect(cell, METAL3, terminal.x - half, y, terminal.x + half, low)
         enclosed_vias(cell, (terminal.x - half, low, terminal.x + half, high), level=2)
