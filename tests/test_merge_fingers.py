@@ -40,14 +40,13 @@ def test_two_fingers_one_turned_round_make_one_device():
     assert list(found) == ["X0"]
     nets, sizes = found["X0"]
     assert nets == ["d", "g", "s", "b"]
-    assert sizes["w"] == pytest.approx(2e-6, rel=1e-6, abs=0)
-    assert sizes["m"] == 2
+    assert sizes["w"] == pytest.approx(4e-6, rel=1e-6, abs=0)
+    assert sizes["ng"] == 2
     assert sizes["l"] == pytest.approx(0.5e-6, rel=1e-6, abs=0)
-    # each of the m copies carries the mean: (1 + X1's source 11) / 2, and so on
-    assert sizes["ad"] == pytest.approx(6e-12, rel=1e-6, abs=0)
-    assert sizes["as"] == pytest.approx(4.5e-12, rel=1e-6, abs=0)  # (2 + X1's drain 7) / 2
-    assert sizes["pd"] == pytest.approx(10e-6, rel=1e-6, abs=0)    # (3 + 17) / 2
-    assert sizes["ps"] == pytest.approx(9e-6, rel=1e-6, abs=0)     # (5 + 13) / 2
+    assert sizes["ad"] == pytest.approx(12e-12, rel=1e-6, abs=0)   # 1 + X1's source 11
+    assert sizes["as"] == pytest.approx(9e-12, rel=1e-6, abs=0)    # 2 + X1's drain 7
+    assert sizes["pd"] == pytest.approx(20e-6, rel=1e-6, abs=0)    # 3 + 17
+    assert sizes["ps"] == pytest.approx(18e-6, rel=1e-6, abs=0)    # 5 + 13
 
 
 def test_merged_drain_is_the_first_net_by_name_in_either_order():
@@ -56,8 +55,8 @@ def test_merged_drain_is_the_first_net_by_name_in_either_order():
     assert first["X0"][0] == second["X0"][0] == ["d", "g", "s", "b"]
     # the same fingers in the other order give the same junctions
     for found in (first, second):
-        assert found["X0"][1]["ad"] == pytest.approx(4.5e-12, rel=1e-6, abs=0)
-        assert found["X0"][1]["as"] == pytest.approx(6e-12, rel=1e-6, abs=0)
+        assert found["X0"][1]["ad"] == pytest.approx(9e-12, rel=1e-6, abs=0)
+        assert found["X0"][1]["as"] == pytest.approx(12e-12, rel=1e-6, abs=0)
 
 
 def test_different_gate_bulk_model_or_size_stay_apart():
@@ -69,8 +68,8 @@ def test_different_gate_bulk_model_or_size_stay_apart():
                       finger("X5", "d", "g", "s", "b", 1, 1)))
     found = devices(text)
     assert sorted(found) == ["X0", "X1", "X2", "X3", "X4"]
-    assert found["X0"][1]["m"] == 2
-    assert all(found[name][1]["m"] == 1 for name in ("X1", "X2", "X3", "X4"))
+    assert found["X0"][1]["ng"] == 2
+    assert all(found[name][1]["ng"] == 1 for name in ("X1", "X2", "X3", "X4"))
 
 
 def test_shorted_dummy_dropped_and_a_dummy_on_another_bulk_kept():

@@ -3,12 +3,13 @@
 Magic writes every gate stripe of a multi-finger transistor as a device of its own, so the attenuator's
 16 units reach ngspice as 272 devices, and each costs a full PSP evaluation at every Newton step. Fingers
 with the same gate, bulk, model, finger width and length, and the same two diffusion nets (either way
-round), become one instance with m equal to their count, the finger's width, and the drain and source
-junction areas and perimeters averaged over the fingers (the junction model is linear in each, so m
-times the average is their sum). The kit's PSP card with ng fingers instead of m gives 0.8% less
-bandwidth than Magic's separate fingers; m gives the same figures. A transistor with all four terminals on one net carries no current and
-has no junction bias, so it is dropped, as LVS drops it. Capacitors, resistors and every other line are
-copied as they are, so the wiring is Magic's.
+round), become one transistor of ng fingers, as the schematic writes it: their total width, and their
+drain and source junction areas and perimeters summed. The kit's PSP card does not give the same
+transistor for ng fingers as for the same fingers side by side, which read 0.8% more bandwidth and less
+gate-resistance noise. The ng form is the kit's own model of a multi-finger device and the schematic's,
+and it gives the lower bandwidth and the higher noise, so it is the one written. A transistor with all
+four terminals on one net carries no current and has no junction bias, so it is dropped, as LVS drops it.
+Capacitors, resistors and every other line are copied as they are, so the wiring is Magic's.
 
     python3 tools/merge_fingers.py build/extracted/magic/litvane_atten.spice build/extracted/litvane_atten.spice
 """
@@ -79,9 +80,8 @@ def merged_device(name, drain, gate, source, bulk, model, fingers):
         total["pd"] += sizes["ps" if flip else "pd"]
         total["ps"] += sizes["pd" if flip else "ps"]
     width, length, count = fingers[0][1]["w"], fingers[0][1]["l"], len(fingers)
-    mean = {key: total[key] / count for key in JUNCTION}
-    return (f"{name} {drain} {gate} {source} {bulk} {model} w={width:.9g} l={length:.9g} m={count} "
-            f"ad={mean['ad']:.9g} pd={mean['pd']:.9g} as={mean['as']:.9g} ps={mean['ps']:.9g} pre_layout=0")
+    return (f"{name} {drain} {gate} {source} {bulk} {model} w={width * count:.9g} l={length:.9g} ng={count} "
+            f"ad={total['ad']:.9g} pd={total['pd']:.9g} as={total['as']:.9g} ps={total['ps']:.9g} pre_layout=0")
 
 
 def merge(text):

@@ -46,10 +46,10 @@ The rows below come from the clean-clone CI run of this build (`signoff run sign
 `make check`) over the four locked corners: tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C), ss_hot (3.0 V, 85 C) and
 ff_cold (3.6 V, 0 C), with wcs or bcs passives at the slow and fast corners. The bias, V/I, attenuator,
 summing stage, load and followers are simulated from their extracted layout (capacitance only, each
-transistor's fingers merged into one instance), the line drivers from their schematic, and the routes between
-the cells from estimates. signoff labels such a mixed netlist "schematic" in its table. The noise row is a .noise analysis on the same netlist, and the mismatch row runs there too,
-which is stricter than the specification's schematic. The worst corner is named, and the range covers all
-four.
+transistor's fingers joined into one of ng fingers), the line drivers from their schematic, and the routes
+between the cells from estimates. signoff labels such a mixed netlist "schematic" in its table. The noise row
+is a .noise analysis on the same netlist, and the mismatch row runs there too, which is at least as strict
+as the specification's schematic. The worst corner is named, and the range covers all four.
 
 | Row | Limit | Worst | Range over corners | Source |
 |---|---|---|---|---|
@@ -275,15 +275,16 @@ cell has its own configuration (signoff/litvane_vi.toml and so on) with DRC, LVS
 its own, judged on the whole amplifier with only that cell extracted and the others from their schematics, so
 every cell sees its real neighbours. All six are at SIGNOFF PASS.
 
-Magic writes each gate stripe as a transistor of its own, 342 PSP devices for the four cells against 60
-transistors. `make layout` therefore has Magic extract each cell through its own configuration, and
-tools/merge_fingers.py joins the fingers of each transistor into one instance with m copies, carrying their
-mean junction areas and perimeters, and drops transistors with all four terminals on one net, as LVS does.
-The whole amplifier's configurations simulate that netlist (signoff's `extracted` key, which matches it
-against the schematic before each run), and the cells' own configurations Magic's. At tt every figure of the
-locked configuration agrees with Magic's own netlist within its transients' tolerance, at about half the
-CPU. Mismatch is now drawn once a transistor, as on the schematic, where Magic's fingers each drew their
-own width and length (design note "Fingers merged in the simulated extraction").
+Magic writes each gate stripe as a transistor of its own, 342 PSP devices for the four core cells against
+60 transistors. `make layout` therefore has Magic extract each cell through its own configuration, and
+tools/merge_fingers.py joins the fingers of each transistor into one of ng fingers, as the schematic writes
+it, with their junction areas and perimeters summed, and drops transistors with all four terminals on one
+net, as LVS does. The whole amplifier's configurations simulate that netlist (signoff's `extracted` key,
+which matches it against the schematic before each run), and the cells' own configurations Magic's. It
+halves the CPU of every whole-amplifier bench. The kit's card gives the ng form 0.8% less bandwidth than the
+same fingers side by side, and more gate-resistance noise, so the extracted rows are at least as strict as
+the schematic's. Mismatch is drawn once a transistor, as on the schematic (design note "Fingers merged in
+the simulated extraction").
 
 - litvane_vi: four equal n-wells in the order sn, sp, sp, sn, each holding half of its MI beside half of its
   MS, so the two tail wells and the two drains are alike and each pair is common-centroid.

@@ -8,27 +8,32 @@ transients and the planted faults"), so the drawn core's fingers cost more than 
 
 `make layout` now has Magic extract each drawn cell through that cell's own configuration, and
 tools/merge_fingers.py writes a copy in which fingers with the same gate, bulk, model, finger size and the
-same two diffusion nets become one instance with m fingers. Each copy carries the mean of the fingers'
-junction areas and perimeters, and the junction model is linear in each, so the sum is Magic's. A
-transistor with all four terminals on one net is dropped, as LVS drops it. The wiring capacitors are copied
-as they are. The whole amplifier's configurations (litvane, litvane_crossed) simulate that netlist through
-signoff's `extracted` key, and signoff matches it against the schematic before every run. The cells' own
+same two diffusion nets become one transistor of ng fingers, as the schematic writes it, with their total
+width and their junction areas and perimeters summed. A transistor with all four terminals on one net is
+dropped, as LVS drops it. The wiring capacitors are copied as they are. The whole amplifier's
+configurations (litvane, litvane_crossed, and the datasheet's) simulate that netlist through signoff's
+`extracted` key, and signoff matches it against the schematic before every run. The cells' own
 configurations keep simulating Magic's netlist, and their LVS reads the GDS.
 
 ## ng or m
 
-The first cut gave the merged device ng fingers and the total width. The kit's PSP card then gives a
-different transistor from Magic's separate fingers: the ac bench at tt read 185.6 MHz against 187.0 MHz,
-and the function bench 28.67 dB against 29.10 dB. Only the attenuator's merge moved them. With m
-instances of one finger each, the ac bench gives 187.006 MHz, the same as Magic's netlist to the last
-printed digit, so m is used.
+The kit's PSP card does not give the same transistor for ng fingers as for the same fingers written side
+by side (or as m copies of one finger, which gives exactly Magic's figures). On the attenuator, ng reads
+0.8% less bandwidth (the ac bench at tt gives 185.6 MHz against 187.0 MHz on Magic's netlist) and the
+function bench 28.67 dB against 29.10 dB. On the followers the bandwidth at ss_hot is 13 MHz lower (design
+note "Followers drawn"), and on the bias cell's fold sinks the gate-resistance noise is three times higher,
+which takes the input noise at ss_hot from 14.70 to 16.08 nV/rtHz (design note "Bias cell drawn"). The
+first cut wrote m copies. The ng form is now written, because it is the kit's model of a multi-finger
+device and the form of the schematic on which the specification states its noise and mismatch rows, and
+because it gives the lower bandwidth and the higher noise, so the extracted rows are at least as strict as
+the schematic's.
 
 ## Figures
 
-Every tt figure of the locked configuration was run on both netlists (signoff sim, extracted core, 5
+The first cut (m copies) was run at tt against Magic's own netlist (signoff sim, extracted core, five
 benches side by side on the 8-core machine):
 
-| Figure | Magic's netlist (CI run) | Merged |
+| Figure | Magic's netlist (CI run) | Merged, m copies |
 |---|---|---|
 | gain at 0 dB, steps | -0.0384, 6.0245, 6.0360, 6.0825 dB | -0.0384, 6.0245, 6.0360, 6.0826 dB |
 | bandwidth | 187.006 MHz | 187.006 MHz |
@@ -41,7 +46,7 @@ benches side by side on the 8-core machine):
 
 The function and start-up figures move within their transients' own tolerance. The CPU of each bench at tt
 roughly halves (thd 35 s to 17 s, function 487 s to 291 s, code_change 328 s to 169 s, load_dc 18 s to 9
-s, model_pam5 566 s to 329 s).
+s, model_pam5 566 s to 329 s), and the ng form costs the same. The README's results are from the ng form.
 
 ## Mismatch
 
