@@ -303,8 +303,9 @@ the simulated extraction").
   strips. The sinks (20 two-finger units, four blocks with ties between) and the tails (8 units) are ABBA
   with their resistors alike, each matched pair's tracks nested, drains inside sources, in adjacent columns.
   The long rppd bodies are straight segments joined on Metal1, each with its EXTBlock, and the four cap_cmim
-  go up to TopMetal1. The cell is 144.1 x 344.7 um, four times the core, and needs compacting before the top
-  cell is drawn. The routes from it to the other cells stay estimates in the top cell.
+  go up to TopMetal1. The cell is 191.9 x 170.1 um in three strips (NMOS, the resistors under the four
+  cap_cmim, and the PMOS flipped), still 2.6 times the rest of the drawn cells. The routes from it to the
+  other cells stay estimates in the top cell.
 - litvane_sf: both current sources in one row in a vdd well, on a shared middle stripe; each follower in its
   own n-well on its output, the two halves mirror images; vss on a Metal2 spine up each side, joined on
   Metal3. The output wells (20.62 x 19.22 um each, about 40 fF at 2.35 V) are estimated in the top cell as
@@ -317,8 +318,8 @@ the simulated extraction").
 | litvane_sum | 20.3 x 13.5 um | 274 um2 | fold-node input resistance in the amplifier, 259.0, 278.8 and 253.0 ohm (limit 400 ohm) |
 | litvane_load | 37.7 x 21.6 um | 815 um2 | DC sweep gap of the load with its real neighbours, 0.031, 0.026 and 0.040 mV (limit 1 mV) |
 | litvane_sf | 77.9 x 42.9 um | 3339 um2 | follower bandwidth, load nodes to outputs at +12 dB into 1 pF, 331.2, 294.0 and 358.5 MHz (limit 250 MHz) |
-| litvane_bias | 144.1 x 344.7 um | 49677 um2 | second harmonic at 2 Vpp without mismatch, -87.3, -89.2 and -86.9 dBc (limit -70 dBc) |
-| Drawn cells | | 62086 um2 | |
+| litvane_bias | 191.9 x 170.1 um | 32631 um2 | second harmonic at 2 Vpp without mismatch, from the CI run |
+| Drawn cells | | 45040 um2 | |
 
 The own rows are from each cell's configuration (`signoff run signoff/litvane_vi.toml` and so on) on this
 drawing.
