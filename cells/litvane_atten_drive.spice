@@ -66,9 +66,8 @@ xswitch line early up vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.6
 * weak PMOS puts the threshold just above the NMOS's own (0.7 to 0.8 V), well above 0.3 V
 xsense_n kick line vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsense_p kick line vdd vdd sg13_hv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* about 8 um of route from the driver to the array's edge, estimated; the line across the array
-* is in the attenuator's own extraction
-xwire line vss cparasitic c=2f
+* The route from the driver to the array is in the drawn cell's extraction, so the 2 fF estimate that
+* stood here is gone (LVS refuses ideal elements).
 .ends litvane_atten_line
 
 * one unit pair: the pass line turns on with on, the dump line with its inverse

@@ -963,8 +963,382 @@ def draw_sf():
     return cell
 
 
+# litvane_atten_drive
+
+@dataclass
+class Part:
+    kind: str           # "nmos" or "pmos"
+    width: float        # finger width
+    length: float
+    stripes: list
+    fingers: list       # device names
+    gates: dict         # device to gate net
+
+
+TRACK = VIA_SIZE + 2 * VIA_ENCLOSURE    # Metal3 track, Via2 inside
+TRACK_PITCH = TRACK + 0.24              # M3.e, a parallel run over 1 um
+PART_GAP = 0.60                         # diffusion to diffusion inside a section
+WELL_GAP = 1.40                         # nmos diffusion to pmos diffusion, across the n-well edge (NW.c1, NW.d1)
+
+
+def alternate(count, rail, drain):
+    """Stripes of a device of count fingers, sources on the rail at both ends."""
+    return [rail if index % 2 == 0 else drain for index in range(count + 1)]
+
+
+def track_order(parts):
+    """Tracks from the rows upward. A gate's track lies above the tracks of its own finger's stripes, because a
+    stripe's Metal2 riser passes the gate's Metal2 pad 0.4 um away."""
+    above = {}
+    for part in parts:
+        rail = "vss" if part.kind == "nmos" else "vdd"
+        for index, device in enumerate(part.fingers):
+            gate = part.gates[device]
+            above.setdefault(gate, set())
+            for stripe in part.stripes[index:index + 2]:
+                if stripe != rail:
+                    above[gate].add(stripe)
+                    above.setdefault(stripe, set())
+    level = {}
+
+    def depth(net, seen=()):
+        assert net not in seen, f"track order has a loop through {net}"
+        if net not in level:
+            level[net] = max([depth(lower, seen + (net,)) + 1 for lower in above[net]], default=0)
+        return level[net]
+
+    names = list(above)
+    return sorted(names, key=lambda net: (depth(net), names.index(net)))
+
+
+def strip(cell, x, y, sections, order=None):
+    """One row of parts on a tap rail, nmos sections left of pmos ones, every net on a Metal3 track above.
+
+    Rail stripes run down onto the rail. Every other stripe rises on Metal2 to its net's track, and every
+    gate bus on Metal1; the tracks are returned by net, with the rails' and wells' extents.
+    """
+    rail_y = (y, y + RING)
+    row_y = rail_y[1] + 0.80
+    placed = []
+    position = x
+    previous = None
+    for part in (part for section in sections for part in section):
+        if previous is not None:
+            position += WELL_GAP if previous != part.kind else PART_GAP
+        row = mos_row(cell, part.kind, position, row_y, part.width, part.length, part.stripes, part.fingers,
+                      part.gates, "top")
+        placed.append((part, row))
+        position = row.active[2]
+        previous = part.kind
+
+    order = order or track_order([part for part, _row in placed])
+    base = max(row.bbox[3] for _part, row in placed) + 0.35
+    tracks_y = {net: base + index * TRACK_PITCH for index, net in enumerate(order)}
+    reach = {net: [] for net in order}
+
+    for part, row in placed:
+        rail = "vss" if part.kind == "nmos" else "vdd"
+        low, high = row.stripe_span
+        for centre, net in row.stripes:
+            x0, x1 = centre - STRIPE_M1 / 2, centre + STRIPE_M1 / 2
+            if net == rail:
+                rect(cell, METAL1, x0, rail_y[0], x1, high)
+                continue
+            if high - low < VIA_SIZE + 2 * VIA_ENCLOSURE:
+                # short stripes grow downward to hold a Via1 and the Metal1 minimum area
+                low = high - 0.40
+                rect(cell, METAL1, x0, low, x1, high)
+            via_top = high - VIA_ENCLOSURE
+            vias(cell, centre - VIA_SIZE / 2, via_top - VIA_SIZE, centre + VIA_SIZE / 2, via_top)
+            middle = tracks_y[net] + TRACK / 2
+            rect(cell, METAL2, centre - TRACK / 2, via_top - VIA_SIZE - VIA_ENCLOSURE, centre + TRACK / 2,
+                 middle + TRACK / 2)
+            vias(cell, centre - VIA_SIZE / 2, middle - VIA_SIZE / 2, centre + VIA_SIZE / 2, middle + VIA_SIZE / 2,
+                 level=2)
+            reach[net].append(centre)
+
+        # one riser a bus, at its first finger
+        for _side, net, box in row.buses:
+            left = next(gate for gate in row.gates if gate[0] >= box[0] - 1e-6)
+            centre = (left[0] + left[1]) / 2
+            middle = tracks_y[net] + TRACK / 2
+            rect(cell, METAL1, centre - STRIPE_M1 / 2, box[1], centre + STRIPE_M1 / 2, middle + TRACK / 2)
+            vias(cell, centre - VIA_SIZE / 2, middle - VIA_SIZE / 2, centre + VIA_SIZE / 2, middle + VIA_SIZE / 2)
+            # Metal2 pads grow upward to their minimum area, away from the risers of lower tracks
+            rect(cell, METAL2, centre - TRACK / 2, middle - TRACK / 2, centre + TRACK / 2, middle + TRACK / 2 + 0.25)
+            vias(cell, centre - VIA_SIZE / 2, middle - VIA_SIZE / 2, centre + VIA_SIZE / 2, middle + VIA_SIZE / 2,
+                 level=2)
+            reach[net].append(centre)
+
+    # rails and wells
+    nmos = [row for part, row in placed if part.kind == "nmos"]
+    pmos = [row for part, row in placed if part.kind == "pmos"]
+    top = max(row.bbox[3] for _part, row in placed)
+    result = {"tracks": {}, "rail": rail_y, "top": base + len(order) * TRACK_PITCH, "x0": x, "x1": position}
+    if nmos:
+        right = max(row.active[2] for row in nmos)
+        box = rect(cell, ACTIV, x, rail_y[0], right, rail_y[1])
+        grow(cell, PSD, box, 0.10)
+        rect(cell, METAL1, x, rail_y[0], right, rail_y[1])
+        margin = (RING - CONT_SIZE) / 2
+        cuts(cell, CONT, x + margin, y + margin, right - margin, rail_y[1] - margin, CONT_SIZE, CONT_SPACE_ARRAY)
+        result["vss"] = (x, right)
+    if pmos:
+        left = min(row.active[0] for row in pmos)
+        right = max(row.active[2] for row in pmos)
+        box = rect(cell, ACTIV, left, rail_y[0], right, rail_y[1])
+        rect(cell, METAL1, *box)
+        margin = (RING - CONT_SIZE) / 2
+        cuts(cell, CONT, left + margin, y + margin, right - margin, rail_y[1] - margin, CONT_SIZE, CONT_SPACE_ARRAY)
+        active_top = max(row.active[3] for row in pmos)
+        # one pSD over the section: pSD.i1 asks 0.40 um round every gate, more than mos_row's endcap side gives
+        rect(cell, PSD, left - 0.42, row_y - 0.42, right + 0.42, max(row.bbox[3] for row in pmos) + 0.18)
+        result["well"] = (left - NWELL_OVER_NTAP, y - NWELL_OVER_NTAP, right + NWELL_OVER_NTAP,
+                          active_top + NWELL_OVER_NTAP)
+        result["vdd"] = (left, right)
+    for net in order:
+        if reach[net]:
+            result["tracks"][net] = rect(cell, METAL3, min(reach[net]) - TRACK / 2, tracks_y[net],
+                                         max(reach[net]) + TRACK / 2, tracks_y[net] + TRACK)
+    return result
+
+
+def track_to(cell, strip_result, net, x):
+    """A strip's track run on to x."""
+    x0, y0, x1, y1 = strip_result["tracks"][net]
+    return rect(cell, METAL3, min(x0, x), y0, max(x1, x), y1)
+
+
+def via2_on(cell, x, track):
+    """Via2 where a track crosses a Metal2 column centred on x."""
+    vias(cell, x - VIA_SIZE / 2, track[1] + VIA_ENCLOSURE, x + VIA_SIZE / 2, track[3] - VIA_ENCLOSURE, level=2)
+
+
+def line_tile():
+    """One gate line's driver, litvane_atten_line: pull-downs and sense nmos, then switch, booster, starve and
+    sense pmos."""
+    down = ["early"] * 4 + ["late"] * 8
+    nmos = Part("nmos", 1.0, 0.45, alternate(12, "vss", "line")[:-1] + ["vss", "kick", "vss"],
+                down + ["sense_n"] * 2, {"early": "early", "late": "late", "sense_n": "line"})
+    drive = Part("pmos", 1.0, 0.40, ["line", "up", "vdd", "up", "line"], ["switch", "boost", "boost", "switch"],
+                 {"switch": "early", "boost": "kick"})
+    starve = Part("pmos", 0.5, 3.5, ["up", "vdd"], ["starve"], {"starve": "vss"})
+    sense = Part("pmos", 0.5, 4.0, ["vdd", "kick"], ["sense_p"], {"sense_p": "line"})
+    return [[nmos], [drive, starve, sense]]
+
+
+def inverter_parts(name, source, drain, n_width=1.0, p_width=2.0, n_length=0.45, p_length=0.40):
+    """An inverter's nmos and pmos, fingers of 1 um."""
+    n_count = max(1, int(round(n_width)))
+    p_count = max(1, int(round(p_width)))
+    nmos = Part("nmos", n_width / n_count, n_length, alternate(n_count, "vss", drain), [name + "n"] * n_count,
+                {name + "n": source})
+    pmos = Part("pmos", p_width / p_count, p_length, alternate(p_count, "vdd", drain), [name + "p"] * p_count,
+                {name + "p": source})
+    return nmos, pmos
+
+
+def slot_parts(name, source, drain):
+    """litvane_atten_slot: starved inverter, its gate load, then an inverter."""
+    slow = name + "_slow"
+    nmos = [Part("nmos", 0.5, 2.0, ["vss", slow], [name + "sn"], {name + "sn": source}),
+            Part("nmos", 1.5, 1.5, ["vss", "vss"], [name + "load"], {name + "load": slow})]
+    pmos = [Part("pmos", 1.2, 2.0, ["vdd", slow], [name + "sp"], {name + "sp": source})]
+    out_n, out_p = inverter_parts(name + "o", slow, drain)
+    return nmos + [out_n], pmos + [out_p]
+
+
+def hold_parts(bit):
+    """litvane_atten_hold of one bit."""
+    slow, late, inverted = f"slow{bit}", f"late{bit}", f"inverted_late{bit}"
+    source = f"buffered{bit}"
+    nmos = [Part("nmos", 0.5, 2.0, ["vss", slow], ["sn"], {"sn": source}),
+            Part("nmos", 5.5, 10.0, ["vss", "vss", "vss"], ["load", "load"], {"load": slow}),
+            Part("nmos", 1.0, 1.0, alternate(2, "vss", late), ["ln", "ln"], {"ln": slow}),
+            Part("nmos", 1.0, 1.0, alternate(2, "vss", inverted), ["in", "in"], {"in": late})]
+    pmos = [Part("pmos", 1.2, 2.0, alternate(2, "vdd", slow), ["sp", "sp"], {"sp": source}),
+            Part("pmos", 1.0, 0.40, alternate(2, "vdd", late), ["lp", "lp"], {"lp": slow}),
+            Part("pmos", 1.0, 0.40, alternate(2, "vdd", inverted), ["ip", "ip"], {"ip": late})]
+    return [nmos, pmos]
+
+
+def logic_strips():
+    """The logic behind the tiles, bottom first, each as (sections, nets leaving on the left)."""
+    predriver_n, predriver_p = [], []
+    for bit in range(3):
+        for stage, (source, drain) in enumerate(((f"g{bit}", f"inverted{bit}"),
+                                                 (f"inverted{bit}", f"buffered{bit}"))):
+            nmos, pmos = inverter_parts(f"pre{bit}{stage}", source, drain, n_width=2.0, p_width=4.0)
+            predriver_n.append(nmos)
+            predriver_p.append(pmos)
+    strips = [([predriver_n, predriver_p], ["g0", "g1", "g2"])]
+    strips += [(hold_parts(bit), []) for bit in range(3)]
+
+    chains = [
+        [("slot", "s1a", "buffered1", "on1a"), ("slot", "s1b", "on1a", "on1b"), ("inv", "s0", "inverted0", "on0"),
+         ("inv", "x0", "on0", "off0"), ("inv", "x1a", "on1a", "off1a"), ("inv", "x1b", "on1b", "off1b")],
+        [("slot", "w2a", "buffered2", "wait2a"), ("slot", "w2b", "wait2a", "wait2b"),
+         ("slot", "s2a", "wait2b", "on2a"), ("slot", "s2b", "on2a", "on2b")],
+        [("slot", "s2c", "on2b", "on2c"), ("slot", "s2d", "on2c", "on2d"), ("inv", "x2a", "on2a", "off2a"),
+         ("inv", "x2b", "on2b", "off2b"), ("inv", "x2c", "on2c", "off2c"), ("inv", "x2d", "on2d", "off2d")],
+    ]
+    for chain in chains:
+        nmos, pmos = [], []
+        for kind, name, source, drain in chain:
+            if kind == "slot":
+                more_n, more_p = slot_parts(name, source, drain)
+                nmos += more_n
+                pmos += more_p
+            else:
+                more_n, more_p = inverter_parts(name, source, drain)
+                nmos.append(more_n)
+                pmos.append(more_p)
+        strips.append(([nmos, pmos], []))
+    return strips
+
+
+BUS = ("inverted0", "buffered0", "buffered1", "buffered2", "late0", "inverted_late0", "late1", "inverted_late1",
+       "late2", "inverted_late2", "on0", "on1a", "on1b", "on2a", "on2b", "on2c", "on2d",
+       "off0", "off1a", "off1b", "off2a", "off2b", "off2c", "off2d")
+
+
+def supply_trunks(cell, x, strips, bottom):
+    """vss on Metal2 and vdd on Metal4 up the left of a stack, each strip's rails joined onto them."""
+    vss = (x, x + 1.0)
+    vdd = (x + 1.4, x + 2.4)
+    top = max(result["top"] for result in strips)
+    rect(cell, METAL2, vss[0], bottom, vss[1], top)
+    rect(cell, METAL4, vdd[0], bottom, vdd[1], top)
+    for result in strips:
+        low, high = result["rail"]
+        if "vss" in result:
+            rect(cell, METAL1, vss[0], low, result["vss"][1], high)
+            vias(cell, vss[0] + VIA_ENCLOSURE, low + 0.035, vss[1] - VIA_ENCLOSURE, high - 0.035)
+        if "vdd" in result:
+            rect(cell, METAL2, vdd[0], low, result["vdd"][1], high)
+            vias(cell, result["vdd"][0] + 0.2, low + 0.035, result["vdd"][1] - 0.2, high - 0.035)
+            rect(cell, METAL3, vdd[0], low - 0.2, vdd[1], high + 0.2)
+            via_stack(cell, (vdd[0], low - 0.2, vdd[1], high + 0.2), (2, 3))
+            rect(cell, NWELL, *result["well"])
+        if "vss" in result and "tracks" in result and "vss" in result["tracks"]:
+            via2_on(cell, (vss[0] + vss[1]) / 2, track_to(cell, result, "vss", vss[0]))
+    return vss, vdd
+
+
+def draw_drive():
+    size = {
+        "lines": ("pass2a", "pass2b", "pass2c", "pass2d", "pass1a", "pass1b", "pass0",
+                  "dump0", "dump1a", "dump1b", "dump2a", "dump2b", "dump2c", "dump2d"),
+        "line_top": 17.475,     # centre of the attenuator's pass2a line in its own frame
+        "line_pitch": 0.75,
+        "line_height": 0.45,
+        "strip_gap": 2.2,       # logic strip to strip, so that their n-wells keep NW.b1 (1.8 um)
+        "gap": 0.60,            # trunks, bus columns and tiles apart
+        "end": 1.0,             # the lines' straight run to the cell's right edge
+    }
+    cell = gdstk.Cell("litvane_atten_drive")
+
+    # logic stack, the predrivers at the bottom
+    logic = []
+    y = 0.0
+    for sections, _left in logic_strips():
+        result = strip(cell, 3.0, y, sections)
+        logic.append(result)
+        y = result["top"] + size["strip_gap"]
+    logic_right = max(result["x1"] for result in logic)
+
+    # Tiles, stacked in the attenuator's line order about its lines' centre, the line's track level with a line
+    probe = strip(gdstk.Cell("scratch"), 0, 0, line_tile())
+    pitch = snap(probe["top"] - probe["rail"][0] + 0.30)
+    count = len(size["lines"])
+    centre = size["line_top"] - (count - 1) * size["line_pitch"] / 2
+    out_offset = probe["tracks"]["line"][1] + TRACK / 2
+    bus_x0 = logic_right + size["gap"]
+    bus_x = {net: bus_x0 + TRACK / 2 + index * TRACK_PITCH for index, net in enumerate(BUS)}
+    tile_trunk = bus_x0 + len(BUS) * TRACK_PITCH + 2 * size["gap"]
+    first_y = snap(centre + (count - 1) * pitch / 2 - out_offset)
+    tiles = [strip(cell, tile_trunk + 3.0, first_y - index * pitch, line_tile()) for index in range(count)]
+    for tile in tiles:
+        tile["well"] = (tile["well"][0], tile["rail"][0] - NWELL_OVER_NTAP, tile["well"][2],
+                        tile["rail"][0] + pitch - NWELL_OVER_NTAP)
+
+    # supplies: trunks up the left of each stack, joined by bars under both
+    bottom = min(tiles[-1]["rail"][0], logic[0]["rail"][0]) - 3.0
+    bar = (bottom, bottom + 1.0)
+    logic_vss, logic_vdd = supply_trunks(cell, 0.0, logic, bottom)
+    tile_vss, tile_vdd = supply_trunks(cell, tile_trunk, tiles, bottom)
+    rect(cell, METAL1, logic_vss[0], bar[0], tile_vss[1], bar[1])
+    for trunk in (logic_vss, tile_vss):
+        vias(cell, trunk[0] + VIA_ENCLOSURE, bar[0] + VIA_ENCLOSURE, trunk[1] - VIA_ENCLOSURE, bar[1] - VIA_ENCLOSURE)
+    rect(cell, METAL4, logic_vdd[0], bar[0], tile_vdd[1], bar[1])
+    label(cell, METAL1, "vss", (logic_vss[0] + logic_vss[1]) / 2, (bar[0] + bar[1]) / 2)
+    low, high = logic[0]["rail"]
+    label(cell, METAL2, "vdd", logic_vdd[1] + 0.3, (low + high) / 2)
+
+    # code pins on the left edge
+    for net in ("g0", "g1", "g2"):
+        track = track_to(cell, logic[0], net, 0.0)
+        label(cell, METAL3, net, 0.2, (track[1] + track[3]) / 2)
+
+    # bus columns between the logic and the tiles
+    ends = {net: [] for net in BUS}
+    for result in logic:
+        for net, track in result["tracks"].items():
+            if net in BUS:
+                crossing = track_to(cell, result, net, bus_x[net] + TRACK / 2)
+                via2_on(cell, bus_x[net], crossing)
+                ends[net].append(crossing[1])
+    inputs = [(tile, "early", "on" + line[4:] if line.startswith("pass") else "off" + line[4:])
+              for tile, line in zip(tiles, size["lines"])]
+    inputs += [(tile, "late", ("late" if line.startswith("pass") else "inverted_late") + line[4])
+               for tile, line in zip(tiles, size["lines"])]
+    # The tiles' inputs cross the bus on Metal1, since the logic's tracks hold Metal3 there at the same heights.
+    drop = tile_trunk - size["gap"]
+    for tile, port, net in inputs:
+        track = track_to(cell, tile, port, drop - TRACK / 2)
+        rect(cell, METAL2, drop - TRACK / 2, track[1], drop + TRACK / 2, track[3] + 0.21)
+        for level in (1, 2):
+            vias(cell, drop - VIA_SIZE / 2, track[1] + VIA_ENCLOSURE, drop + VIA_SIZE / 2, track[3] - VIA_ENCLOSURE,
+                 level=level)
+        crossing = rect(cell, METAL1, bus_x[net] - TRACK / 2, track[1], drop + TRACK / 2, track[3])
+        vias(cell, bus_x[net] - VIA_SIZE / 2, track[1] + VIA_ENCLOSURE, bus_x[net] + VIA_SIZE / 2,
+             track[3] - VIA_ENCLOSURE)
+        ends[net].append(crossing[1])
+    for net, levels in ends.items():
+        assert len(levels) >= 2, f"{net} reaches one place only"
+        rect(cell, METAL2, bus_x[net] - TRACK / 2, min(levels), bus_x[net] + TRACK / 2, max(levels) + TRACK)
+
+    # Fan-out: each line's track runs right to a Metal3 column of its own, the outer tiles' columns further
+    # out, then down or up to the attenuator's line and straight on Metal2 to the edge.
+    fan_x0 = max(tile["x1"] for tile in tiles) + size["gap"] + TRACK / 2
+    columns = {}
+    for index, (tile, line) in enumerate(zip(tiles, size["lines"])):
+        column = fan_x0 + abs(index - (count - 1) / 2) // 1 * TRACK_PITCH
+        columns[line] = column
+    edge = max(columns.values()) + TRACK / 2 + size["end"]
+    lengths = {}
+    for index, (tile, line) in enumerate(zip(tiles, size["lines"])):
+        column = columns[line]
+        track = track_to(cell, tile, "line", column + TRACK / 2)
+        middle = size["line_top"] - index * size["line_pitch"]
+        low, high = middle - size["line_height"] / 2, middle + size["line_height"] / 2
+        rect(cell, METAL3, column - TRACK / 2, min(track[1], low), column + TRACK / 2, max(track[3], high))
+        rect(cell, METAL2, column - TRACK / 2, low, edge, high)
+        vias(cell, column - VIA_SIZE / 2, middle - VIA_SIZE / 2, column + VIA_SIZE / 2, middle + VIA_SIZE / 2,
+             level=2)
+        label(cell, METAL2, line, edge - 0.3, middle)
+        lengths[line] = round(column - tile["tracks"]["line"][2] + abs((track[1] + track[3]) / 2 - middle)
+                              + edge - column, 2)
+
+    # thick oxide over every device and tap
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    rect(cell, THICKOX, x0 - TGO_OVER_ACTIV, y0 - TGO_OVER_ACTIV, x1 + TGO_OVER_ACTIV, y1 + TGO_OVER_ACTIV)
+    draw_drive.lengths = lengths
+    return cell
+
+
 CELLS = {"litvane_vi": draw_vi, "litvane_atten": draw_atten, "litvane_sum": draw_sum, "litvane_load": draw_load,
-         "litvane_sf": draw_sf}
+         "litvane_sf": draw_sf, "litvane_atten_drive": draw_drive}
 
 
 def main(names):
