@@ -1296,7 +1296,7 @@ def draw_drive():
     drop = tile_trunk - size["gap"]
     for tile, port, net in inputs:
         track = track_to(cell, tile, port, drop - TRACK / 2)
-        rect(cell, METAL2, drop - TRACK / 2, track[1], drop + TRACK / 2, track[3] + 0.21)
+        rect(cell, METAL2, drop - 0.25, track[1], drop + 0.25, track[3])
         for level in (1, 2):
             vias(cell, drop - VIA_SIZE / 2, track[1] + VIA_ENCLOSURE, drop + VIA_SIZE / 2, track[3] - VIA_ENCLOSURE,
                  level=level)
