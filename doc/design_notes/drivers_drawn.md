@@ -15,7 +15,7 @@ and track_order() asserts that such an order exists.
 
 | Region | Contents | Size |
 |---|---|---|
-| Tiles | 14 copies of litvane_atten_line, pitch 7.71 um, centred on the attenuator's lines | 32 x 108 um |
+| Tiles | 14 copies of litvane_atten_line, pitch 6.52 um, centred on the attenuator's lines | 30 x 91 um |
 | Logic | predrivers (bottom), three holds, then the slots and pair inverters in three strips | 47 x 76 um |
 | Bus | one Metal2 column for each of the 24 nets between the logic and the tiles | 13 um wide |
 | Fan-out | one Metal3 column a line, then Metal2 at the line's own height to the right edge | 4 um wide |
