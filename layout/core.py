@@ -975,8 +975,8 @@ class Part:
     gates: dict         # device to gate net
 
 
-TRACK = VIA_SIZE + 2 * VIA_ENCLOSURE    # Metal3 track, Via2 inside
-TRACK_PITCH = TRACK + 0.24              # M3.e, a parallel run over 1 um
+DRIVE_TRACK = VIA_SIZE + 2 * VIA_ENCLOSURE    # Metal3 track, Via2 inside
+DRIVE_PITCH = DRIVE_TRACK + 0.24              # M3.e, a parallel run over 1 um
 PART_GAP = 0.60                         # diffusion to diffusion inside a section
 WELL_GAP = 1.40                         # nmos diffusion to pmos diffusion, across the n-well edge (NW.c1, NW.d1)
 
@@ -1033,7 +1033,7 @@ def strip(cell, x, y, sections, order=None):
 
     order = order or track_order([part for part, _row in placed])
     base = max(row.bbox[3] for _part, row in placed) + 0.35
-    tracks_y = {net: base + index * TRACK_PITCH for index, net in enumerate(order)}
+    tracks_y = {net: base + index * DRIVE_PITCH for index, net in enumerate(order)}
     reach = {net: [] for net in order}
 
     for part, row in placed:
@@ -1050,9 +1050,9 @@ def strip(cell, x, y, sections, order=None):
                 rect(cell, METAL1, x0, low, x1, high)
             via_top = high - VIA_ENCLOSURE
             vias(cell, centre - VIA_SIZE / 2, via_top - VIA_SIZE, centre + VIA_SIZE / 2, via_top)
-            middle = tracks_y[net] + TRACK / 2
-            rect(cell, METAL2, centre - TRACK / 2, via_top - VIA_SIZE - VIA_ENCLOSURE, centre + TRACK / 2,
-                 middle + TRACK / 2)
+            middle = tracks_y[net] + DRIVE_TRACK / 2
+            rect(cell, METAL2, centre - DRIVE_TRACK / 2, via_top - VIA_SIZE - VIA_ENCLOSURE, centre + DRIVE_TRACK / 2,
+                 middle + DRIVE_TRACK / 2)
             vias(cell, centre - VIA_SIZE / 2, middle - VIA_SIZE / 2, centre + VIA_SIZE / 2, middle + VIA_SIZE / 2,
                  level=2)
             reach[net].append(centre)
@@ -1061,11 +1061,11 @@ def strip(cell, x, y, sections, order=None):
         for _side, net, box in row.buses:
             left = next(gate for gate in row.gates if gate[0] >= box[0] - 1e-6)
             centre = (left[0] + left[1]) / 2
-            middle = tracks_y[net] + TRACK / 2
-            rect(cell, METAL1, centre - STRIPE_M1 / 2, box[1], centre + STRIPE_M1 / 2, middle + TRACK / 2)
+            middle = tracks_y[net] + DRIVE_TRACK / 2
+            rect(cell, METAL1, centre - STRIPE_M1 / 2, box[1], centre + STRIPE_M1 / 2, middle + DRIVE_TRACK / 2)
             vias(cell, centre - VIA_SIZE / 2, middle - VIA_SIZE / 2, centre + VIA_SIZE / 2, middle + VIA_SIZE / 2)
             # Metal2 pads grow upward to their minimum area, away from the risers of lower tracks
-            rect(cell, METAL2, centre - TRACK / 2, middle - TRACK / 2, centre + TRACK / 2, middle + TRACK / 2 + 0.25)
+            rect(cell, METAL2, centre - DRIVE_TRACK / 2, middle - DRIVE_TRACK / 2, centre + DRIVE_TRACK / 2, middle + DRIVE_TRACK / 2 + 0.25)
             vias(cell, centre - VIA_SIZE / 2, middle - VIA_SIZE / 2, centre + VIA_SIZE / 2, middle + VIA_SIZE / 2,
                  level=2)
             reach[net].append(centre)
@@ -1074,7 +1074,7 @@ def strip(cell, x, y, sections, order=None):
     nmos = [row for part, row in placed if part.kind == "nmos"]
     pmos = [row for part, row in placed if part.kind == "pmos"]
     top = max(row.bbox[3] for _part, row in placed)
-    result = {"tracks": {}, "rail": rail_y, "top": base + len(order) * TRACK_PITCH, "x0": x, "x1": position}
+    result = {"tracks": {}, "rail": rail_y, "top": base + len(order) * DRIVE_PITCH, "x0": x, "x1": position}
     if nmos:
         right = max(row.active[2] for row in nmos)
         box = rect(cell, ACTIV, x, rail_y[0], right, rail_y[1])
@@ -1098,8 +1098,8 @@ def strip(cell, x, y, sections, order=None):
         result["vdd"] = (left, right)
     for net in order:
         if reach[net]:
-            result["tracks"][net] = rect(cell, METAL3, min(reach[net]) - TRACK / 2, tracks_y[net],
-                                         max(reach[net]) + TRACK / 2, tracks_y[net] + TRACK)
+            result["tracks"][net] = rect(cell, METAL3, min(reach[net]) - DRIVE_TRACK / 2, tracks_y[net],
+                                         max(reach[net]) + DRIVE_TRACK / 2, tracks_y[net] + DRIVE_TRACK)
     return result
 
 
@@ -1252,10 +1252,10 @@ def draw_drive():
     pitch = snap(probe["top"] - probe["rail"][0] + 0.30)
     count = len(size["lines"])
     centre = size["line_top"] - (count - 1) * size["line_pitch"] / 2
-    out_offset = probe["tracks"]["line"][1] + TRACK / 2
+    out_offset = probe["tracks"]["line"][1] + DRIVE_TRACK / 2
     bus_x0 = logic_right + size["gap"]
-    bus_x = {net: bus_x0 + TRACK / 2 + index * TRACK_PITCH for index, net in enumerate(BUS)}
-    tile_trunk = bus_x0 + len(BUS) * TRACK_PITCH + 2 * size["gap"]
+    bus_x = {net: bus_x0 + DRIVE_TRACK / 2 + index * DRIVE_PITCH for index, net in enumerate(BUS)}
+    tile_trunk = bus_x0 + len(BUS) * DRIVE_PITCH + 2 * size["gap"]
     first_y = snap(centre + (count - 1) * pitch / 2 - out_offset)
     tiles = [strip(cell, tile_trunk + 3.0, first_y - index * pitch, line_tile()) for index in range(count)]
     for tile in tiles:
@@ -1285,7 +1285,7 @@ def draw_drive():
     for result in logic:
         for net, track in result["tracks"].items():
             if net in BUS:
-                crossing = track_to(cell, result, net, bus_x[net] + TRACK / 2)
+                crossing = track_to(cell, result, net, bus_x[net] + DRIVE_TRACK / 2)
                 via2_on(cell, bus_x[net], crossing)
                 ends[net].append(crossing[1])
     inputs = [(tile, "early", "on" + line[4:] if line.startswith("pass") else "off" + line[4:])
@@ -1295,35 +1295,35 @@ def draw_drive():
     # The tiles' inputs cross the bus on Metal1, since the logic's tracks hold Metal3 there at the same heights.
     drop = tile_trunk - size["gap"]
     for tile, port, net in inputs:
-        track = track_to(cell, tile, port, drop - TRACK / 2)
+        track = track_to(cell, tile, port, drop - DRIVE_TRACK / 2)
         rect(cell, METAL2, drop - 0.25, track[1], drop + 0.25, track[3])
         for level in (1, 2):
             vias(cell, drop - VIA_SIZE / 2, track[1] + VIA_ENCLOSURE, drop + VIA_SIZE / 2, track[3] - VIA_ENCLOSURE,
                  level=level)
-        crossing = rect(cell, METAL1, bus_x[net] - TRACK / 2, track[1], drop + TRACK / 2, track[3])
+        crossing = rect(cell, METAL1, bus_x[net] - DRIVE_TRACK / 2, track[1], drop + DRIVE_TRACK / 2, track[3])
         vias(cell, bus_x[net] - VIA_SIZE / 2, track[1] + VIA_ENCLOSURE, bus_x[net] + VIA_SIZE / 2,
              track[3] - VIA_ENCLOSURE)
         ends[net].append(crossing[1])
     for net, levels in ends.items():
         assert len(levels) >= 2, f"{net} reaches one place only"
-        rect(cell, METAL2, bus_x[net] - TRACK / 2, min(levels), bus_x[net] + TRACK / 2, max(levels) + TRACK)
+        rect(cell, METAL2, bus_x[net] - DRIVE_TRACK / 2, min(levels), bus_x[net] + DRIVE_TRACK / 2, max(levels) + DRIVE_TRACK)
 
     # Fan-out: each line's track runs right to a Metal3 column of its own, the outer tiles' columns further
     # out, then down or up to the attenuator's line and straight on Metal2 to the edge.
-    fan_x0 = max(tile["x1"] for tile in tiles) + size["gap"] + TRACK / 2
+    fan_x0 = max(tile["x1"] for tile in tiles) + size["gap"] + DRIVE_TRACK / 2
     columns = {}
     for index, (tile, line) in enumerate(zip(tiles, size["lines"])):
-        column = fan_x0 + abs(index - (count - 1) / 2) // 1 * TRACK_PITCH
+        column = fan_x0 + abs(index - (count - 1) / 2) // 1 * DRIVE_PITCH
         columns[line] = column
-    edge = max(columns.values()) + TRACK / 2 + size["end"]
+    edge = max(columns.values()) + DRIVE_TRACK / 2 + size["end"]
     lengths = {}
     for index, (tile, line) in enumerate(zip(tiles, size["lines"])):
         column = columns[line]
-        track = track_to(cell, tile, "line", column + TRACK / 2)
+        track = track_to(cell, tile, "line", column + DRIVE_TRACK / 2)
         middle = size["line_top"] - index * size["line_pitch"]
         low, high = middle - size["line_height"] / 2, middle + size["line_height"] / 2
-        rect(cell, METAL3, column - TRACK / 2, min(track[1], low), column + TRACK / 2, max(track[3], high))
-        rect(cell, METAL2, column - TRACK / 2, low, edge, high)
+        rect(cell, METAL3, column - DRIVE_TRACK / 2, min(track[1], low), column + DRIVE_TRACK / 2, max(track[3], high))
+        rect(cell, METAL2, column - DRIVE_TRACK / 2, low, edge, high)
         vias(cell, column - VIA_SIZE / 2, middle - VIA_SIZE / 2, column + VIA_SIZE / 2, middle + VIA_SIZE / 2,
              level=2)
         label(cell, METAL2, line, edge - 0.3, middle)
