@@ -16,26 +16,25 @@ xp out in vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.
 xn out in vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends litvane_atten_invert
 
-* One slot, 0.9 to 1.0 ns at tt (0.7 to 1.3 ns over the corners): a current-starved inverter
-* into a MOS load, then an inverter
+* One slot: a current-starved inverter into a MOS load, then an inverter. The drawn route adds about
+* 13 fF to the 10 fF load, so the starved devices are twice the width that the load alone would need.
 .subckt litvane_atten_slot vdd vss in out
 * long devices starve the load node; the PMOS is 2.4 times wider so both edges take as long
-xp_slow slow in vdd vdd sg13_hv_pmos w=1.2u l=2u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u
-xn_slow slow in vss vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp_slow slow in vdd vdd sg13_hv_pmos w=2.4u l=2u ng=1 as=0.82p ad=0.82p ps=5.48u pd=5.48u
+xn_slow slow in vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * gate load, 10 fF
 xload vss slow vss vss sg13_hv_nmos w=1.5u l=1.5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xout vdd vss slow out litvane_atten_invert
 .ends litvane_atten_slot
 
-* Hold of one bit: the same starved inverter into a larger load, so that it tracks the slots
-* over the corners
+* Hold of one bit: a starved inverter like the slot's into a larger load, so that it tracks the
+* slots over the corners
 .subckt litvane_atten_hold vdd vss in late inverted
-* as in the slot, with a PMOS twice as wide for the larger load
+* the slot's PMOS and half its NMOS
 xp_slow slow in vdd vdd sg13_hv_pmos w=2.4u l=2u ng=1 as=0.82p ad=0.82p ps=5.48u pd=5.48u
 xn_slow slow in vss vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* gate load, about 0.5 pF: releases 10.4 to 13.3 ns after the pin at tt, at least 1.45 times
-* the last unit's turn-on at every corner
-xload vss slow vss vss sg13_hv_nmos w=11u l=10u ng=1 as=3.74p ad=3.74p ps=22.68u pd=22.68u
+* gate load, about 0.8 pF, so that the hold ends after the last unit has turned on at every corner
+xload vss slow vss vss sg13_hv_nmos w=18u l=10u ng=1 as=6.12p ad=6.12p ps=36.68u pd=36.68u
 * Late and inverted late drive the late pull-downs of up to four lines. Their own pull-downs are
 * 2/1 um because each line falling at its slot kicks the node below vss through the late
 * pull-down's gate, by about 50 mV at this size and 0.2 V at 0.5/2 um.

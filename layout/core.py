@@ -1141,9 +1141,9 @@ def inverter_parts(name, source, drain, n_width=1.0, p_width=2.0, n_length=0.45,
 def slot_parts(name, source, drain):
     """litvane_atten_slot: starved inverter, its gate load, then an inverter."""
     slow = name + "_slow"
-    nmos = [Part("nmos", 0.5, 2.0, ["vss", slow], [name + "sn"], {name + "sn": source}),
+    nmos = [Part("nmos", 1.0, 2.0, ["vss", slow], [name + "sn"], {name + "sn": source}),
             Part("nmos", 1.5, 1.5, ["vss", "vss"], [name + "load"], {name + "load": slow})]
-    pmos = [Part("pmos", 1.2, 2.0, ["vdd", slow], [name + "sp"], {name + "sp": source})]
+    pmos = [Part("pmos", 2.4, 2.0, ["vdd", slow], [name + "sp"], {name + "sp": source})]
     out_n, out_p = inverter_parts(name + "o", slow, drain)
     return nmos + [out_n], pmos + [out_p]
 
@@ -1153,7 +1153,7 @@ def hold_parts(bit):
     slow, late, inverted = f"slow{bit}", f"late{bit}", f"inverted_late{bit}"
     source = f"buffered{bit}"
     nmos = [Part("nmos", 0.5, 2.0, ["vss", slow], ["sn"], {"sn": source}),
-            Part("nmos", 5.5, 10.0, ["vss", "vss", "vss"], ["load", "load"], {"load": slow}),
+            Part("nmos", 9.0, 10.0, ["vss", "vss", "vss"], ["load", "load"], {"load": slow}),
             Part("nmos", 1.0, 1.0, alternate(2, "vss", late), ["ln", "ln"], {"ln": slow}),
             Part("nmos", 1.0, 1.0, alternate(2, "vss", inverted), ["in", "in"], {"in": late})]
     pmos = [Part("pmos", 1.2, 2.0, alternate(2, "vdd", slow), ["sp", "sp"], {"sp": source}),
