@@ -9,7 +9,7 @@ CROSSED := ss_0c_3v6_wcs sf_0c_3v6_wcs fs_0c_3v6_wcs ff_0c_3v6_wcs ff_0c_3v0_wcs
 MAIN_BENCHES := gain ac thd noise power load_dc startup function
 DESIGN_BENCHES := vi_dc load_thd code_change atten_dc atten_edges
 RESULTS := doc/results
-DRAWN := litvane_vi litvane_atten litvane_sum litvane_load litvane_sf litvane_bias
+DRAWN := litvane_vi litvane_atten litvane_atten_drive litvane_sum litvane_load litvane_sf litvane_bias
 
 MODEL_CORNER ?= tt
 
@@ -81,7 +81,7 @@ check test: deps layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# drawn cells: V/I, attenuator, summing stage, load, followers and bias. Each cell's own configuration has Magic
+# drawn cells: V/I, attenuator, line drivers, summing stage, load, followers and bias. Each cell's own configuration has Magic
 # extract it, and the whole amplifier's configurations simulate that netlist with each device's fingers merged.
 layout:
 	python3 layout/core.py

@@ -85,6 +85,22 @@ def test_shorted_dummy_dropped_and_a_dummy_on_another_bulk_kept():
     assert "X2 d s b rppd l=34u w=1u" in text.splitlines()
 
 
+def test_capacitor_fingers_without_source_area_merge():
+    # gate load with drain, source and bulk on vss: Magic put the node's diffusion on X0 alone
+    text = merge(cell(finger("X0", "b", "g", "b", "b", 3, 400),
+                      finger("X1", "b", "g", "b", "b", 3, 0, ps=0),
+                      finger("X2", "b", "s", "b", "b", 1, 0, ps=0)))
+    found = devices(text)
+    assert sorted(found) == ["X0", "X2"]
+    assert found["X0"][1]["m"] == 2
+    assert found["X0"][1]["ad"] == pytest.approx(3e-12, rel=1e-6, abs=0)
+    assert found["X0"][1]["as"] == pytest.approx(200e-12, rel=1e-6, abs=0)
+    assert found["X2"][1]["as"] == 0
+    with pytest.raises(MergeError):
+        # the same on a working device still fails
+        merge(cell(finger("X0", "d", "g", "b", "b", 3, 0, ps=0)))
+
+
 def test_garbled_or_unmergeable_input_fails():
     with pytest.raises(MergeError):
         merge(cell(finger("X0", "d", "g", "s", "b", 1, 1).replace("w=2u ", "")))

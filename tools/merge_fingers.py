@@ -117,7 +117,10 @@ def merge(text):
         drain, gate, source, bulk, model, sizes = found
         if drain == gate == source == bulk:
             continue
-        if min(sizes[key] for key in JUNCTION) <= 0:
+        # Magic gives a node's whole diffusion to one device, so a MOS capacitor (drain and source on its bulk) can
+        # come with none. Its junctions never carry a bias, so we let that pass there alone.
+        capacitor = drain == source == bulk
+        if min(sizes[key] for key in JUNCTION) <= 0 and not capacitor:
             # the kit's card would put its own default area on such a finger, which no sum can keep
             raise MergeError(f"{tokens[0]}: a finger without junction area on a working device")
         nets = tuple(sorted((drain, source)))
