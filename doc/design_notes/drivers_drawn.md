@@ -100,3 +100,22 @@ the wider slots alone 7.3 against 6.4 ns). The redrawn cell signs off with its r
 
 A slot's NMOS and PMOS still lie a strip apart. Placing each slot's devices together would need rails and
 wells that are split along a strip, which the strips do not have yet.
+
+## The amplifier with the drawn drivers
+
+The figures below are from `signoff sim signoff/litvane.toml code_change --corner CORNER`. Before, the
+drivers were simulated from their schematic with the 2 fF line estimate and the old slot and hold sizes.
+After, they come from their extraction, with the other drawn cells extracted in both runs. Every row holds.
+The lowest line is now further from the -0.1 V row, and the longer holds cost about 12 ns of settling after
+000 to 111, well inside the 100 ns row.
+
+| Figure | ff_cold before | ff_cold after | tt before | tt after |
+|---|---|---|---|---|
+| lowest gate line | -0.0956 V | -0.0895 V | -0.0901 V | -0.0773 V |
+| highest gate line over vdd | | 0.0895 V | | 0.0802 V |
+| lowest V/I drain | 0.6505 V | 0.6815 V | 0.7209 V | 0.7545 V |
+| shortest overlap | 4.69 ns | 6.74 ns | 6.15 ns | 8.43 ns |
+| settling, worst change | 31.5 ns | 43.8 ns | 41.4 ns | 53.6 ns |
+
+With the extracted drivers, `ac --corner ss_hot` gives 179.2 MHz of bandwidth and `gain --corner tt` a
+0 dB code of -0.064 dB, steps of 6.02, 6.04 and 6.08 dB and a code error of 0.077 dB.
