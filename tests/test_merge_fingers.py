@@ -91,9 +91,9 @@ def test_capacitor_fingers_without_source_area_merge():
                       finger("X2", "b", "s", "b", "b", 1, 0, ps=0)))
     found = devices(text)
     assert sorted(found) == ["X0", "X2"]
-    assert found["X0"][1]["m"] == 2
-    assert found["X0"][1]["ad"] == pytest.approx(3e-12, rel=1e-6, abs=0)
-    assert found["X0"][1]["as"] == pytest.approx(200e-12, rel=1e-6, abs=0)
+    assert found["X0"][1]["ng"] == 2
+    assert found["X0"][1]["ad"] == pytest.approx(6e-12, rel=1e-6, abs=0)
+    assert found["X0"][1]["as"] == pytest.approx(400e-12, rel=1e-6, abs=0)
     assert found["X2"][1]["as"] == 0
     with pytest.raises(MergeError):
         # the same on a working device still fails
