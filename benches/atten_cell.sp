@@ -1,5 +1,7 @@
 * litvane_atten among its real neighbours: fold-current split per gain code and the three 6 dB steps
 .include stimulus.spi
+* KLU factors the extracted macro in a quarter of the default solver's time; .noise needs the default
+.option klu
 
 * the top cell's wiring, with ammeters on the array's drain and fold pins (fp is repn, fn is repp)
 xbias vdd 0 ibias en sp sn dp dn repn repp vcg vbf inp inn outp outn lp ln litvane_bias

@@ -1,5 +1,7 @@
 * Gain code changes under a 15.625 MHz tone, against runs held at the new code
 .include stimulus.spi
+* KLU factors the extracted macro in a quarter of the default solver's time; .noise needs the default
+.option klu
 xdut vdd 0 inp inn repp repn outp outn ibias en g0 g1 g2 litvane
 
 * a quarter of full scale, so that +12 dB stays inside the output range

@@ -1,5 +1,7 @@
 * litvane_atten_drive on its extracted layout, in the amplifier: gate lines over 000 to 111 and back
 .include stimulus.spi
+* KLU factors the extracted macro in a quarter of the default solver's time; .noise needs the default
+.option klu
 xdut vdd 0 inp inn repp repn outp outn ibias en g0 g1 g2 litvane
 
 * a quarter of full scale, as in the code-change bench

@@ -1,5 +1,7 @@
 * Datasheet: gain code 111 to 000 and back under a quarter-scale 15.625 MHz tone, against runs held at each code
 .include stimulus.spi
+* KLU factors the extracted macro in a quarter of the default solver's time; .noise needs the default
+.option klu
 xdut vdd 0 inp inn repp repn outp outn ibias en g0 g1 g2 litvane
 
 vinp srcp 0 dc 0 sin(0 0.125 15.625meg)

@@ -1,5 +1,7 @@
 * Datasheet: distortion at the 0 dB code and 15.625 MHz, vpp differential peak-to-peak at the source
 .include stimulus.spi
+* KLU factors the extracted macro in a quarter of the default solver's time; .noise needs the default
+.option klu
 xdut vdd 0 inp inn repp repn outp outn ibias en g0 g1 g2 litvane
 
 vinp srcp 0 dc 0 sin(0 {vpp/4} 15.625meg)

@@ -1,5 +1,7 @@
 * Whole amplifier from enable: PAM-5 burst with four echoes, replica on the replica port, 0 dB code
 .include stimulus.spi
+* KLU factors the extracted macro in a quarter of the default solver's time; .noise needs the default
+.option klu
 xdut vdd 0 inp inn repp repn outp outn ibias en g0 g1 g2 litvane
 
 * hybrid output: far-end signal plus echo, split into the two sides

@@ -1,5 +1,7 @@
 * THD at the 0 dB code against the load's alpha and shunt resistance
 .include stimulus.spi
+* KLU factors the extracted macro in a quarter of the default solver's time; .noise needs the default
+.option klu
 
 * the amplifier's leaf cells, with the load swapped for a sized copy
 xbias vdd 0 ibias en sp sn dp dn repn repp vcg vbf inp inn outp outn lp ln litvane_bias

@@ -1,5 +1,7 @@
 * Powered down: supply current with en low, from a transient, reference and replica DC still applied
 .include stimulus.spi
+* KLU factors the extracted macro in a quarter of the default solver's time; .noise needs the default
+.option klu
 xdut vdd 0 inp inn repp repn outp outn ibias en g0 g1 g2 litvane
 vinp srcp 0 dc 0
 vinn srcn 0 dc 0

@@ -1,5 +1,7 @@
 * Enable off and on again with the replica current flowing, quiet input, 0 dB code
 .include stimulus.spi
+* KLU factors the extracted macro in a quarter of the default solver's time; .noise needs the default
+.option klu
 xdut vdd 0 inp inn repp repn outp outn ibias en g0 g1 g2 litvane
 
 vinp srcp 0 0

@@ -1,5 +1,7 @@
 * litvane_sum on its extracted layout, in the amplifier: resistance into each fold node at 1 MHz
 .include stimulus.spi
+* KLU factors the extracted macro in a quarter of the default solver's time; .noise needs the default
+.option klu
 xdut vdd 0 inp inn repp repn outp outn ibias en g0 g1 g2 litvane
 
 vinp srcp 0 dc 0

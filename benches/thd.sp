@@ -1,5 +1,7 @@
 * THD at the 0 dB code, 2 Vpp differential at 15.625 MHz
 .include stimulus.spi
+* KLU factors the extracted macro in a quarter of the default solver's time; .noise needs the default
+.option klu
 xdut vdd 0 inp inn repp repn outp outn ibias en g0 g1 g2 litvane
 
 vinp srcp 0 dc 0 sin(0 0.5 15.625meg)

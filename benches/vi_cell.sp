@@ -1,5 +1,7 @@
 * litvane_vi on its extracted layout, in the amplifier: THD of its differential drain current, 2 Vpp at 15.625 MHz
 .include stimulus.spi
+* KLU factors the extracted macro in a quarter of the default solver's time; .noise needs the default
+.option klu
 
 * The leaf cells as the top cell litvane connects them, at the 0 dB code, with an ammeter
 * on each V/I drain. The well junctions are the top cell's and must follow it.

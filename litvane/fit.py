@@ -21,8 +21,9 @@ from litvane.model import CODES, F_REF, REPLICA, STAGES, Model, ModelError, Stag
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "cells" / "litvane.spice"
 STIMULUS = ROOT / "benches" / "stimulus.spi"
-# the configurations' [spice] options
+# the configurations' [spice] options; KLU wherever no .noise runs, which it does not support
 OPTIONS = ".option reltol=1e-4 method=gear"
+FAST = OPTIONS + " klu"
 OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 
 # gain pins g2 g1 g0 of each code
@@ -114,7 +115,7 @@ CURRENTS = ("i_vi = v.xdut.vam_vi_p#branch - v.xdut.vam_vi_n#branch",
 def dc_deck(header, netlist):
     """Gates driven by a floating source, so the input divider keeps the common mode."""
     lines = ["* Model fit: DC transfer of each block at the four gain codes",
-             f".include {header}", OPTIONS, f".include {netlist}", split_cell(), surroundings(),
+             f".include {header}", FAST, f".include {netlist}", split_cell(), surroundings(),
              "xdut vdd 0 inp inn repp repn outp outn ibias en g0 g1 g2 litvane_split",
              "vsrcp srcp 0 0", "vsrcn srcn 0 0", "vdiff inp inn dc 0", GAIN_PINS,
              ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
@@ -164,7 +165,7 @@ def ac_deck(header, netlist):
 def thd_deck(header, netlist):
     """The whole amplifier at the thd row's conditions, as the thd bench runs it."""
     lines = ["* Model check: THD of the transistors, 2 Vpp differential at 15.625 MHz, 0 dB code",
-             f".include {header}", OPTIONS, f".include {netlist}", f".include {TOP}", surroundings(),
+             f".include {header}", FAST, f".include {netlist}", f".include {TOP}", surroundings(),
              "xdut vdd 0 inp inn repp repn outp outn ibias en g0 g1 g2 litvane",
              "vinp srcp 0 dc 0 sin(0 0.5 15.625meg)", "vinn srcn 0 dc 0 sin(0 -0.5 15.625meg)", GAIN_PINS,
              ".save v(outp) v(outn)", ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
@@ -178,7 +179,7 @@ def tone_deck(header, netlist):
     settle, fitted = FIT_PERIODS
     stop = (settle + fitted) / FIT_TONE_HZ
     lines = ["* Model fit: each block's output at speed, full-scale tone, 0 dB code",
-             f".include {header}", OPTIONS, f".include {netlist}", split_cell(), surroundings(),
+             f".include {header}", FAST, f".include {netlist}", split_cell(), surroundings(),
              "xdut vdd 0 inp inn repp repn outp outn ibias en g0 g1 g2 litvane_split",
              f"vinp srcp 0 dc 0 sin(0 {TONE_VOLTS / 2} {FIT_TONE_HZ:g})",
              f"vinn srcn 0 dc 0 sin(0 {-TONE_VOLTS / 2} {FIT_TONE_HZ:g})", GAIN_PINS,
@@ -195,7 +196,7 @@ def pam5_deck(header, netlist, hybrid_path, replica_path, stop):
     """The whole amplifier on the model's PAM-5 record, echo and replica, 0 dB code."""
     step = f"{PAM5_STEP * 1e9:g}n"
     lines = ["* Model check: the transistors on the model's PAM-5 record, 0 dB code",
-             f".include {header}", OPTIONS, f".include {netlist}", f".include {TOP}", surroundings(),
+             f".include {header}", FAST, f".include {netlist}", f".include {TOP}", surroundings(),
              "xdut vdd 0 inp inn repp repn outp outn ibias en g0 g1 g2 litvane",
              "ahyb %vd([hyb 0]) hybfile",
              f'.model hybfile filesource (file="{hybrid_path}" amploffset=[0] amplscale=[1] timeoffset=0',
@@ -257,7 +258,7 @@ def mismatch_header(header):
 
 def offset_deck(header, netlist):
     """Copies of the amplifier at rest, each its own mismatch draw, half at the 0 dB code and half at +12 dB."""
-    lines = ["* Model fit: output offset over mismatch copies", f".include {header}", OPTIONS + " klu",
+    lines = ["* Model fit: output offset over mismatch copies", f".include {header}", FAST,
              f".include {netlist}", f".include {TOP}", "vsup vdd 0 {vdd}", "ven en 0 {vdd}",
              "vhigh high 0 {vdd}", "vlow low 0 0"]
     for code in (0, 12):

@@ -22,10 +22,10 @@ and the shunt was then shortened from 10.5 kOhm so that the 0 dB code sits about
  inn ---+    (PMOS split      (PMOS pass and      fold       (NMOS common    litvane_load*  (PMOS followers,   outn
   (coupled     pair, MS in      dump units)        nodes      gate pair)      (PMOS diodes,  bulk to source)     |
    outside)    parallel,          ^                 ^                          cross pair,                     1 pF
-               Ws = Wi/7)   litvane_atten_drive  repn, repp                    rppd shunt)
+               Ws = Wi/7)   litvane_atten_drive* repn, repp                    rppd shunt)
                             (gain-code lines)
 
- * drawn by layout/core.py and simulated from its extraction; the others are schematic
+ * drawn by layout/core.py and simulated from its extraction; the routes between the cells are estimates
 ```
 
 ## Ports
@@ -45,9 +45,8 @@ and the shunt was then shortened from 10.5 kOhm so that the 0 dB code sits about
 The rows below come from the clean-clone CI run of this build (`signoff run signoff/litvane.toml` inside
 `make check`) over the four locked corners: tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C), ss_hot (3.0 V, 85 C) and
 ff_cold (3.6 V, 0 C), with wcs or bcs passives at the slow and fast corners. The bias, V/I, attenuator,
-summing stage, load and followers are simulated from their extracted layout (capacitance only, each
-transistor's fingers joined into one of ng fingers), the line drivers from their schematic, and the routes
-between the cells from estimates. signoff labels such a mixed netlist "schematic" in its table. The noise row
+summing stage, load, followers and line drivers are simulated from their extracted layout (capacitance only,
+each transistor's fingers joined into one of ng fingers), and the routes between the cells from estimates. signoff labels such a mixed netlist "schematic" in its table. The noise row
 is a .noise analysis on the same netlist, and the mismatch row runs there too, which is at least as strict
 as the specification's schematic. The worst corner is named, and the range covers all four.
 
@@ -269,11 +268,11 @@ echo suppression against a DAC timing error of up to 0.5 ns either way.
 
 ## Drawn core
 
-layout/core.py draws the four core cells, the output followers and the bias cell with gdstk, into build/gds. One function
+layout/core.py draws every leaf cell with gdstk, into build/gds. One function
 draws a thick-oxide finger row with its contacts, and each cell places and straps its devices by hand. Each
 cell has its own configuration (signoff/litvane_vi.toml and so on) with DRC, LVS, extraction and one row of
 its own, judged on the whole amplifier with only that cell extracted and the others from their schematics, so
-every cell sees its real neighbours. All six are at SIGNOFF PASS.
+every cell sees its real neighbours. All seven are at SIGNOFF PASS. The top cell is not drawn yet.
 
 Magic writes each gate stripe as a transistor of its own, 342 PSP devices for the four core cells against
 60 transistors. `make layout` therefore has Magic extract each cell through its own configuration, and
@@ -306,6 +305,12 @@ the simulated extraction").
   go up to TopMetal1. The cell is 191.9 x 170.1 um in three strips (NMOS, the resistors under the four
   cap_cmim, and the PMOS flipped), still 2.6 times the rest of the drawn cells. The routes from it to the
   other cells stay estimates in the top cell.
+- litvane_atten_drive: one tile a gate line (the two pull-downs, switch, booster, starve and sense pair),
+  14 tiles stacked at a 6.52 um pitch in the attenuator's line order, with the predrivers, holds, slots and
+  pair inverters in strips behind them and a Metal2 bus between. Each line leaves at the attenuator's own
+  line height, so the two cells abut; pass and dump of a unit are mirror images, 10.2 um (unit 0) to 44.8
+  um (unit 2a) from the tile to the edge, 15.9 to 25.6 fF each. The drawn routes slowed the slots, so the
+  slots' starved devices are twice as wide and the holds' loads 0.8 pF (design note "Line drivers drawn").
 - litvane_sf: both current sources in one row in a vdd well, on a shared middle stripe; each follower in its
   own n-well on its output, the two halves mirror images; vss on a Metal2 spine up each side, joined on
   Metal3. The output wells (20.62 x 19.22 um each, about 40 fF at 2.35 V) are estimated in the top cell as
@@ -319,7 +324,8 @@ the simulated extraction").
 | litvane_load | 37.7 x 21.6 um | 815 um2 | DC sweep gap of the load with its real neighbours, 0.031, 0.026 and 0.040 mV (limit 1 mV) |
 | litvane_sf | 77.9 x 42.9 um | 3339 um2 | follower bandwidth, load nodes to outputs at +12 dB into 1 pF, 331.2, 294.0 and 358.5 MHz (limit 250 MHz) |
 | litvane_bias | 191.9 x 170.1 um | 32631 um2 | second harmonic at 2 Vpp without mismatch, from the CI run |
-| Drawn cells | | 45040 um2 | |
+| litvane_atten_drive | 107.3 x 127.3 um | 13654 um2 | lowest gate line over 000 to 111 and back, from the CI run |
+| Drawn cells | | 58694 um2 | |
 
 The own rows are from each cell's configuration (`signoff run signoff/litvane_vi.toml` and so on) on this
 drawing.
