@@ -56,3 +56,16 @@ averaged out over the fingers. Merged, one draw serves all fingers of a transist
 schematic that the specification's mismatch rows name. The samples therefore differ from the earlier ones.
 Three samples at ss_hot gave THD -40.60, -41.46 and -41.70 dBc (against -40.95, -41.41 and -41.52) and
 steps within 0.11 dB of 6 dB, all meeting their rows.
+
+## Solver once every cell is drawn
+
+With the bias cell and the line drivers drawn, their extraction adds about 1500 wiring capacitors and the
+nodes between resistor segments, and the matrix fills in. The thd bench at tt took 27.0 s against 15.8 s
+with only the core drawn, with the same time points and Newton iterations. ngspice's default solver now
+spent 6.0 s factoring (1.2 s before), and the device evaluations 16.9 s. With `.option klu` the same run
+took 15.9 s (factor 1.4 s, evaluations 11.7 s) and gave the same figures. Every tt figure of the locked
+configuration's transient and DC benches was the same to the printed digit with KLU, except the echo
+suppression, 28.617 against 28.596 dB, within its transient's tolerance (signoff sim, all cells extracted).
+The CI run before the change took 161 core-minutes of CPU. KLU does not run .noise in this ngspice, so each
+deck without a noise analysis sets it, and the model's small-signal deck and the noise benches keep the
+default solver.

@@ -14,7 +14,9 @@ Before this change, every THD bench ran `tran 0.1n 704n 0 0.1n`: three periods o
 (64 ns each) to settle, then eight periods that measure.thd_dbc resampled to 64 points a period (512
 points) and took harmonics 2 to 9 of. The options were gear, reltol=1e-4, and ngspice 45's default
 solver. A run with `.option klu` during the review gave 137 s against 140 s, so the matrix solver is not
-where the time goes; the PSP103 evaluations at each time point are. The solver is unchanged.
+where the time goes; the PSP103 evaluations at each time point are. The solver was left unchanged then.
+Once every cell was drawn and extracted, the matrix filled in and KLU became worth it (design note "Fingers
+merged in the simulated extraction", section "Solver once every cell is drawn").
 
 ### Step
 
