@@ -339,9 +339,9 @@ G13. The table keeps each case, what was done about it, and the bench or run tha
      - serious
      - The code_change bench now changes 011 to 100 and back with the pins together and with g2 0.5 ns ahead
        and late, at every corner, and the pin table allows 0.5 ns of skew: with 1 ns two units turn on
-       together at ff_cold and a dump line dips to -0.107 V. Every code-change row holds with 0.5 ns (lowest
-       drain 0.651 V, lowest line -0.096 V, both ff_cold). The drivers are unchanged in topology and device
-       count.
+       together at ff_cold and a dump line dips to -0.107 V. Every code-change row holds with 0.5 ns, on the
+       drivers' schematic (lowest drain 0.651 V, lowest line -0.096 V, both ff_cold) and drawn (0.682 V and
+       -0.086 V, CI run). The drivers are unchanged in topology and device count.
      - code_change rows at the four corners; pin table; open item code_change_line_margin; design note "Code
        change: release, hold nodes and pin skew"
    * - G7
@@ -363,8 +363,9 @@ G13. The table keeps each case, what was done about it, and the bench or run tha
        today's topology, a smaller booster halved the bump but lengthened settling, and a faster starve on
        every line (0.5/3.5 um) brings the release about 10 ns sooner, inside the handover, so the worst
        settling fell from 53.6, 58.9, 63.1 and 43.5 ns to 41.8, 46.8, 55.2 and 31.1 ns (tt, ss_cold, ss_hot,
-       ff_cold). The lines still rise together (open item code_change_release). The holds' late nodes,
-       kicked to -0.21 V, stay within 38 mV of vss with 2/1 um pull-downs.
+       ff_cold; drivers' schematic). The drawn drivers' slower slots and larger holds put it back at 43.6 to
+       62.6 ns (CI run). The lines still rise together (open item code_change_release). The holds' late
+       nodes, kicked to -0.21 V, stay within 38 mV of vss with 2/1 um pull-downs.
      - code_change_settle row; design note "Code change: release, hold nodes and pin skew"
    * - G9
      - A pass finger sat at every diffusion end of the attenuator and beside the gap between the wells.

@@ -46,29 +46,30 @@ The rows below come from the clean-clone CI run of this build (`signoff run sign
 `make check`) over the four locked corners: tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C), ss_hot (3.0 V, 85 C) and
 ff_cold (3.6 V, 0 C), with wcs or bcs passives at the slow and fast corners. The bias, V/I, attenuator,
 summing stage, load, followers and line drivers are simulated from their extracted layout (capacitance only,
-each transistor's fingers joined into one of ng fingers), and the routes between the cells from estimates. signoff labels such a mixed netlist "schematic" in its table. The noise row
-is a .noise analysis on the same netlist, and the mismatch row runs there too, which is at least as strict
-as the specification's schematic. The worst corner is named, and the range covers all four.
+each transistor's fingers joined into one of ng fingers), and the routes between the cells from estimates in
+the top cell, which is not drawn yet. signoff labels this netlist "configured" in its table. The noise row is
+a .noise analysis on the same netlist, and the mismatch row runs there too, which is at least as strict as
+the specification's schematic. The worst corner is named, and the range covers all four.
 
 | Row | Limit | Worst | Range over corners | Source |
 |---|---|---|---|---|
-| 0 dB code gain | -2.5 to +2.5 dB | +0.52 dB (ss_cold) | -0.49 to +0.52 dB | gain bench, extracted core |
-| Step -6 to 0 dB | 5.7 to 6.3 dB | 6.025 dB (ss_hot) | 6.024 to 6.025 dB | gain bench, extracted core |
-| Step 0 to +6 dB | 5.7 to 6.3 dB | 6.037 dB (ss_hot) | 6.032 to 6.037 dB | gain bench, extracted core |
-| Step +6 to +12 dB | 5.7 to 6.3 dB | 6.088 dB (ss_hot) | 6.067 to 6.088 dB | gain bench, extracted core |
-| Bandwidth at +12 dB | at least 150 MHz | 168.0 MHz (ss_hot) | 168.0 to 200.0 MHz | ac bench, extracted core |
-| THD, 2 Vpp, 15.625 MHz, 0 dB | at most -38 dBc | -41.4 dBc (ss_hot) | -44.8 to -41.4 dBc | thd bench, extracted core |
-| Input noise at 10 MHz, +12 dB | at most 25 nV/rtHz | 16.2 (ss_hot) | 12.7 to 16.2 | noise bench (.noise), extracted core |
-| Mismatch yield, ss_hot, 20 samples | at least 19 of 20 | 20 of 20 | | mc bench, extracted core |
-| Supply power, tt, worst code | at most 15 mW | 13.76 mW | | power bench (transient), extracted core |
-| Echo suppression, whole amplifier from a powered-down start, one replica timing | at least 20 dB | 27.7 dB (ss_cold) | 27.7 to 29.1 dB | function bench, extracted core |
-| Load DC sweep gap, 20 samples each corner | at most 1 mV | 0.12 mV (ss_cold) | 0.02 to 0.12 mV | load_dc bench (two DC sweeps), extracted core |
-| Enable to settled (1%) | at most 2000 ns | 157 ns (ss_hot) | 133 to 157 ns | startup bench, extracted core |
-| PAM-5 SNDR, 0 dB code | at least 34 dB | 37.2 dB (ss_cold) | 37.2 to 39.9 dB | model bench, model fitted on the extracted core |
-| Model THD against transistors, tt | within 2 dB | 0.23 dB | | model bench, model and extracted core |
+| 0 dB code gain | -2.5 to +2.5 dB | +0.67 dB (ss_cold) | -0.32 to +0.67 dB | gain bench, extracted cells |
+| Step -6 to 0 dB | 5.7 to 6.3 dB | 6.025 dB (ss_hot) | 6.024 to 6.025 dB | gain bench, extracted cells |
+| Step 0 to +6 dB | 5.7 to 6.3 dB | 6.039 dB (ss_hot) | 6.033 to 6.039 dB | gain bench, extracted cells |
+| Step +6 to +12 dB | 5.7 to 6.3 dB | 6.096 dB (ss_hot) | 6.072 to 6.096 dB | gain bench, extracted cells |
+| Bandwidth at +12 dB | at least 150 MHz | 174.9 MHz (ss_hot) | 174.9 to 209.8 MHz | ac bench, extracted cells |
+| THD, 2 Vpp, 15.625 MHz, 0 dB | at most -38 dBc | -40.6 dBc (ss_hot) | -45.1 to -40.6 dBc | thd bench, extracted cells |
+| Input noise at 10 MHz, +12 dB | at most 25 nV/rtHz | 16.1 (ss_hot) | 12.9 to 16.1 | noise bench (.noise), extracted cells |
+| Mismatch yield, ss_hot, 20 samples | at least 19 of 20 | 20 of 20 | | mc bench, extracted cells |
+| Supply power, tt, worst code | at most 15 mW | 13.97 mW | | power bench (transient), extracted cells |
+| Echo suppression, whole amplifier from a powered-down start, one replica timing | at least 20 dB | 27.2 dB (ss_cold) | 27.2 to 28.6 dB | function bench, extracted cells |
+| Load DC sweep gap, 20 samples each corner | at most 1 mV | 0.14 mV (ss_cold) | 0.05 to 0.14 mV | load_dc bench (two DC sweeps), extracted cells |
+| Enable to settled (1%) | at most 2000 ns | 195 ns (ss_hot) | 168 to 195 ns | startup bench, extracted cells |
+| PAM-5 SNDR, 0 dB code | at least 34 dB | 37.0 dB (ss_hot) | 37.0 to 40.1 dB | model bench, model fitted on the extracted cells |
+| Model THD against transistors, tt | within 2 dB | 0.015 dB | | model bench, model and extracted cells |
 | Locator logic bench, reset test, slack and routing | as locked | not built | | pending: the locator logic does not exist yet |
-| THD, stretch row | at most -45 dBc | -41.4 dBc (ss_hot), missed | -44.8 to -41.4 dBc | thd bench, extracted core; gates nothing |
-| Bandwidth at +12 dB, stretch row | at least 250 MHz | 168.0 MHz (ss_hot), missed | 168.0 to 200.0 MHz | ac bench, extracted core; gates nothing |
+| THD, stretch row | at most -45 dBc | -40.6 dBc (ss_hot), missed | -45.1 to -40.6 dBc | thd bench, extracted cells; gates nothing |
+| Bandwidth at +12 dB, stretch row | at least 250 MHz | 174.9 MHz (ss_hot), missed | 174.9 to 209.8 MHz | ac bench, extracted cells; gates nothing |
 
 The supply power row holds at typical only, as the specification writes it. The function bench starts each
 transient with en low and drives the replica port with the echo record 0.54 ns late at every corner, the
@@ -96,7 +97,7 @@ Every crossing of ss, sf, fs and ff with 0 and 85 C, 3.0 and 3.6 V, and wcs and 
 run once on the schematic with the gain, margins, THD, noise and ac benches (`make crossings`, recorded in
 doc/results). Every row is met at every crossing. Seven crossings became corners of
 signoff/litvane_crossed.toml, which holds the gain, step, THD and bandwidth rows at the specification's limits
-on the extracted core, with eight fixed-seed mismatch samples on the steps at ff, 85 C, 3.6 V, wcs:
+on the extracted cells, with eight fixed-seed mismatch samples on the steps at ff, 85 C, 3.6 V, wcs:
 
 | Crossing | Why it is kept |
 |---|---|
@@ -106,10 +107,10 @@ on the extracted core, with eight fixed-seed mismatch samples on the steps at ff
 | ff, 0 C, 3.0 V, wcs | load cross pair at its saturation edge at the +12 dB peak |
 | ss, 85 C, 3.0 V, bcs | fold sinks closest to triode; lowest gain |
 
-On this drawing (`signoff run signoff/litvane_crossed.toml` in the CI run, SIGNOFF PASS, extracted core) the
-0 dB gain spans -1.88 dB (ss, 85 C, 3.0 V, bcs) to +1.05 dB, the worst step is 6.152 dB (+6 to +12 dB at ff,
-85 C, 3.6 V, wcs; 6.134 to 6.165 dB over the 8 samples there), the bandwidth is at least 172.2 MHz, THD at
-most -40.2 dBc (ff, 0 C, 3.6 V, wcs), and every one of the eight codes is within 0.164 dB of its nominal gain.
+On this drawing (`signoff run signoff/litvane_crossed.toml` in the CI run, SIGNOFF PASS, extracted cells) the
+0 dB gain spans -1.70 dB (ss, 85 C, 3.0 V, bcs) to +0.87 dB, the worst step is 6.142 dB (+6 to +12 dB at ff,
+85 C, 3.6 V, wcs; 6.113 to 6.170 dB over the 8 samples there), the bandwidth is at least 180.5 MHz, THD at
+most -41.4 dBc (ss, 85 C, 3.0 V, bcs), and every one of the eight codes is within 0.152 dB of its nominal gain.
 The crossings record in doc/results was made on the first drawing and was not rerun for this one.
 
 At 0 C, 3.6 V with wcs passives the output at +12 dB full scale is up to 1.1 dB over full scale, and the
@@ -119,20 +120,20 @@ signoff/pending as a design finding.
 ## Modes
 
 A PHY uses more of the amplifier than the specification's rows name, so the modes below carry rows of the
-project's own in signoff/litvane.toml, on the extracted core at the four locked corners, and the eight codes
+project's own in signoff/litvane.toml, on the extracted cells at the four locked corners, and the eight codes
 also in signoff/litvane_crossed.toml at its seven crossings. The figures are from the same CI run.
 
 | Mode | Row | Limit | Worst | Range | Source |
 |---|---|---|---|---|---|
-| Eight codes | each code within 0.3 dB of 20 log10((n + 1)/2) from the 0 dB code | at most 0.3 dB | 0.085 dB (ss_hot) | 0.058 to 0.085 dB; 0.063 to 0.164 dB at the crossings | gain bench, extracted core |
-| Eight codes | smallest step between adjacent codes, positive | above 0 dB | 1.174 dB (ss_cold) | 1.174 to 1.181 dB; 1.176 to 1.201 dB at the crossings | gain bench, extracted core |
-| Code change | lowest V/I drain and lowest signal n-well | at least 0 V | 0.71 V (ff_cold) | 0.71 to 0.88 V | code_change bench, extracted core |
-| Code change | gate lines beyond the rails | at most 0.1 V | 0.086 V above vdd (ff_cold) | 0.062 to 0.075 V below, 0.069 to 0.086 V above | code_change bench, extracted core |
-| Code change | make-before-break overlap of a changing unit pair (a timing margin at a 0.3 V gate level) | above 0 ns | 13.3 ns (ff_cold) | 13.3 to 24.1 ns | code_change bench, extracted core |
-| Code change | output within 10 mV of the held run (1% of full scale, 8% of the -6 dB code's output) | at most 100 ns | 63.1 ns (ss_hot) | 43.5 to 63.1 ns | code_change bench, extracted core |
-| Power-down | supply current with en low, from a transient | at most 30 uA | 25.0 uA (ff_cold) | 16.8 to 25.0 uA | powerdown bench, extracted core |
-| Replica port | largest signal current the function bench asks of one pin | at most 150 uA | 105.9 uA (ff_cold) | 85.1 to 105.9 uA | function bench, extracted core |
-| Model against transistors | SNDR on three 140-symbol windows of one PAM-5 record, one ADC phase, tt | within 2 dB | 0.47 dB | | model_pam5 bench, model and extracted core |
+| Eight codes | each code within 0.3 dB of 20 log10((n + 1)/2) from the 0 dB code | at most 0.3 dB | 0.095 dB (ss_hot) | 0.064 to 0.095 dB; 0.068 to 0.152 dB at the crossings | gain bench, extracted cells |
+| Eight codes | smallest step between adjacent codes, positive | above 0 dB | 1.176 dB (ss_cold) | 1.176 to 1.184 dB; 1.177 to 1.198 dB at the crossings | gain bench, extracted cells |
+| Code change | lowest V/I drain and lowest signal n-well | at least 0 V | 0.68 V (ff_cold) | 0.68 to 0.88 V | code_change bench, extracted cells |
+| Code change | gate lines beyond the rails | at most 0.1 V | 0.090 V above vdd (ff_cold) | 0.061 to 0.086 V below, 0.073 to 0.090 V above | code_change bench, extracted cells |
+| Code change | make-before-break overlap of a changing unit pair (a timing margin at a 0.3 V gate level) | above 0 ns | 6.7 ns (ff_cold) | 6.7 to 12.1 ns | code_change bench, extracted cells |
+| Code change | output within 10 mV of the held run (1% of full scale, 8% of the -6 dB code's output) | at most 100 ns | 62.6 ns (ss_hot) | 43.6 to 62.6 ns | code_change bench, extracted cells |
+| Power-down | supply current with en low, from a transient | at most 30 uA | 24.6 uA (ff_cold) | 16.6 to 24.6 uA | powerdown bench, extracted cells |
+| Replica port | largest signal current the function bench asks of one pin | at most 150 uA | 104.7 uA (ff_cold) | 85.9 to 104.7 uA | function bench, extracted cells |
+| Model against transistors | SNDR on three 140-symbol windows of one PAM-5 record, one ADC phase, tt | within 2 dB | 0.43 dB | | model_pam5 bench, model and extracted cells |
 
 **Gain codes.** All eight codes are usable: code n (g2 g1 g0) passes n + 1 of the eight units, so its gain is
 20 log10((n + 1)/2) dB from the 0 dB code (-6.02, 0, 3.52, 6.02, 7.96, 9.54, 10.88 and 12.04 dB).
@@ -147,7 +148,8 @@ through 50 ohm and 1 ns edges, and once more 011 to 100 and back with g2 0.5 ns 
 It compares the output with runs held at the new code, each two tone periods long and tiled through the
 interval (within 0.06 mV of a full-length held run). Settling is from the first pin's edge until the output
 stays within 10 mV (1% of the 1 V full-scale peak) of the held run. The output passes through the intermediate
-codes, so the glitch reaches 656 mV for about 2 ns at ff_cold, gone within the settling time.
+codes, so the glitch reached 656 mV for about 2 ns at ff_cold with the drivers' schematic, gone within the
+settling time.
 
 The slots assume that the pins move close together. At ff_cold a slot is about 0.66 ns on a rising bit, so
 with g2 1 ns ahead of the others two units turn on together and a dump line dips to -0.107 V, past the -0.1 V
@@ -155,13 +157,16 @@ row; with 0.5 ns every row holds at every corner, and that is the pin table's li
 000 to 111 still rise together when they are released and lift the fold nodes' common mode, which sets the
 settling; a faster starve on every line (0.5/3.5 um) brings that release about 10 ns sooner, and the late
 nodes' pull-downs (2/1 um) keep the holds within 40 mV of vss (design note "Code change: release, hold nodes
-and pin skew").
+and pin skew"). The drawn drivers' routes slowed the slots until a hold ended before the last unit turned on,
+so the slots' starved devices are now twice as wide and the holds' loads 0.8 pF, which lengthens settling by
+about 10 ns (design note "Line drivers drawn"). The 1 ns and 0.5 ns skew cases were sized on the drivers'
+schematic; the bench's 0.5 ns case holds on the drawn drivers.
 
 **Power-down.** With en low the bias lines are pulled off, the fold clamps hold the replica pins near vss
 while the DAC keeps sourcing its DC current, and small holds in the bias cell pull the V/I sources and drains
 and the outputs to vss and the load nodes to vdd. Without them those nodes would be set by junction leakage
-alone, and start-up would begin from a state that depends on it (design note "Code change kicks the V/I drains", section
-"Operating point at ff_cold"). The supply then carries the input common-mode divider (about 20 uA at 3.3 V),
+alone, and start-up would begin from a state that depends on it (design note "Code change kicks the V/I
+drains", section "Operating point at ff_cold"). The supply then carries the input common-mode divider (about 20 uA at 3.3 V),
 which stays on so that the coupling capacitors need not recharge. The powerdown bench takes the current from a
 transient, 2 to 3 us after en falls, and the function bench starts every transient from this state.
 
@@ -318,17 +323,18 @@ the simulated extraction").
 
 | Cell | Size | Area | Own row (tt, ss_hot, ff_cold, extracted cell among schematic neighbours) |
 |---|---|---|---|
-| litvane_vi | 85.4 x 30.3 um | 2585 um2 | THD of the V/I's drain current in the amplifier, -46.26, -41.92 and -48.14 dBc (limit -41 dBc) |
-| litvane_atten | 168.2 x 32.1 um | 5396 um2 | the three steps of the fold current in the amplifier, 6.023 to 6.098 dB (limit 5.7 to 6.3 dB) |
-| litvane_sum | 20.3 x 13.5 um | 274 um2 | fold-node input resistance in the amplifier, 259.0, 278.8 and 253.0 ohm (limit 400 ohm) |
-| litvane_load | 37.7 x 21.6 um | 815 um2 | DC sweep gap of the load with its real neighbours, 0.031, 0.026 and 0.040 mV (limit 1 mV) |
-| litvane_sf | 77.9 x 42.9 um | 3339 um2 | follower bandwidth, load nodes to outputs at +12 dB into 1 pF, 331.2, 294.0 and 358.5 MHz (limit 250 MHz) |
-| litvane_bias | 191.9 x 170.1 um | 32631 um2 | second harmonic at 2 Vpp without mismatch, from the CI run |
-| litvane_atten_drive | 107.3 x 127.3 um | 13654 um2 | lowest gate line over 000 to 111 and back, from the CI run |
-| Drawn cells | | 58694 um2 | |
+| litvane_vi | 85.4 x 30.3 um | 2585 um2 | THD of the V/I's drain current in the amplifier, -46.26, -41.66 and -47.76 dBc (limit -41 dBc) |
+| litvane_atten | 168.2 x 32.1 um | 5396 um2 | the three steps of the fold current in the amplifier, 6.023 to 6.101 dB (limit 5.7 to 6.3 dB) |
+| litvane_sum | 20.3 x 13.5 um | 274 um2 | fold-node input resistance in the amplifier, 256.5, 284.4 and 240.6 ohm (limit 400 ohm) |
+| litvane_load | 37.7 x 21.6 um | 815 um2 | DC sweep gap of the load with its real neighbours, 0.030, 0.028 and 0.029 mV (limit 1 mV) |
+| litvane_sf | 77.9 x 42.9 um | 3339 um2 | follower bandwidth, load nodes to outputs at +12 dB into 1 pF, 331.0, 297.3 and 353.4 MHz (limit 250 MHz) |
+| litvane_bias | 191.9 x 170.1 um | 32631 um2 | second harmonic at 2 Vpp without mismatch, -96.2, -89.4 and -94.2 dBc (limit -70 dBc) |
+| litvane_atten_drive | 107.3 x 127.3 um | 13651 um2 | lowest gate line over 000 to 111 and back, -0.027, -0.024 and -0.031 V (limit -0.1 V) |
+| Drawn cells | | 58691 um2 | |
 
-The own rows are from each cell's configuration (`signoff run signoff/litvane_vi.toml` and so on) on this
-drawing.
+The own rows are from each cell's configuration (`signoff run signoff/litvane_vi.toml` and so on) in the CI
+run of this build. The neighbours that each cell's own configuration keeps on their schematics are the drawn
+cells' schematics, so each own row sees only its own cell's wiring.
 
 **Diffusion ends.** In the attenuator's end half-units (g2a at the outer ends, g2d at the gap between the
 wells) the pass pairs are the first and fourth from the end and the dump pairs the second and third, and two
@@ -342,11 +348,14 @@ terms, so no bench shows them (design note "Attenuator diffusion ends and gate l
 **Floorplan.** The V/I sits at the attenuator's right end and the line drivers at its left end. The V/I's dn
 track lies above dp, and the array's right end offers dn in its upper row and dp in its lower, so the two
 drain routes are mirror images about the array's mid-height, where from the left end they would cross. The
-16 gate lines run straight from the drivers, about 8 um each. The summing stage, load and followers stack
+16 gate lines run straight from the drivers; inside the drawn driver cell each line runs 10.2 to 44.8 um from
+its tile to the cell's edge. The summing stage, load and followers stack
 above the array's centre, with fp rising on the left and fn on the right, and the bias cell lies below, with
 the fold sinks under the array's centre and the V/I tails under the V/I. doc/floorplan.png (generated by
-layout/floorplan.py) shows the macro at about 348 x 205 um with every pair's route order; the bias cell,
-followers and drivers are boxes of estimated size until they are drawn (design note "Macro floorplan").
+layout/floorplan.py) shows the macro at about 348 x 205 um with every pair's route order, with the bias cell,
+followers and drivers as boxes of estimated size. It was made before they were drawn, and the drawn bias cell
+(191.9 x 170.1 um against a 238 x 42 um box) and drivers (107.3 x 127.3 um against 58 x 40 um) do not fit
+it, so the floorplan is redone with the top cell (design note "Macro floorplan").
 
 Matched pairs, extracted (Magic, capacitance only) from the first drawing and from this one:
 
@@ -435,53 +444,50 @@ CI runs `.ci/run` on a fresh clone: it installs make, time and the Python packag
 prints each configuration's CPU time, and each bench's core-minutes summed from the wall time of its
 one-thread runs (tools/run_times.py), which reads a little high where the machine was shared. The budget is
 130 core-minutes before the macro and the locator, and 200 with them, so that a 2-core machine finishes
-within CI's 120 minutes. This build is over it.
+within CI's 120 minutes.
 
-The clean-clone run of this build (empty HOME, 8 cores) took 153.8 core-minutes of CPU (9139 s user, 90 s
-system) and 31.5 minutes of wall time. For its first 15 minutes it shared the machine with a one-core model
-run, which inflates the wall figures below a little. A second clean-clone run of the same build, which shared
-the machine with a `make sim` run for its first 12 minutes, took 170.7 core-minutes and 35.1 minutes, so a
-shared machine raises the CPU time too, by about a tenth here.
+The clean-clone run of this build (commit 2289f5c, empty HOME, 8 cores, nothing else running) took 98.4
+core-minutes of CPU (5824 s user, 81 s system) and 22.1 minutes of wall time.
 
 | Configuration | CPU, core-minutes |
 |---|---|
-| litvane (the locked configuration) | 131.0 |
-| litvane_crossed | 13.8 |
+| litvane (the locked configuration) | 79.1 |
+| litvane_crossed | 6.1 |
 | litvane_atten | 4.1 |
-| litvane_vi | 2.4 |
-| litvane_load | 1.1 |
-| litvane_sum | 0.9 |
-| whole of CI, pytest and set-up included | 153.8 |
+| litvane_atten_drive | 3.2 |
+| litvane_vi | 1.5 |
+| litvane_bias | 1.5 |
+| litvane_load | 0.8 |
+| litvane_sf | 0.7 |
+| litvane_sum | 0.6 |
+| whole of CI, pytest and set-up included | 98.4 |
 
 | Bench (configuration litvane unless named) | Runs | Wall of its runs, core-minutes |
 |---|---|---|
-| function | 4 | 33.4 |
-| load_dc | 81 | 24.1 |
-| mc | 20 | 22.8 |
-| code_change | 4 | 21.9 |
-| model | 4 | 16.1 |
-| model_pam5 | 1 | 9.4 |
-| litvane_crossed, gain | 15 | 8.5 |
-| faults (short_attenuator_unit, load_latch) | 4 | 7.8 |
-| litvane_crossed, thd | 7 | 4.8 |
-| startup, thd, gain, power, powerdown, noise, ac | 26 | 12.0 |
+| function | 4 | 21.1 |
+| code_change | 4 | 13.6 |
+| model | 4 | 11.1 |
+| load_dc | 81 | 9.6 |
+| mc | 20 | 7.1 |
+| model_pam5 | 1 | 6.3 |
+| faults (short_attenuator_unit, load_latch) | 4 | 6.6 |
+| litvane_crossed, gain, thd and ac | 29 | 5.8 |
+| startup, gain, thd, power, powerdown, noise, ac | 26 | 5.8 |
+| the seven cells' own benches | 22 | 8.9 |
 
-The litvane benches' runs add up to 147.4 core-minutes of wall against 131.0 of CPU.
-
-The review run before these changes took about 250 core-minutes. What was cut, each with its figures before
-and after in a design note: the THD transients measure one period after three of settling at a 0.2 ns step
-(vi_cell and ds_thd at 0.1 ns), which moves no THD figure by more than 0.003 dB ("Cost of the THD transients
-and the planted faults"); each planted fault is aimed at a project row at tt without samples (same note); the
-function bench's burst starts at 0.3 us and its transients run at ngspice's plain integration tolerance with a
-0.5 ns cap, which moves the suppression by 0.3 dB ("Function bench run time"); the model's transistor THD runs
-at tt only, and its PAM-5 comparison in a bench of its own at tt ("Model against the transistors on PAM-5");
-and the start-up bench's idle time is cut. The mismatch and noise rows stay on the extracted core.
-
-The budget is still 24 core-minutes short. The levers left are the function bench (three 2.34 us transients a
-corner), load_dc (81 runs of two 301-point DC sweeps of the whole amplifier), mc, and code_change, whose held
-runs can be shortened to two tone periods and reused from the change records (design note "Code change with
-opposite and skewed pins"). Every whole-amplifier bench also pays for each device of the line drivers, which
-the next cut of the drivers must not add to. The miss stands in signoff/pending (ci_cpu_budget).
+The review run before these changes took about 250 core-minutes, and the first clean-clone run after the
+first cuts 153.8. What was cut, each with its figures before and after in a design note: the THD transients
+measure one period after three of settling at a 0.2 ns step (vi_cell and ds_thd at 0.1 ns), which moves no
+THD figure by more than 0.003 dB ("Cost of the THD transients and the planted faults"); each planted fault is
+aimed at a project row at tt without samples (same note); the function bench's burst starts at 0.3 us and its
+transients run at ngspice's plain integration tolerance with a 0.5 ns cap, which moves the suppression by 0.3
+dB ("Function bench run time"); the model's transistor THD runs at tt only, and its PAM-5 comparison in a
+bench of its own at tt ("Model against the transistors on PAM-5"); the start-up bench's idle time is cut; the
+code_change bench's held runs are two tone periods tiled through the interval ("Code change: release, hold
+nodes and pin skew"); the drawn cells are simulated with each transistor's fingers joined, which halves the
+PSP devices; and KLU solves every deck without .noise, since the extracted bias cell and drivers filled the
+matrix in ("Fingers merged in the simulated extraction"). The mismatch and noise rows stay on the extracted
+cells. Drawing the bias cell and the drivers took a run without KLU to 161 core-minutes.
 
 `make sim` runs the main benches at tt side by side, so the function bench sets its wall time. On a clean
 clone it took 11.4 minutes of wall and 814 s of CPU, while a CI run shared the machine (one after another it
