@@ -43,7 +43,7 @@ AMPLITUDES = ("0.5", "1", "1.5", "2", "2.25", "2.5")
 SAMPLES = 10
 TONE_HZ = 15.625e6
 PAM5_NYQUIST_HZ = 62.5e6
-CORE_CELLS = ("litvane_vi", "litvane_atten", "litvane_sum", "litvane_load", "litvane_sf")
+CORE_CELLS = ("litvane_bias", "litvane_vi", "litvane_atten", "litvane_atten_drive", "litvane_sum", "litvane_load", "litvane_sf")
 
 # "name = number", and ngspice's .meas lines, which add the window (from= ... to= ...) or the point (at= ...)
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
@@ -69,7 +69,7 @@ class Run:
     def netlist(self):
         if self.bench == "model":
             return "model"
-        return "schematic" if "--schematic" in self.options else "extracted core"
+        return "schematic" if "--schematic" in self.options else "extracted cells"
 
     def folder(self, sub):
         return ROOT / OUT / self.name / "spec" / self.bench / sub
@@ -555,9 +555,9 @@ units to the fold nodes. The fold nodes are also the replica pins, so the echo r
 there. An NMOS common-gate pair carries the sum into a diode load with partial cross-coupled feedback, and PMOS
 source followers drive the ADC's 1 pF.
 
-Every figure here comes from simulation. "Extracted core" means that the V/I, attenuator, summing stage,
-load and followers are simulated from their extracted layout (capacitance only) and the bias and line
-drivers from their schematics. "Schematic" means schematics throughout, and "model" the Python model. The benches
+Every figure here comes from simulation. "Extracted cells" means that every leaf cell (bias, V/I,
+attenuator, line drivers, summing stage, load and followers) is simulated from its extracted layout
+(capacitance only), and the routes between them from estimates, because the top cell is not drawn yet. "Schematic" means schematics throughout, and "model" the Python model. The benches
 drive the amplifier from 50 ohm sources through 10 nF, load it with 1 pF differential, source 150 uA into
 each replica pin and sink 50 uA from ibias, unless a section says otherwise. The corners are those of the
 specification:
@@ -1025,7 +1025,7 @@ timing is off by the error given. The function bench at tt, on the transistors w
 
 {table(("DAC timing error", *(f"{corner}, dB" for corner in run.corners)), timing_rows)}
 
-{source_line(run)}; function bench of {SIGNOFF_CONFIG}, tt, extracted core
+{source_line(run)}; function bench of {SIGNOFF_CONFIG}, tt, extracted cells
 
 ### Largest echo at each code
 
@@ -1084,9 +1084,8 @@ def section_layout():
     rows.append(("drawn cells in all", "", f"{sum(width * height for width, height in sizes.values()):.0f}"))
     return f"""## Layout
 
-layout/core.py draws the V/I, attenuator, summing stage, load and followers. Each size is the bounding box
-of a cell's GDS in build/gds. The bias and the line drivers are simulated from their schematics and are not
-part of this area.
+layout/core.py draws every leaf cell. Each size is the bounding box of a cell's GDS in build/gds. The top
+cell that places and joins them is not drawn yet.
 
 {table(("Cell", "Size", "Area, um2"), rows)}
 

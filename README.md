@@ -489,10 +489,10 @@ PSP devices; and KLU solves every deck without .noise, since the extracted bias 
 matrix in ("Fingers merged in the simulated extraction"). The mismatch and noise rows stay on the extracted
 cells. Drawing the bias cell and the drivers took a run without KLU to 161 core-minutes.
 
-`make sim` runs the main benches at tt side by side, so the function bench sets its wall time. On a clean
-clone it took 11.4 minutes of wall and 814 s of CPU, while a CI run shared the machine (one after another it
-took 19.6 minutes and 1177 s of CPU before this build's changes). `make datasheet` took 34 minutes on 8 cores in this build, most of it the model bench's PAM-5 comparison
-at every corner run on two cores.
+`make sim` runs the main benches at tt side by side, so the function bench sets its wall time. It was not
+timed again on this build; on the build before the fingers were joined it took 11.4 minutes of wall and 814 s
+of CPU on a clean clone while a CI run shared the machine. `make datasheet` took 13.4 minutes on 8 cores in
+this build.
 
 Longer runs are make targets whose results are kept in doc/results, failures included: `make mc-lowv N=200`,
 `make crossings`, `make margins` and `make pam5`. doc/results/README.md says which drawing made each record:

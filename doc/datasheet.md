@@ -8,9 +8,9 @@ units to the fold nodes. The fold nodes are also the replica pins, so the echo r
 there. An NMOS common-gate pair carries the sum into a diode load with partial cross-coupled feedback, and PMOS
 source followers drive the ADC's 1 pF.
 
-Every figure here comes from simulation. "Extracted core" means that the V/I, attenuator, summing stage and
-load are simulated from their extracted layout (capacitance only) and the bias, line drivers and followers
-from their schematics. "Schematic" means schematics throughout, and "model" the Python model. The benches
+Every figure here comes from simulation. "Extracted cells" means that every leaf cell (bias, V/I,
+attenuator, line drivers, summing stage, load and followers) is simulated from its extracted layout
+(capacitance only), and the routes between them from estimates, because the top cell is not drawn yet. "Schematic" means schematics throughout, and "model" the Python model. The benches
 drive the amplifier from 50 ohm sources through 10 nF, load it with 1 pF differential, source 150 uA into
 each replica pin and sink 50 uA from ibias, unless a section says otherwise. The corners are those of the
 specification:
@@ -28,30 +28,30 @@ specification:
 |---|---|---|---|
 | vdd, vss | supply | 3.0 to 3.6 V |  |
 | inp, inn | input | 2 Vpp differential full scale at the 0 dB code, AC-coupled, biased inside to vdd/3 | 1.097 V |
-| repp, repn | current input | replica DAC, 150 uA DC sourced into each pin plus the echo replica | 0.392 V |
-| outp, outn | output | 2 Vpp differential full scale into 1 pF | 2.395 V |
+| repp, repn | current input | replica DAC, 150 uA DC sourced into each pin plus the echo replica | 0.391 V |
+| outp, outn | output | 2 Vpp differential full scale into 1 pF | 2.385 V |
 | ibias | current input | 50 uA sunk into the pin | 0.896 V |
 | en | input | high turns the bias on; the input common mode stays on when low | vdd |
 | g0, g1, g2 | input | gain code, n = 1 + g0 + 2 g1 + 4 g2 units of eight |  |
 
 The bias cell mirrors the 50 uA reference into every current of the amplifier. Each fold sink carries its
-V/I tail, the replica DAC's 150 uA and the common-gate current (1019 + 150 + 343
-= 1511 uA against 1511 uA). The common-gate bias vcg is set by a replica of the
+V/I tail, the replica DAC's 150 uA and the common-gate current (1018 + 150 + 349
+= 1517 uA against 1517 uA). The common-gate bias vcg is set by a replica of the
 common-gate device carrying one reference current over rppd, which places the fold nodes. At the 0 dB code
 with a quiet input:
 
 | Line or device | Feeds | Current at tt | Level at tt |
 |---|---|---|---|
 | reference diode (xmref) | every mirror below | 49.1 uA | ibias 0.896 V |
-| tail leg (xmleg1, xmpref) | PMOS tail line vbp | 51.9 uA | vbp 2.070 V |
-| V/I tails (xmtailp, xmtailn) | V/I sources sp, sn | 1019, 1019 uA | sp, sn 2.298 V |
-| fold sinks (xmsinkp, xmsinkn) | fold nodes fp = repn, fn = repp | 1511, 1511 uA | 0.392 V |
-| common-gate leg (xmcgsrc, xmcgrep) | common-gate bias vcg | 52.5 uA | vcg 1.249 V |
+| tail leg (xmleg1, xmpref) | PMOS tail line vbp | 51.9 uA | vbp 2.069 V |
+| V/I tails (xmtailp, xmtailn) | V/I sources sp, sn | 1018, 1018 uA | sp, sn 2.298 V |
+| fold sinks (xmsinkp, xmsinkn) | fold nodes fp = repn, fn = repp | 1517, 1517 uA | 0.391 V |
+| common-gate leg (xmcgsrc, xmcgrep) | common-gate bias vcg | 52.6 uA | vcg 1.250 V |
 | switch replica (xmswrep) | vcg, near the switches' saturation edge only | 0.16 uA |  |
-| common-gate pair (xmcgp, xmcgn) | load nodes lp, ln | 343, 343 uA | lp, ln 1.594 V |
-| follower leg (xmleg2, xmfref) | follower bias vbf | 52.8 uA | vbf 2.502 V |
-| follower sources (xmbp, xmbn) | outputs | 634, 634 uA | outp, outn 2.395 V |
-| whole amplifier | vdd | 4.169 mA | 13.76 mW |
+| common-gate pair (xmcgp, xmcgn) | load nodes lp, ln | 349, 349 uA | lp, ln 1.584 V |
+| follower leg (xmleg2, xmfref) | follower bias vbf | 52.7 uA | vbf 2.502 V |
+| follower sources (xmbp, xmbn) | outputs | 634, 634 uA | outp, outn 2.385 V |
+| whole amplifier | vdd | 4.231 mA | 13.96 mW |
 
 Source: ds_op bench of sweeps/datasheet.toml, tt, schematic.
 
@@ -66,28 +66,28 @@ bandwidth and peaking from the 50 ohm source, as its bandwidth row is.
 
 | g2 g1 g0 | n | Nominal dB | Gain at 1 MHz, dB | Step from the row above, dB | -3 dB at tt, MHz | at ss_hot | at ff_cold | Peaking at tt, dB |
 |---|---|---|---|---|---|---|---|---|
-| 0 0 0 | 1 | -6.02 | -6.06 |  | 186 | 167 | 199 | 0.01 |
-| 0 0 1 | 2 | +0.00 | -0.04 | 6.02 | 186 | 167 | 199 | 0.01 |
-| 0 1 0 | 3 | +3.52 | +3.49 | 3.53 | 186 | 167 | 199 | 0.01 |
-| 0 1 1 | 4 | +6.02 | +6.00 | 2.51 | 186 | 167 | 199 | 0.02 |
-| 1 0 0 | 5 | +7.96 | +7.95 | 1.95 | 187 | 168 | 200 | 0.02 |
-| 1 0 1 | 6 | +9.54 | +9.55 | 1.60 | 187 | 168 | 200 | 0.02 |
-| 1 1 0 | 7 | +10.88 | +10.90 | 1.36 | 187 | 168 | 200 | 0.02 |
-| 1 1 1 | 8 | +12.04 | +12.08 | 1.18 | 187 | 168 | 200 | 0.02 |
+| 0 0 0 | 1 | -6.02 | -6.09 |  | 196 | 176 | 210 | 0.00 |
+| 0 0 1 | 2 | +0.00 | -0.06 | 6.02 | 194 | 174 | 208 | 0.00 |
+| 0 1 0 | 3 | +3.52 | +3.46 | 3.53 | 194 | 174 | 208 | 0.00 |
+| 0 1 1 | 4 | +6.02 | +5.97 | 2.51 | 194 | 174 | 208 | 0.00 |
+| 1 0 0 | 5 | +7.96 | +7.92 | 1.95 | 195 | 174 | 209 | 0.00 |
+| 1 0 1 | 6 | +9.54 | +9.52 | 1.60 | 195 | 174 | 209 | 0.00 |
+| 1 1 0 | 7 | +10.88 | +10.88 | 1.36 | 195 | 175 | 209 | 0.00 |
+| 1 1 1 | 8 | +12.04 | +12.05 | 1.18 | 196 | 175 | 210 | 0.00 |
 
 The main codes step by 6.02, 6.04 and 6.08 dB at tt. The bandwidth hardly moves
-with the code (186 to 187 MHz at tt), and no code peaks by more than 0.02 dB
+with the code (194 to 196 MHz at tt), and no code peaks by more than 0.00 dB
 at any of the three corners. The specification bounds the bandwidth at +12 dB, where the group delay at tt is:
 
 | At | Group delay |
 |---|---|
-| 1 MHz | 1.927 ns |
-| 10 MHz | 1.809 ns |
-| 62.5 MHz | 1.948 ns |
-| 150 MHz | 2.227 ns |
-| spread from 1 to 62.5 MHz | 0.127 ns |
+| 1 MHz | 1.863 ns |
+| 10 MHz | 1.744 ns |
+| 62.5 MHz | 1.828 ns |
+| 150 MHz | 2.018 ns |
+| spread from 1 to 62.5 MHz | 0.118 ns |
 
-Source: ds_ac bench of sweeps/datasheet.toml, tt, ss_hot, ff_cold, extracted core.
+Source: ds_ac bench of sweeps/datasheet.toml, tt, ss_hot, ff_cold, extracted cells.
 
 ## Linearity
 
@@ -100,23 +100,23 @@ small imbalance.
 
 | Source, Vpp | Input pins, Vpp | Output, Vpp | THD, dBc | HD2, dBc | HD3, dBc |
 |---|---|---|---|---|---|
-| 0.5 | 0.499 | 0.469 | -56.1 | -102.7 | -56.1 |
-| 1 | 0.998 | 0.925 | -44.0 | -96.5 | -44.0 |
-| 1.5 | 1.496 | 1.368 | -41.5 | -93.6 | -41.8 |
-| 2 | 1.995 | 1.809 | -41.4 | -91.3 | -41.9 |
-| 2.25 | 2.245 | 2.025 | -40.1 | -90.0 | -40.4 |
-| 2.5 | 2.494 | 2.233 | -37.7 | -88.7 | -37.8 |
+| 0.5 | 0.499 | 0.478 | -56.1 | -104.8 | -56.1 |
+| 1 | 0.998 | 0.943 | -43.9 | -98.1 | -43.9 |
+| 1.5 | 1.496 | 1.394 | -41.1 | -93.7 | -41.3 |
+| 2 | 1.995 | 1.843 | -40.6 | -90.8 | -41.0 |
+| 2.25 | 2.245 | 2.062 | -39.2 | -89.9 | -39.4 |
+| 2.5 | 2.494 | 2.274 | -36.8 | -89.2 | -36.9 |
 
-Source: ds_thd bench of sweeps/datasheet.toml, ss_hot, source amplitudes 0.5 to 2.5 Vpp, extracted core.
+Source: ds_thd bench of sweeps/datasheet.toml, ss_hot, source amplitudes 0.5 to 2.5 Vpp, extracted cells.
 
 Mismatch raises HD2. Over 10 fixed-seed samples of the 2 Vpp run:
 
 | Over the samples | Best | Median | Worst |
 |---|---|---|---|
-| HD2, dBc | -82.2 | -69.3 | -62.1 |
-| THD, dBc | -41.9 | -41.4 | -40.8 |
+| HD2, dBc | -80.6 | -68.3 | -62.6 |
+| THD, dBc | -41.1 | -40.6 | -40.4 |
 
-Source: thd bench of sweeps/datasheet.toml, ss_hot, 10 mismatch samples, extracted core.
+Source: thd bench of sweeps/datasheet.toml, ss_hot, 10 mismatch samples, extracted cells.
 
 ## Noise
 
@@ -128,33 +128,33 @@ specification's noise row does.
 
 | Block | At 10 MHz, nV/rtHz | Share of power |
 |---|---|---|
-| bias (litvane_bias) | 12.43 | 80.8% |
-| V/I (litvane_vi) | 4.58 | 11.0% |
-| load (litvane_load) | 3.58 | 6.7% |
+| bias (litvane_bias) | 12.46 | 80.1% |
+| V/I (litvane_vi) | 4.73 | 11.6% |
+| load (litvane_load) | 3.62 | 6.8% |
 | 50 ohm source resistors | 1.29 | 0.9% |
 | followers (litvane_sf) | 1.01 | 0.5% |
-| common gate (litvane_sum) | 0.35 | 0.1% |
-| attenuator (litvane_atten) | 0.23 | 0.0% |
+| common gate (litvane_sum) | 0.37 | 0.1% |
+| attenuator (litvane_atten) | 0.25 | 0.0% |
 | bench (1 Mohm replica and reference shunts) | 0.11 | 0.0% |
 | n-well junctions (litvane) | 0.00 | 0.0% |
 | line drivers (litvane_atten_drive) | 0.00 | 0.0% |
-| total | 13.83 | 100% |
+| total | 13.91 | 100% |
 
 The largest single devices at 10 MHz:
 
 | Device | At 10 MHz, nV/rtHz | Share of power |
 |---|---|---|
-| xdut.xbias.xmsinkn | 6.74 | 23.7% |
-| xdut.xbias.xmsinkp | 6.74 | 23.7% |
-| xdut.xbias.xrsinkn | 5.10 | 13.6% |
-| xdut.xbias.xrsinkp | 5.10 | 13.6% |
-| xdut.xbias.xrtailn | 1.78 | 1.7% |
-| xdut.xbias.xrtailp | 1.78 | 1.7% |
+| xdut.xbias.x9 | 6.75 | 23.5% |
+| xdut.xbias.x6 | 6.75 | 23.5% |
+| xdut.xbias.x22 | 5.11 | 13.5% |
+| xdut.xbias.x76 | 5.11 | 13.5% |
+| xdut.xvi.x0 | 2.39 | 3.0% |
+| xdut.xvi.x3 | 2.39 | 3.0% |
 
-The total is 15.19 nV/rtHz at 1 MHz and
-14.38 nV/rtHz at 100 MHz.
+The total is 15.28 nV/rtHz at 1 MHz and
+14.50 nV/rtHz at 100 MHz.
 
-Source: ds_noise bench of sweeps/datasheet.toml, tt, extracted core.
+Source: ds_noise bench of sweeps/datasheet.toml, tt, extracted cells.
 
 ## Replica port
 
@@ -177,17 +177,17 @@ at the 0 dB code, and the PAM-5 section below gives the largest echo that holds 
 
 | At the 0 dB code | tt | ss_hot |
 |---|---|---|
-| Pin level, repp and repn | 0.392, 0.392 V | 0.391, 0.391 V |
-| Input resistance of each pin at 1 MHz | 266 ohm | 288 ohm |
-| Z_T at 1 MHz | 2.435 kOhm | 2.641 kOhm |
-| A at 1 MHz (0 dB code) | 0.993 | 0.943 |
-| Replica scale A / Z_T | 0.408 mS | 0.357 mS |
-| Lead of Z_T over A at 20 MHz | +3.8 deg (0.53 ns) | +4.2 deg (0.58 ns) |
-| Lead at 62.5 MHz | +11.8 deg | +12.9 deg |
-| Range of i_repp - i_repn, incremental Z_T within 1 dB | -493 to +493 uA | -514 to +514 uA |
-| Largest rise of the incremental Z_T within that range | 0.32 dB | 0.06 dB |
+| Pin level, repp and repn | 0.394, 0.394 V | 0.409, 0.409 V |
+| Input resistance of each pin at 1 MHz | 264 ohm | 294 ohm |
+| Z_T at 1 MHz | 2.428 kOhm | 2.667 kOhm |
+| A at 1 MHz (0 dB code) | 0.990 | 0.962 |
+| Replica scale A / Z_T | 0.408 mS | 0.361 mS |
+| Lead of Z_T over A at 20 MHz | +3.8 deg (0.53 ns) | +4.1 deg (0.57 ns) |
+| Lead at 62.5 MHz | +11.8 deg | +12.7 deg |
+| Range of i_repp - i_repn, incremental Z_T within 1 dB | -501 to +501 uA | -506 to +506 uA |
+| Largest rise of the incremental Z_T within that range | 0.31 dB | 0.08 dB |
 
-Source: ds_replica bench of sweeps/datasheet.toml, tt, ss_hot, extracted core.
+Source: ds_replica bench of sweeps/datasheet.toml, tt, ss_hot, extracted cells.
 
 ## Output offset
 
@@ -197,52 +197,52 @@ figure is known to about 18%.
 
 | Corner | 0 dB code, mV | +12 dB code, mV |
 |---|---|---|
-| tt | 8.06 | 13.39 |
-| ss_cold | 8.47 | 13.46 |
-| ss_hot | 7.82 | 12.99 |
-| ff_cold | 8.05 | 13.55 |
+| tt | 15.79 | 17.59 |
+| ss_cold | 16.18 | 16.97 |
+| ss_hot | 16.11 | 17.46 |
+| ff_cold | 15.37 | 17.75 |
 
 Source: model bench of sweeps/datasheet.toml, tt, ss_cold, ss_hot, ff_cold, model.
 
 ## Supply rejection
 
 The rejection is the differential signal gain over the gain from supply ripple to the differential output.
-The bias mirrors are not cascoded, so ripple reaches every current. It stays common mode as long as the two
+The bias cell's reference legs are cascoded, but the V/I tails, fold sinks and follower sources have no room
+for a cascode at 3.0 V, so ripple still reaches their currents. It stays common mode as long as the two
 sides match, and only the extracted layout's imbalance and mismatch turn it differential. The outputs' common
 mode moves with the supply about one to one, since the diode loads hang from vdd.
 
 | Corner | Code | Ripple at | Rejection, no mismatch, dB | Worst of 10 samples, dB | Supply to output common mode, dB |
 |---|---|---|---|---|---|
-| tt | 0 dB | 1 MHz | 79.3 | 56.8 | +0.7 |
-| tt | 0 dB | 10 MHz | 59.2 | 46.6 | +1.4 |
-| tt | +12 dB | 1 MHz | 91.3 | 61.7 | +0.7 |
-| tt | +12 dB | 10 MHz | 71.2 | 55.3 | +1.4 |
-| ss_hot | 0 dB | 1 MHz | 78.1 | 52.7 | +1.1 |
-| ss_hot | 0 dB | 10 MHz | 57.9 | 44.7 | +1.8 |
-| ss_hot | +12 dB | 1 MHz | 90.1 | 55.8 | +1.1 |
-| ss_hot | +12 dB | 10 MHz | 69.9 | 52.5 | +1.8 |
+| tt | 0 dB | 1 MHz | 73.9 | 60.2 | +0.2 |
+| tt | 0 dB | 10 MHz | 53.9 | 42.4 | +1.5 |
+| tt | +12 dB | 1 MHz | 85.2 | 65.7 | +0.2 |
+| tt | +12 dB | 10 MHz | 65.3 | 54.3 | +1.5 |
+| ss_hot | 0 dB | 1 MHz | 72.9 | 54.6 | +0.8 |
+| ss_hot | 0 dB | 10 MHz | 52.9 | 41.1 | +2.1 |
+| ss_hot | +12 dB | 1 MHz | 84.2 | 56.5 | +0.8 |
+| ss_hot | +12 dB | 10 MHz | 64.4 | 52.7 | +2.0 |
 
-Source: ds_psrr bench of sweeps/datasheet.toml, tt, ss_hot, extracted core; ds_psrr bench of sweeps/datasheet.toml, tt, ss_hot, 10 mismatch samples, extracted core.
+Source: ds_psrr bench of sweeps/datasheet.toml, tt, ss_hot, extracted cells; ds_psrr bench of sweeps/datasheet.toml, tt, ss_hot, 10 mismatch samples, extracted cells.
 
 ## Power, power-down and start-up
 
 Supply power at each code, with a quiet input and the replica port at its DC current. The code changes the
-current's path, not its size, so power barely moves with the code. The power row holds it at tt. At ff_cold
-the bench's transient stops with "timestep too small" in the n-well diode on dp at its 011 to 100 change, so
-no ff_cold column is given; that case is an open item.
+current's path, not its size, so power barely moves with the code. The power row holds it at tt only, and the
+other corners are given for reference.
 
-| g2 g1 g0 | tt, mW |
-|---|---|
-| 0 0 0 | 13.76 |
-| 0 0 1 | 13.76 |
-| 0 1 0 | 13.76 |
-| 0 1 1 | 13.76 |
-| 1 0 0 | 13.76 |
-| 1 0 1 | 13.76 |
-| 1 1 0 | 13.76 |
-| 1 1 1 | 13.76 |
+| g2 g1 g0 | tt, mW | ss_cold, mW | ss_hot, mW | ff_cold, mW |
+|---|---|---|---|---|
+| 0 0 0 | 13.97 | 12.57 | 12.77 | 15.23 |
+| 0 0 1 | 13.97 | 12.57 | 12.77 | 15.23 |
+| 0 1 0 | 13.97 | 12.57 | 12.77 | 15.23 |
+| 0 1 1 | 13.97 | 12.57 | 12.77 | 15.23 |
+| 1 0 0 | 13.97 | 12.57 | 12.77 | 15.23 |
+| 1 0 1 | 13.97 | 12.57 | 12.77 | 15.23 |
+| 1 1 0 | 13.97 | 12.57 | 12.77 | 15.23 |
+| 1 1 1 | 13.97 | 12.57 | 12.77 | 15.23 |
 
-Source: power bench of sweeps/datasheet.toml, tt, extracted core.
+Source: power bench of sweeps/datasheet.toml, tt, ss_cold, ss_hot, ff_cold, extracted cells.
 
 With en low the bias lines are pulled off, and the fold clamps hold the replica pins near vss while the
 replica DAC keeps sourcing its DC current. The supply then carries the input common-mode divider (about 20 uA
@@ -250,22 +250,22 @@ at 3.3 V), which stays on, and leakage:
 
 | Corner | Supply current, uA | Replica pins, mV |
 |---|---|---|
-| tt | 20.6 | 54 |
-| ss_cold | 17.1 | 54 |
-| ss_hot | 16.8 | 74 |
-| ff_cold | 25.0 | 44 |
+| tt | 20.3 | 54 |
+| ss_cold | 16.8 | 54 |
+| ss_hot | 16.6 | 74 |
+| ff_cold | 24.6 | 44 |
 
-Source: ds_off bench of sweeps/datasheet.toml, tt, ss_cold, ss_hot, ff_cold, extracted core.
+Source: ds_off bench of sweeps/datasheet.toml, tt, ss_cold, ss_hot, ff_cold, extracted cells.
 
 Start-up is timed from en rising (after 1 us off) until the outputs and the V/I tail currents stay within 1%
 of their final values:
 
 | Corner | Enable to settled (1%), ns | Outputs, ns | V/I tails, ns |
 |---|---|---|---|
-| tt | 142 | 115 | 142 |
-| ss_hot | 157 | 128 | 157 |
+| tt | 180 | 177 | 180 |
+| ss_hot | 195 | 189 | 195 |
 
-Source: startup bench of sweeps/datasheet.toml, tt, ss_hot, extracted core.
+Source: startup bench of sweeps/datasheet.toml, tt, ss_hot, extracted cells.
 
 ## Gain code change
 
@@ -279,10 +279,10 @@ every corner.
 
 | Change | Tone amplitude at the new code, mV | Glitch, mV | Recovery, ns |
 |---|---|---|---|
-| 111 to 000 | 123 | 383 | 51 |
-| 000 to 111 | 1011 | 458 | 54 |
+| 111 to 000 | 123 | 368 | 32 |
+| 000 to 111 | 1007 | 482 | 53 |
 
-Source: ds_code bench of sweeps/datasheet.toml, tt, extracted core.
+Source: ds_code bench of sweeps/datasheet.toml, tt, extracted cells.
 
 ## PAM-5 SNDR and the replica port
 
@@ -299,10 +299,10 @@ output's rms.
 
 | Corner | SNDR, dB | Drawn offset, mV | SNDR without offset, dB | Comparison, model, dB | Comparison, transistors, dB | Difference waveform, dB |
 |---|---|---|---|---|---|---|
-| tt | 38.6 | +4.5 | 38.6 | 38.7 | 39.2 | -43.9 |
-| ss_cold | 37.2 | +4.7 | 37.2 | 38.4 | 37.7 | -43.6 |
-| ss_hot | 38.0 | +4.3 | 38.0 | 37.7 | 38.8 | -44.7 |
-| ff_cold | 39.9 | +4.5 | 39.9 | 41.0 | 40.6 | -44.0 |
+| tt | 38.5 | +8.7 | 38.5 | 39.8 | 39.4 | -38.2 |
+| ss_cold | 37.2 | +9.0 | 37.2 | 38.1 | 37.4 | -38.1 |
+| ss_hot | 37.0 | +8.9 | 37.0 | 35.6 | 37.5 | -37.6 |
+| ff_cold | 40.1 | +8.5 | 40.1 | 41.4 | 40.6 | -38.4 |
 
 Source: model bench of sweeps/datasheet.toml, tt, ss_cold, ss_hot, ff_cold, model.
 
@@ -313,18 +313,18 @@ half a nanosecond. The DAC's output edges must come 0.54 ns after the hybrid's e
 since a PHY cannot retune its DAC's phase per corner. The table gives the echo suppression of the model's
 record (far end alone, with echo, and with echo and replica, compared over the whole waveform) when the DAC's
 timing is off by the error given. The function bench at tt, on the transistors with the stated timing, gives
-29.1 dB, and there the circuit's own path lead differs from the stated timing by
+28.6 dB, and there the circuit's own path lead differs from the stated timing by
 +0.01 ns.
 
 | DAC timing error | tt, dB | ss_cold, dB | ss_hot, dB | ff_cold, dB |
 |---|---|---|---|---|
-| -0.50 ns | 16.7 | 17.2 | 16.3 | 16.8 |
-| -0.25 ns | 22.4 | 23.3 | 21.3 | 22.9 |
-| +0.00 ns | 31.1 | 30.5 | 29.8 | 31.4 |
-| +0.25 ns | 21.7 | 21.0 | 23.2 | 21.1 |
-| +0.50 ns | 16.3 | 15.9 | 17.4 | 15.8 |
+| -0.50 ns | 16.7 | 17.3 | 16.4 | 16.7 |
+| -0.25 ns | 22.7 | 23.7 | 21.7 | 22.9 |
+| +0.00 ns | 29.9 | 29.0 | 29.6 | 29.7 |
+| +0.25 ns | 20.8 | 20.1 | 22.1 | 20.3 |
+| +0.50 ns | 15.7 | 15.4 | 16.7 | 15.3 |
 
-Source: model bench of sweeps/datasheet.toml, tt, ss_cold, ss_hot, ff_cold, model.; function bench of signoff/litvane.toml, tt, extracted core
+Source: model bench of sweeps/datasheet.toml, tt, ss_cold, ss_hot, ff_cold, model.; function bench of signoff/litvane.toml, tt, extracted cells
 
 ### Largest echo at each code
 
@@ -338,25 +338,27 @@ the DAC current at the lowest. The lowest is the figure that a user can rely on.
 
 | Code | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| -6 dB | 1.81 to 1.94 (182 uA) | 1.41 to 1.56 (132 uA) | 1.31 to 1.41 (107 uA) | 1.84 to 1.97 (187 uA) |
-| +0 dB | 1.66 to 1.75 (333 uA) | 1.56 to 1.62 (317 uA) | 1.50 to 1.56 (245 uA) | 1.56 to 1.66 (343 uA) |
-| +6 dB | 0.81 to 0.88 (333 uA) | 0.81 to 0.88 (336 uA) | 0.94 to 1.00 (336 uA) | 0.78 to 0.81 (332 uA) |
-| +12 dB | 0.41 to 0.44 (336 uA) | 0.41 to 0.44 (324 uA) | 0.47 to 0.50 (322 uA) | 0.38 to 0.41 (322 uA) |
+| -6 dB | 1.78 to 1.91 (165 uA) | 1.38 to 1.50 (131 uA) | 1.31 to 1.41 (108 uA) | 1.78 to 1.94 (179 uA) |
+| +0 dB | 1.66 to 1.75 (333 uA) | 1.53 to 1.59 (313 uA) | 1.53 to 1.59 (271 uA) | 1.56 to 1.66 (339 uA) |
+| +6 dB | 0.81 to 0.88 (332 uA) | 0.81 to 0.84 (340 uA) | 0.94 to 1.00 (339 uA) | 0.78 to 0.81 (345 uA) |
+| +12 dB | 0.41 to 0.44 (336 uA) | 0.41 to 0.44 (327 uA) | 0.47 to 0.50 (325 uA) | 0.38 to 0.41 (334 uA) |
 
 Source: model bench of sweeps/datasheet.toml, tt, ss_cold, ss_hot, ff_cold, model.
 
 ## Layout
 
-layout/core.py draws the V/I, attenuator, summing stage and load. Each size is the bounding box of a cell's
-GDS in build/gds. The bias, line drivers and followers are simulated from their schematics and are not part
-of this area.
+layout/core.py draws every leaf cell. Each size is the bounding box of a cell's GDS in build/gds. The top
+cell that places and joins them is not drawn yet.
 
 | Cell | Size | Area, um2 |
 |---|---|---|
+| litvane_bias | 191.9 x 170.1 um | 32631 |
 | litvane_vi | 85.4 x 30.3 um | 2585 |
 | litvane_atten | 168.2 x 32.1 um | 5396 |
+| litvane_atten_drive | 107.2 x 127.3 um | 13651 |
 | litvane_sum | 20.2 x 13.5 um | 274 |
 | litvane_load | 37.7 x 21.6 um | 815 |
-| core, the four cells |  | 9071 |
+| litvane_sf | 77.9 x 42.9 um | 3339 |
+| drawn cells in all |  | 58692 |
 
 ![The drawn core at one scale](layout_core.png)
