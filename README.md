@@ -234,25 +234,26 @@ model-minus-transistor waveform against the output's rms. Noise is left out of b
 silent in transient. `make model MODEL_CORNER=ss_hot` runs the model bench alone and keeps
 build/model/ss_hot.json.
 
-| Figure (model bench of the datasheet run, extracted core) | tt | ss_cold | ss_hot | ff_cold |
+| Figure (model bench of the datasheet run, extracted cells) | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Gain, -6 / 0 / +6 / +12 dB codes | -6.08 / -0.06 / 5.97 / 12.05 | -5.53 / 0.49 / 6.53 / 12.61 | -6.51 / -0.49 / 5.52 / 11.61 | -6.05 / -0.03 / 6.05 / 12.15 |
-| Z_T, replica port | 2.43 kOhm | 2.56 kOhm | 2.64 kOhm | 2.25 kOhm |
-| THD, model | -44.54 dBc | -43.17 dBc | -40.67 dBc | -42.79 dBc |
-| THD, transistors (thd bench's conditions) | -44.76 dBc | not run | not run | not run |
-| Output offset sigma, 0 dB / +12 dB (16 copies each) | 8.1 / 13.4 mV | 8.5 / 13.5 mV | 7.8 / 13.0 mV | 8.0 / 13.6 mV |
-| PAM-5 SNDR, 0 dB code, with the drawn offset / without | 38.57 / 38.57 dB | 37.23 / 37.23 dB | 38.01 / 38.01 dB | 39.87 / 39.87 dB |
-| Drawn offset in the record | 4.5 mV | 4.7 mV | 4.3 mV | 4.5 mV |
-| PAM-5 comparison, worst window, model / transistors | 38.70 / 39.16 dB | 38.35 / 37.68 dB | 37.72 / 38.76 dB | 41.04 / 40.59 dB |
-| Model-minus-transistor waveform over the output | -43.9 dB | -43.6 dB | -44.7 dB | -44.0 dB |
+| Gain, -6 / 0 / +6 / +12 dB codes | -6.11 / -0.08 / 5.95 / 12.03 | -5.38 / 0.63 / 6.68 / 12.78 | -6.34 / -0.31 / 5.70 / 11.80 | -6.29 / -0.27 / 5.78 / 11.86 |
+| Z_T, replica port | 2.43 kOhm | 2.58 kOhm | 2.67 kOhm | 2.21 kOhm |
+| THD, model | -45.07 dBc | -43.51 dBc | -40.66 dBc | -44.63 dBc |
+| THD, transistors (thd bench's conditions) | -45.05 dBc | not run | not run | not run |
+| Output offset sigma, 0 dB / +12 dB (16 copies each) | 15.8 / 17.6 mV | 16.2 / 17.0 mV | 16.1 / 17.5 mV | 15.4 / 17.7 mV |
+| PAM-5 SNDR, 0 dB code, with the drawn offset / without | 38.47 / 38.47 dB | 37.16 / 37.16 dB | 36.97 / 36.97 dB | 40.12 / 40.13 dB |
+| Drawn offset in the record | 8.7 mV | 9.0 mV | 8.9 mV | 8.5 mV |
+| PAM-5 comparison, worst window, model / transistors | 39.81 / 39.38 dB | 38.14 / 37.38 dB | 35.57 / 37.52 dB | 41.37 / 40.55 dB |
+| Model-minus-transistor waveform over the output | -38.2 dB | -38.1 dB | -37.6 dB | -38.4 dB |
 
-The datasheet's model run compares the model with the transistors at every corner (0.46, 0.67, 1.04 and
-0.46 dB), where signoff's model_pam5 bench holds the difference at tt only. The model no longer reads high
-through the symbol edges: it reads high at ss_cold and ff_cold and low at tt and ss_hot. The drawn offset
-moves the SNDR by at most 0.002 dB, because the HD2 it makes through the load and the followers is far below
-the HD3 that sets the distortion. The offset sigma comes from sixteen samples at each code, so it is known
-to about 18%, and the samples differ from one drawing to the next (10.7 and 10.9 mV at tt on the previous
-one), since every added device moves the fixed-seed draws.
+The datasheet's model run compares the model with the transistors at every corner (0.43, 0.75, 1.95 and
+0.82 dB), where signoff's model_pam5 bench holds the difference at tt only. With every cell extracted the
+model reads high at tt, ss_cold and ff_cold and low at ss_hot, where it is 1.95 dB under the transistors. The
+output offset's spread doubled at the 0 dB code when the bias was cascoded and drawn (8.1 to 15.8 mV at tt),
+and the cause is not separated yet (open item offset_spread). The drawn offset moves the SNDR by at most
+0.005 dB, because the HD2 it makes through the load and the followers is far below the HD3 that sets the
+distortion. The offset sigma comes from sixteen samples at each code, so it is known to about 18%, and the
+samples differ from one drawing to the next, since every added device moves the fixed-seed draws.
 
 The PAM-5 record (litvane/pam5.py) runs 125 MBd symbols with 75%/25% partial response, 0.22 V a level at the
 hybrid, and four echoes of the own transmit stream, which together reach 1.7 Vpp on the measured record. The
