@@ -559,8 +559,8 @@ Every figure here comes from simulation. "Extracted cells" means that every leaf
 attenuator, line drivers, summing stage, load and followers) is simulated from its extracted layout
 (capacitance only), and the routes between them from estimates, because the top cell is not drawn yet. "Schematic" means schematics throughout, and "model" the Python model. The benches
 drive the amplifier from 50 ohm sources through 10 nF, load it with 1 pF differential, source 150 uA into
-each replica pin and sink 50 uA from ibias, unless a section says otherwise. The corners are those of the
-specification:
+each replica pin through 1 MOhm and 0.3 pF on each pin, and source 50 uA into ibias, unless a section says
+otherwise. The corners are those of the specification:
 
 {corners}
 """
@@ -572,12 +572,15 @@ def section_pins(run):
         ("vdd, vss", "supply", "3.0 to 3.6 V", ""),
         ("inp, inn", "input", "2 Vpp differential full scale at the 0 dB code, AC-coupled, biased inside to vdd/3",
          f"{v['v_inp']:.3f} V"),
-        ("repp, repn", "current input", "replica DAC, 150 uA DC sourced into each pin plus the echo replica",
+        ("repp, repn", "current input", "replica DAC, 150 uA DC sourced into each pin plus the echo replica; "
+         "the DAC's output capacitance at most 0.3 pF on each pin, with which the rows hold",
          f"{v['v_repp']:.3f} V"),
         ("outp, outn", "output", "2 Vpp differential full scale into 1 pF", f"{v['v_outp']:.3f} V"),
-        ("ibias", "current input", "50 uA sunk into the pin", f"{v['v_ibias']:.3f} V"),
-        ("en", "input", "high turns the bias on; the input common mode stays on when low", "vdd"),
-        ("g0, g1, g2", "input", "gain code, n = 1 + g0 + 2 g1 + 4 g2 units of eight", ""),
+        ("ibias", "current input", "50 uA flowing into the pin", f"{v['v_ibias']:.3f} V"),
+        ("en", "input", "CMOS input at vdd levels, so core-voltage logic needs a level shifter; "
+         "high turns the bias on; the input common mode stays on when low", "vdd"),
+        ("g0, g1, g2", "input", "CMOS inputs at vdd levels, so core-voltage logic needs level shifters; "
+         "gain code, n = 1 + g0 + 2 g1 + 4 g2 units of eight", ""),
     ])
     bias = table(("Line or device", "Feeds", "Current at tt", "Level at tt"), [
         ("reference diode (xmref)", "every mirror below", f"{v['i_ref_ua']:.1f} uA", f"ibias {v['v_ibias']:.3f} V"),
@@ -999,7 +1002,9 @@ def section_pam5(run, function, left_out):
 
 The model runs a 125 MBd PAM-5 stream with 75/25 partial response and four echoes through the amplifier at the
 0 dB code, with each corner's parameters, and cancels the echoes through the replica port with a fixed
-four-tap replica of 10-bit coefficients. The specification asks for at least 34 dB. The record carries one
+four-tap replica of 10-bit coefficients. The specification asks for at least 34 dB. The taps and the ADC
+phase are trained at the corner's temperature and supply, and the 34 dB holds with taps so trained, so a PHY
+must keep adapting the taps, or retrain them, as the die warms and the supply moves. The record carries one
 drawn output offset (a fixed-seed draw from the model's offset spread, entered at the fold nodes so that the
 load and the followers turn it into HD2). The comparison runs the first {pam5.COMPARE_SYMBOLS} symbols of the
 record with echo and replica through the model and through the transistors alike, without noise in either,

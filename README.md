@@ -34,11 +34,11 @@ and the shunt was then shortened from 10.5 kOhm so that the 0 dB code sits about
 |---|---|---|
 | vdd, vss | supply | 3.0 to 3.6 V |
 | inp, inn | input | 2 Vpp differential at most at the 0 dB code, AC-coupled; biased inside to vdd/3 |
-| repp, repn | current input | replica DAC, 150 uA DC sourced into each pin plus up to 150 uA peak of signal; the DAC's edges 0.54 ns after the hybrid's at every corner |
+| repp, repn | current input | replica DAC, 150 uA DC sourced into each pin plus up to 150 uA peak of signal; the DAC's output capacitance at most 0.3 pF on each pin (the benches put 1 MOhm and 0.3 pF on each pin, and the rows hold with that); the DAC's edges 0.54 ns after the hybrid's at every corner |
 | outp, outn | output | 2 Vpp differential full scale into 1 pF, common mode about vdd - 0.95 V |
-| ibias | current input | 50 uA sunk into the pin |
-| en | input | high turns the bias on; low turns it off and holds the V/I sources, drains and the outputs at vss and the load nodes at vdd, while the input common mode stays on |
-| g0, g1, g2 | input | gain code g2 g1 g0: 000 -6 dB, 001 0 dB, 011 +6 dB, 111 +12 dB; code n passes n + 1 of 8 units, 20 log10((n + 1)/2) dB; may change during operation, the three pins within 0.5 ns of each other |
+| ibias | current input | 50 uA flowing into the pin |
+| en | input | CMOS input at vdd levels, so core-voltage logic needs a level shifter; high turns the bias on; low turns it off and holds the V/I sources, drains and the outputs at vss and the load nodes at vdd, while the input common mode stays on |
+| g0, g1, g2 | input | CMOS inputs at vdd levels, so core-voltage logic needs level shifters; gain code g2 g1 g0: 000 -6 dB, 001 0 dB, 011 +6 dB, 111 +12 dB; code n passes n + 1 of 8 units, 20 log10((n + 1)/2) dB; may change during operation, the three pins within 0.5 ns of each other |
 
 ## Results
 
@@ -173,7 +173,7 @@ transient, 2 to 3 us after en falls, and the function bench starts every transie
 **Replica port.** The DAC sources 150 uA DC into each pin and swings it by up to 150 uA, 300 uA differential.
 Its edges must come 0.54 ns after the hybrid's at every corner, which lines the replica path up with the main
 path. The function bench and the model's PAM-5 record use that one timing everywhere, and neither ever sets
-the replica's timing per corner. What is set per corner is what a PHY's start-up training would set: in the
+the replica's timing per corner. What is set per corner is what a PHY's training would set: in the
 function bench the replica's scale (the main path's gain over the replica transimpedance, both measured at
 20 MHz in the same deck, as an LMS loop would set it), and in the PAM-5 record the four tap values and the
 ADC phase. The function bench's DAC is a current-steering output clipped at the port's range, each pin's
@@ -261,8 +261,9 @@ replica is a four-tap filter at the echo delays with 10-bit coefficients, traine
 seeded record at the corner, quantized, and held over a second record. Its current goes into the model's
 replica port with 300 uA differential full scale, 1 ns edges and one timing at every corner: the DAC's edges
 come 0.54 ns after the hybrid's, which lines the replica path up with the main path, since the replica
-enters after the V/I and the switches. The four taps and the ADC phase are trained at each corner, as a
-PHY's start-up would, and the timing never is. The ADC samples once a
+enters after the V/I and the switches. The four taps and the ADC phase are trained at each corner, and
+the timing never is. The 34 dB holds with the taps trained at the operating temperature and supply, so a PHY
+must keep adapting the taps, or retrain them, as the die warms and the supply moves. The ADC samples once a
 symbol, and the SNDR counts everything that is not linear in the far-end symbols: distortion, the model's
 noise, its drawn offset and the echo residual. The symbol records are in tests/cases. `make pam5` records
 SNDR against gain code, echo level and coefficient bits in doc/results (pam5_CORNER).
