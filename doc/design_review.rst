@@ -8,8 +8,8 @@ netlists, added C1 to C8. Building the behavioural model, its PAM-5 record and t
 added M1 to M5. A reading of the landed amplifier's netlists, benches, model and layout, with the drawn cells
 extracted and one run on the extracted core, added T1 to T4 and L1 to L5. A reading of the modes, the
 redrawn core and the model's new figures, with runs of its own and a timed clean-clone CI run, added G1 to
-G13. A reading of the pin tables against the cells' inputs added P1. The table keeps each case, what was done
-about it, and the bench or run that covers it.
+G13. A reading of the pin tables and training text against the cells' inputs added P1. The table keeps each
+case, what was done about it, and the bench or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -406,8 +406,8 @@ about it, and the bench or run that covers it.
        one side alone moves HD2 from -91.9 to -82.3 dBc at ss_hot and no row.
      - README's pair table; design note "Core trunks, the load's supply pin and junction lumps"
    * - P1
-     - The pin tables omitted vdd-level gain and enable inputs, the DAC's 0.3 pF limit and tap retraining with
-       temperature, and reversed ibias's current.
+     - The documents omitted vdd-level gain and enable pins, the DAC's 0.3 pF limit and tap retraining, and
+       reversed ibias's current.
      - moderate
-     - Both pin tables and the training text state them.
-     - README's Ports; datasheet's Pins and bias
+     - Each document states them.
+     - README's Ports and model; datasheet's opening, Pins and bias, PAM-5

@@ -448,34 +448,37 @@ one-thread runs (tools/run_times.py), which reads a little high where the machin
 130 core-minutes before the macro and the locator, and 200 with them, so that a 2-core machine finishes
 within CI's 120 minutes.
 
-The clean-clone run of this build (commit 2289f5c, empty HOME, 8 cores, nothing else running) took 98.4
-core-minutes of CPU (5824 s user, 81 s system) and 22.1 minutes of wall time.
+The clean-clone run of commit fdf4707 (this build's circuits, benches and configurations; empty HOME, 8 cores,
+nothing else running) took 66.3 core-minutes of CPU (3898 s user, 78 s system) and 16.0 minutes of wall time.
+An earlier clean-clone run of the same circuits, benches and configurations (commit 2289f5c) took 98.4
+core-minutes and 22.1 minutes, and each group of benches below 1.1 to 1.9 times as long as here; the cause was
+not looked into, so the budget is judged on the 98.4.
 
 | Configuration | CPU, core-minutes |
 |---|---|
-| litvane (the locked configuration) | 79.1 |
-| litvane_crossed | 6.1 |
-| litvane_atten | 4.1 |
-| litvane_atten_drive | 3.2 |
-| litvane_vi | 1.5 |
-| litvane_bias | 1.5 |
-| litvane_load | 0.8 |
-| litvane_sf | 0.7 |
-| litvane_sum | 0.6 |
-| whole of CI, pytest and set-up included | 98.4 |
+| litvane (the locked configuration) | 51.2 |
+| litvane_crossed | 5.3 |
+| litvane_atten | 3.0 |
+| litvane_atten_drive | 2.0 |
+| litvane_vi | 1.3 |
+| litvane_bias | 1.2 |
+| litvane_load | 0.6 |
+| litvane_sf | 0.6 |
+| litvane_sum | 0.5 |
+| whole of CI, pytest and set-up included | 66.3 |
 
 | Bench (configuration litvane unless named) | Runs | Wall of its runs, core-minutes |
 |---|---|---|
-| function | 4 | 21.1 |
-| code_change | 4 | 13.6 |
-| model | 4 | 11.1 |
-| load_dc | 81 | 9.6 |
-| mc | 20 | 7.1 |
-| model_pam5 | 1 | 6.3 |
-| faults (short_attenuator_unit, load_latch) | 4 | 6.6 |
-| litvane_crossed, gain, thd and ac | 29 | 5.8 |
-| startup, gain, thd, power, powerdown, noise, ac | 26 | 5.8 |
-| the seven cells' own benches | 22 | 8.9 |
+| function | 4 | 11.3 |
+| code_change | 4 | 8.8 |
+| model | 4 | 6.9 |
+| load_dc | 81 | 6.2 |
+| mc | 20 | 5.9 |
+| model_pam5 | 1 | 4.5 |
+| faults (short_attenuator_unit, load_latch) | 4 | 5.6 |
+| litvane_crossed, gain, thd and ac | 29 | 5.1 |
+| startup, gain, thd, power, powerdown, noise, ac | 25 | 4.2 |
+| the seven cells' own benches and the layout slip | 22 | 6.7 |
 
 The review run before these changes took about 250 core-minutes, and the first clean-clone run after the
 first cuts 153.8. What was cut, each with its figures before and after in a design note: the THD transients
