@@ -671,7 +671,8 @@ def draw_atten():
         "ptap_gap": 0.70,     # n-well to the substrate ring (NW.f1, 0.62)
         "link": 0.80,         # fp and fn joins between the rows, on Metal3
         "join": 0.80,         # dp and dn joins between the rows, at the centre, 0.77 um at least
-        "join_offset": 1.00,  # each join's distance from the centre line
+        "join_offset": 0.98,  # each join's distance from the centre line; the lower dp reach then
+                              # clears the dn track's end by 0.24 um (M2.e, both 1.35 um wide)
         "dummies": 2,         # at each end of every piece
     }
     cell = gdstk.Cell("litvane_atten")
@@ -828,6 +829,7 @@ def draw_sf():
         "spine": 1.0,        # vss on Metal2 up each side
         "bar": 1.0,          # vss on Metal3 along the bottom, joining the spines
         "stub": 1.0,         # lp, ln and vbf down to the cell's lower edge
+        "band_gap": 0.60,    # between the Metal2 bands over the sources, each over 10 um wide (M2.f)
     }
     cell = gdstk.Cell("litvane_sf")
     follower, source = size["follower"], size["source"]
@@ -857,7 +859,7 @@ def draw_sf():
     vdd_well = grow(cell, NWELL, vdd_ring, NWELL_OVER_NTAP)
 
     # Metal2 over the sources: vdd above and below, each output over its own half in the middle
-    source_bands = tracks(sources.active[1] + 0.1, sources.active[3] - 0.1, 3)
+    source_bands = tracks(sources.active[1] + 0.1, sources.active[3] - 0.1, 3, size["band_gap"])
     for low, high in (source_bands[0], source_bands[2]):
         strap(cell, sources, "vdd", low, high)
         rect(cell, METAL2, vdd_ring[0], low, vdd_ring[2], high)
@@ -950,7 +952,7 @@ def draw_sf():
     rect(cell, METAL3, halves[0]["spine"][0], bar[0], halves[1]["spine"][2], bar[1])
 
     # Gate buses down to the cell's lower edge on Metal2. Metal2 covers only the stub, because the sources'
-    # vdd band is over 5 um wide and wants 0.6 um of space along its run (M2.f).
+    # vdd band is over 10 um wide and wants 0.6 um of space along a run of more than 10 um (M2.f).
     stub = size["stub"]
     gates = [(half["row"], half["gate"]) for half in halves] + [(sources, "vbf")]
     for row, gate in gates:

@@ -5,7 +5,9 @@ a vdd well in the middle, MBP on the left and MBN on the right on a shared vdd s
 mirror image. Each follower sits in its own n-well on its output, outp's to the left and outn's to the right,
 drawn as mirror images at the sources' mid-height. Every row ends in a dummy on the row's diffusion. The
 device sizes are the schematic's (followers 300/0.4 in 20 fingers of 15 um, sources 504/0.5 in 14 of 36 um),
-and the drawn junction areas equal the schematic's as and ad.
+and the drawn junction areas equal the schematic's as and ad. The three Metal2 bands over the sources (vdd,
+the outputs, vdd) are 11.53 um wide and 0.6 um apart, the space that M2.f asks beside a line over 10 um wide
+along a run of more than 10 um.
 
 | Pin | Metal | Where |
 |---|---|---|
@@ -25,13 +27,14 @@ Every trunk is within the kit's current-density rule at 85 C with both vss spine
   load on the outputs.
 - DRC found two slips in the first drawing. The Via2 cuts between the vss spines and the bar hung below
   the spines' ends (V2.c1), so the bar now lies within the spines. The vbf bus had Metal2 along its whole
-  length, 0.27 um from the sources' 11.67 um vdd band (M2.f asks 0.6 um beside a line over 5 um wide), so
-  Metal2 now covers only the stub of each gate bus, with its Via1 row there.
+  length, 0.27 um from the sources' vdd band, which is over 10 um wide (M2.f asks 0.6 um beside such a line
+  along a run of more than 10 um), so Metal2 now covers only the stub of each gate bus, with its Via1 row
+  there.
 
 ## Extracted wiring and the output wells
 
-Magic finds 106.9 fF on each output (42.2 fF to vdd, 32.1 to vss, 19.9 to its own load node, 12.4 to vbf),
-against the 20 fF that the schematic estimated, and 29.5 fF on each load node. outp and outn match to the
+Magic finds 106.1 fF on each output (41.3 fF to vdd, 32.1 to vss, 19.9 to its own load node, 12.4 to vbf,
+0.3 to the other output), against the 20 fF that the schematic estimated, and 29.5 fF on each load node. outp and outn match to the
 last digit. Each output well is 20.62 x 19.22 um, so cells/litvane.spice carries the kit's n-well to
 substrate diode at that size on each output (about 40 fF at 2.35 V, tt).
 
@@ -39,7 +42,9 @@ substrate diode at that size on each output (about 40 fF at 2.35 V, tt).
 
 Whole amplifier (`signoff sim signoff/litvane.toml BENCH --corner CORNER`). The first column is the tree
 before the drawing (followers from their schematic with the 20 fF estimates and no well). The second has
-the followers extracted like the rest of the core, with the output wells added.
+the followers extracted like the rest of the core, with the output wells added, from a drawing whose bands
+over the sources were 0.4 um apart and gave 0.8 fF more on each output than the extraction above; these
+benches were not run again on the present drawing.
 
 | Figure | Corner | Followers from the schematic | Followers extracted |
 |---|---|---|---|

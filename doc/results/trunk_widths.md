@@ -41,8 +41,8 @@ whole sink current, or the V/I tail's 1.05 mA, is therefore at least 0.77 um wid
 | litvane_load | vdd n-tap ring, beside the strap | Metal1, 0.36 um | at most 0.24 / 0.21 / 0.20 (half the diodes' current a side) | 0.36 |
 | litvane_sf | vss band over each follower, two a follower | Metal2, 4.67 um | 0.63 / 0.65 / not run (the whole follower, the worst joint) | 9.33 |
 | litvane_sf | output band over each follower, on to the sources | Metal2, 4.67 um | 0.63 / 0.65 / not run | 9.33 |
-| litvane_sf | output track over each source | Metal2, 11.67 um | 0.63 / 0.65 / not run | 23.3 |
-| litvane_sf | vdd band over the sources, pin, two | Metal2, 11.67 um | 1.25 / 1.31 / not run (both followers) | 23.3 |
+| litvane_sf | output track over each source | Metal2, 11.53 um | 0.63 / 0.65 / not run | 23.1 |
+| litvane_sf | vdd band over the sources, pin, two | Metal2, 11.53 um | 1.25 / 1.31 / not run (both followers) | 23.1 |
 | litvane_sf | vss spine up each side, pin | Metal2, 1.00 um | 1.25 / 1.31 / not run (both followers, fed from one side) | 2.00 |
 | litvane_sf | vss bar joining the spines | Metal3, 1.00 um, 4 Via2 each end | 0.63 / 0.65 / not run (the far follower) | 2.00 (vias 1.6) |
 | litvane_sf | source and drain stripe, two fingers | Metal1, 0.26 um, 44 contacts (follower) and 106 (source) | 0.07 / 0.09 / not run | 0.36 |
