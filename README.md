@@ -57,7 +57,7 @@ the specification's schematic. The worst corner is named, and the range covers a
 | Step -6 to 0 dB | 5.7 to 6.3 dB | 6.025 dB (ss_hot) | 6.024 to 6.025 dB | gain bench, extracted cells |
 | Step 0 to +6 dB | 5.7 to 6.3 dB | 6.039 dB (ss_hot) | 6.033 to 6.039 dB | gain bench, extracted cells |
 | Step +6 to +12 dB | 5.7 to 6.3 dB | 6.096 dB (ss_hot) | 6.072 to 6.096 dB | gain bench, extracted cells |
-| Bandwidth at +12 dB | at least 150 MHz | 174.9 MHz (ss_hot) | 174.9 to 209.8 MHz | ac bench, extracted cells |
+| Bandwidth at +12 dB | at least 150 MHz | 174.9 MHz (ss_hot) | 174.9 to 209.9 MHz | ac bench, extracted cells |
 | THD, 2 Vpp, 15.625 MHz, 0 dB | at most -38 dBc | -40.6 dBc (ss_hot) | -45.1 to -40.6 dBc | thd bench, extracted cells |
 | Input noise at 10 MHz, +12 dB | at most 25 nV/rtHz | 16.1 (ss_hot) | 12.9 to 16.1 | noise bench (.noise), extracted cells |
 | Mismatch yield, ss_hot, 20 samples | at least 19 of 20 | 20 of 20 | | mc bench, extracted cells |
@@ -69,7 +69,7 @@ the specification's schematic. The worst corner is named, and the range covers a
 | Model THD against transistors, tt | within 2 dB | 0.015 dB | | model bench, model and extracted cells |
 | Locator logic bench, reset test, slack and routing | as locked | not built | | pending: the locator logic does not exist yet |
 | THD, stretch row | at most -45 dBc | -40.6 dBc (ss_hot), missed | -45.1 to -40.6 dBc | thd bench, extracted cells; gates nothing |
-| Bandwidth at +12 dB, stretch row | at least 250 MHz | 174.9 MHz (ss_hot), missed | 174.9 to 209.8 MHz | ac bench, extracted cells; gates nothing |
+| Bandwidth at +12 dB, stretch row | at least 250 MHz | 174.9 MHz (ss_hot), missed | 174.9 to 209.9 MHz | ac bench, extracted cells; gates nothing |
 
 The supply power row holds at typical only, as the specification writes it. The function bench starts each
 transient with en low and drives the replica port with the echo record 0.54 ns late at every corner, the
@@ -329,7 +329,7 @@ the simulated extraction").
 | litvane_atten | 168.2 x 32.1 um | 5396 um2 | the three steps of the fold current in the amplifier, 6.023 to 6.101 dB (limit 5.7 to 6.3 dB) |
 | litvane_sum | 20.3 x 13.5 um | 274 um2 | fold-node input resistance in the amplifier, 256.5, 284.4 and 240.6 ohm (limit 400 ohm) |
 | litvane_load | 37.7 x 21.6 um | 815 um2 | DC sweep gap of the load with its real neighbours, 0.030, 0.028 and 0.029 mV (limit 1 mV) |
-| litvane_sf | 77.9 x 42.9 um | 3339 um2 | follower bandwidth, load nodes to outputs at +12 dB into 1 pF, 331.0, 297.3 and 353.4 MHz (limit 250 MHz) |
+| litvane_sf | 77.9 x 42.9 um | 3339 um2 | follower bandwidth, load nodes to outputs at +12 dB into 1 pF, 331.2, 297.4 and 353.5 MHz (limit 250 MHz) |
 | litvane_bias | 191.9 x 170.1 um | 32631 um2 | second harmonic at 2 Vpp without mismatch, -96.2, -89.4 and -94.2 dBc (limit -70 dBc) |
 | litvane_atten_drive | 107.3 x 127.3 um | 13651 um2 | lowest gate line over 000 to 111 and back, -0.027, -0.024 and -0.031 V (limit -0.1 V) |
 | Drawn cells | | 58691 um2 | |
@@ -448,37 +448,37 @@ one-thread runs (tools/run_times.py), which reads a little high where the machin
 130 core-minutes before the macro and the locator, and 200 with them, so that a 2-core machine finishes
 within CI's 120 minutes.
 
-The clean-clone run of commit fdf4707 (this build's circuits, benches and configurations; empty HOME, 8 cores,
-nothing else running) took 66.3 core-minutes of CPU (3898 s user, 78 s system) and 16.0 minutes of wall time.
-An earlier clean-clone run of the same circuits, benches and configurations (commit 2289f5c) took 98.4
-core-minutes and 22.1 minutes, and each group of benches below 1.1 to 1.9 times as long as here; the cause was
-not looked into, so the budget is judged on the 98.4.
+The clean-clone run of commit 624b434 (this build's circuits, benches and configurations; empty HOME, 8 cores,
+nothing else running) took 55.0 core-minutes of CPU (3236 s user, 67 s system) and 12.1 minutes of wall time.
+Earlier clean-clone runs took 66.3 core-minutes (commit fdf4707) and 98.4 (commit 2289f5c), on circuits,
+benches and configurations that differ from these only in two Metal2 spaces of the drawn attenuator and
+followers; the cause of the spread was not looked into, so the budget is judged on the 98.4.
 
 | Configuration | CPU, core-minutes |
 |---|---|
-| litvane (the locked configuration) | 51.2 |
-| litvane_crossed | 5.3 |
-| litvane_atten | 3.0 |
-| litvane_atten_drive | 2.0 |
-| litvane_vi | 1.3 |
-| litvane_bias | 1.2 |
-| litvane_load | 0.6 |
-| litvane_sf | 0.6 |
-| litvane_sum | 0.5 |
-| whole of CI, pytest and set-up included | 66.3 |
+| litvane (the locked configuration) | 44.2 |
+| litvane_crossed | 3.6 |
+| litvane_atten | 2.0 |
+| litvane_atten_drive | 1.5 |
+| litvane_vi | 1.0 |
+| litvane_bias | 0.8 |
+| litvane_load | 0.4 |
+| litvane_sf | 0.4 |
+| litvane_sum | 0.4 |
+| whole of CI, pytest and set-up included | 55.0 |
 
 | Bench (configuration litvane unless named) | Runs | Wall of its runs, core-minutes |
 |---|---|---|
-| function | 4 | 11.3 |
-| code_change | 4 | 8.8 |
-| model | 4 | 6.9 |
-| load_dc | 81 | 6.2 |
-| mc | 20 | 5.9 |
-| model_pam5 | 1 | 4.5 |
-| faults (short_attenuator_unit, load_latch) | 4 | 5.6 |
-| litvane_crossed, gain, thd and ac | 29 | 5.1 |
-| startup, gain, thd, power, powerdown, noise, ac | 25 | 4.2 |
-| the seven cells' own benches and the layout slip | 22 | 6.7 |
+| function | 4 | 10.8 |
+| code_change | 4 | 5.9 |
+| model | 4 | 7.3 |
+| load_dc | 81 | 5.8 |
+| mc | 20 | 5.7 |
+| model_pam5 | 1 | 2.9 |
+| faults (short_attenuator_unit, load_latch) | 4 | 3.6 |
+| litvane_crossed, gain, thd and ac | 29 | 3.5 |
+| startup, gain, thd, power, powerdown, noise, ac | 25 | 3.4 |
+| the seven cells' own benches and the layout slip | 22 | 4.5 |
 
 The review run before these changes took about 250 core-minutes, and the first clean-clone run after the
 first cuts 153.8. What was cut, each with its figures before and after in a design note: the THD transients

@@ -75,5 +75,5 @@ with less damping, or followers with less margin, could peak there. The ac bench
 ss_hot, nor at ff_cold, where the extracted followers give 212.7 MHz.
 
 The followers' own row (signoff/litvane_sf.toml, sf_cell bench, Magic's netlist of the cell) gives 331.2,
-294.0 and 358.5 MHz at tt, ss_hot and ff_cold (limit 250 MHz), against 288.0 MHz at ss_hot with the
+297.4 and 353.5 MHz at tt, ss_hot and ff_cold in the clean-clone CI run of commit 624b434 (limit 250 MHz), against 288.0 MHz at ss_hot with the
 followers from the schematic and the wells added.
