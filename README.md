@@ -243,12 +243,13 @@ build/model/ss_hot.json.
 | Output offset sigma, 0 dB / +12 dB (16 copies each) | 15.8 / 17.6 mV | 16.2 / 17.0 mV | 16.1 / 17.5 mV | 15.4 / 17.7 mV |
 | PAM-5 SNDR, 0 dB code, with the drawn offset / without | 38.47 / 38.47 dB | 37.16 / 37.16 dB | 36.97 / 36.97 dB | 40.12 / 40.13 dB |
 | Drawn offset in the record | 8.7 mV | 9.0 mV | 8.9 mV | 8.5 mV |
-| PAM-5 comparison, worst window, model / transistors | 39.81 / 39.38 dB | 38.14 / 37.38 dB | 35.57 / 37.52 dB | 41.37 / 40.55 dB |
+| PAM-5 comparison, worst window, model / transistors | 39.81 / 39.37 dB | 38.14 / 37.38 dB | 34.89 / 36.99 dB | 41.37 / 40.55 dB |
 | Model-minus-transistor waveform over the output | -38.2 dB | -38.1 dB | -37.6 dB | -38.4 dB |
 
-The datasheet's model run compares the model with the transistors at every corner (0.43, 0.75, 1.95 and
+The datasheet's model run compares the model with the transistors at every corner (0.43, 0.76, 2.10 and
 0.82 dB), where signoff's model_pam5 bench holds the difference at tt only. With every cell extracted the
-model reads high at tt, ss_cold and ff_cold and low at ss_hot, where it is 1.95 dB under the transistors. The
+model reads high at tt, ss_cold and ff_cold and low at ss_hot, where it is 2.10 dB under the transistors in
+its worst window, more than the 2 dB that the tt row allows. The
 output offset's spread doubled at the 0 dB code when the bias was cascoded and drawn (8.1 to 15.8 mV at tt),
 and the cause is not separated yet (open item offset_spread). The drawn offset moves the SNDR by at most
 0.005 dB, because the HD2 it makes through the load and the followers is far below the HD3 that sets the
@@ -437,7 +438,7 @@ Other targets: `make layout` (the core's GDS into build/gds, which `make sim` an
 slow corners and the two crossings that bound the switches and the sinks) and `make crossings` (all 32
 crossings), `make model` and `make pam5` (both at MODEL_CORNER, tt by default), and `make datasheet`
 (doc/datasheet.md and its curves, from the runs of sweeps/datasheet.toml and the model bench at the four
-corners, about 35 minutes on 8 cores in this build).
+corners, 12.1 minutes of wall time and 43.0 core-minutes of CPU on 8 cores in this build).
 
 ## Run time
 
@@ -496,8 +497,8 @@ cells. Drawing the bias cell and the drivers took a run without KLU to 161 core-
 
 `make sim` runs the main benches at tt side by side, so the function bench sets its wall time. It was not
 timed again on this build; on the build before the fingers were joined it took 11.4 minutes of wall and 814 s
-of CPU on a clean clone while a CI run shared the machine. `make datasheet` took 13.4 minutes on 8 cores in
-this build.
+of CPU on a clean clone while a CI run shared the machine. `make datasheet` took 12.1 minutes on 8 cores in
+this build, with nothing else running.
 
 Longer runs are make targets whose results are kept in doc/results, failures included: `make mc-lowv N=200`,
 `make crossings`, `make margins` and `make pam5`. doc/results/README.md says which drawing made each record:

@@ -81,10 +81,10 @@ at any of the three corners. The specification bounds the bandwidth at +12 dB, w
 
 | At | Group delay |
 |---|---|
-| 1 MHz | 1.863 ns |
+| 1 MHz | 1.862 ns |
 | 10 MHz | 1.744 ns |
-| 62.5 MHz | 1.828 ns |
-| 150 MHz | 2.018 ns |
+| 62.5 MHz | 1.827 ns |
+| 150 MHz | 2.017 ns |
 | spread from 1 to 62.5 MHz | 0.118 ns |
 
 Source: ds_ac bench of sweeps/datasheet.toml, tt, ss_hot, ff_cold, extracted cells.
@@ -303,7 +303,7 @@ output's rms.
 |---|---|---|---|---|---|---|
 | tt | 38.5 | +8.7 | 38.5 | 39.8 | 39.4 | -38.2 |
 | ss_cold | 37.2 | +9.0 | 37.2 | 38.1 | 37.4 | -38.1 |
-| ss_hot | 37.0 | +8.9 | 37.0 | 35.6 | 37.5 | -37.6 |
+| ss_hot | 37.0 | +8.9 | 37.0 | 34.9 | 37.0 | -37.6 |
 | ff_cold | 40.1 | +8.5 | 40.1 | 41.4 | 40.6 | -38.4 |
 
 Source: model bench of sweeps/datasheet.toml, tt, ss_cold, ss_hot, ff_cold, model.
