@@ -34,9 +34,9 @@ Every trunk is within the kit's current-density rule at 85 C with both vss spine
 ## Extracted wiring and the output wells
 
 Magic finds 106.1 fF on each output (41.3 fF to vdd, 32.1 to vss, 19.9 to its own load node, 12.4 to vbf,
-0.3 to the other output), against the 20 fF that the schematic estimated, and 29.5 fF on each load node. outp and outn match to the
-last digit. Each output well is 20.62 x 19.22 um, so cells/litvane.spice carries the kit's n-well to
-substrate diode at that size on each output (about 40 fF at 2.35 V, tt).
+0.3 to the other output), against the 20 fF that the schematic estimated, and 29.5 fF on each load node.
+outp and outn match to the last digit. Each output well is 20.62 x 19.22 um, so cells/litvane.spice carries
+the kit's n-well to substrate diode at that size on each output (about 40 fF at 2.35 V, tt).
 
 ## Figures before and after
 
@@ -75,5 +75,5 @@ with less damping, or followers with less margin, could peak there. The ac bench
 ss_hot, nor at ff_cold, where the extracted followers give 212.7 MHz.
 
 The followers' own row (signoff/litvane_sf.toml, sf_cell bench, Magic's netlist of the cell) gives 331.2,
-297.4 and 353.5 MHz at tt, ss_hot and ff_cold in the clean-clone CI run of commit 624b434 (limit 250 MHz), against 288.0 MHz at ss_hot with the
-followers from the schematic and the wells added.
+297.4 and 353.5 MHz at tt, ss_hot and ff_cold in the clean-clone CI run of commit 624b434 (limit 250 MHz),
+against 288.0 MHz at ss_hot with the followers from the schematic and the wells added.
